@@ -1,0 +1,22 @@
+* avgpwr.sp  average analog supply power, 3 Mb/s, data 1010, code 15
+* ------------------------------------------------------------------
+* The pattern repeats every 1.33 us from the first sample at 834 ns;
+* the mean runs over the second repeat, up to the strobe at 3.5 us.
+.param m_div        = 2
+.param code         = 15
+.param pattern      = 1
+.param t_pd_release = 160
+.param t_rf_on      = 0
+.include benches/logic.inc
+.include benches/fixture.inc
+.include spice/serpa_tx.spice
+
+.save i(vdda) v(bclk_pin)
+.control
+tran 20p 3.52u 0 20p
+set wr_singlescale
+set wr_vecnames
+let i_supply = -i(vdda)
+wrdata avgpwr.txt i_supply v(bclk_pin)
+.endc
+.end

@@ -1,0 +1,40 @@
+# ----------------------------------------------------------------------
+# pulse.tcl  pulse output power and drain efficiency
+# ----------------------------------------------------------------------
+source [file join [file dirname [info script]] wave.tcl]
+
+proc pulse_figures {path vdda} {
+    lassign [wave::read $path 4] time rfout i_coil i_vdda
+
+    set envelope  [wave::envelope $time $rfout]
+    set reference [wave::envelope_max $envelope [lindex $time 0] [lindex $time end]]
+    set pulses    [wave::pulses $envelope $reference]
+    if {[llength $pulses] != 1} {
+        error "pulse: expected one pulse, found [llength $pulses]"
+    }
+    lassign [lindex $pulses 0] t_rise t_fall
+
+    # settled window, whole carrier cycles from its start
+    set t0 [expr {$t_rise + 40e-9}]
+    set t1 [expr {$t_fall - 10e-9}]
+    set cycles [expr {int(floor(($t1 - $t0) * $wave::f_carrier + 1e-9))}]
+    set t1 [expr {$t0 + $cycles / $wave::f_carrier}]
+
+    set p_out  [wave::mean_power $time $rfout $t0 $t1]
+    set p_coil [expr {$vdda * [wave::mean $time $i_coil $t0 $t1]}]
+    if {$p_coil <= 0} {
+        error "pulse: coil current is not positive in the pulse"
+    }
+    set p_vdda [expr {$vdda * [wave::mean $time $i_vdda $t0 $t1]}]
+
+    return [dict create \
+        pout_dbm      [wave::dbm $p_out] \
+        drain_eff_pct [expr {100.0 * $p_out / $p_coil}] \
+        p_vdda_mw     [expr {1e3 * $p_vdda}] \
+        width_ns      [expr {1e9 * ($t_fall - $t_rise)}]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "pulse.tcl"} {
+    set figures [pulse_figures [wave::run_file pulse.txt] [wave::env_number SIGNOFF_VDD]]
+    dict for {name value} $figures { wave::print $name $value }
+}

@@ -1,0 +1,240 @@
+# ----------------------------------------------------------------------
+# run.tcl  known-answer tests of the measurement scripts
+# ----------------------------------------------------------------------
+set here [file dirname [file normalize [info script]]]
+set meas [file join $here .. .. meas]
+foreach script {pulse steps width avgpwr buf_start tx wake} {
+    source [file join $meas $script.tcl]
+}
+source [file join $here synth.tcl]
+
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] serpa-meas-[pid]]
+file mkdir $work
+set passed 0
+set failed 0
+
+proc near {value target tolerance} {
+    expr {abs($value - $target) <= $tolerance}
+}
+
+# A test passes when its body returns true
+proc test {name body} {
+    global passed failed
+    if {[catch {uplevel 1 $body} result]} {
+        puts "FAIL $name: $result"
+        incr failed
+    } elseif {$result} {
+        puts "ok   $name"
+        incr passed
+    } else {
+        puts "FAIL $name"
+        incr failed
+    }
+}
+
+# A test passes when its body raises an error that matches pattern
+proc refuses {name pattern body} {
+    global passed failed
+    if {[catch {uplevel 1 $body} result] && [string match $pattern $result]} {
+        puts "ok   $name"
+        incr passed
+    } else {
+        puts "FAIL $name: no error matching '$pattern' ($result)"
+        incr failed
+    }
+}
+
+# ---- pulse power and efficiency ------------------------------------------
+proc pulse_row {a t} {
+    list [synth::burst $t $a 100e-9 266.67e-9] 5e-3 6e-3
+}
+set path [synth::write $work/pulse.txt {time v(rfout) i(l) i(vdd)} 350e-9 20e-12 {pulse_row 0.5}]
+set figures [pulse_figures $path 1.2]
+test "pulse: 0.5 V peak gives 3.98 dBm" { near [dict get $figures pout_dbm] 3.979 0.05 }
+test "pulse: 2.5 mW over 6 mW is 41.7 %" { near [dict get $figures drain_eff_pct] 41.67 0.5 }
+test "pulse: width of a 166.67 ns burst" { near [dict get $figures width_ns] 166.67 1.5 }
+
+set path [synth::write $work/pulse_low.txt {time v(rfout) i(l) i(vdd)} 350e-9 20e-12 {pulse_row 0.25}]
+test "pulse: 0.25 V peak gives -2.04 dBm" { near [dict get [pulse_figures $path 1.2] pout_dbm] -2.041 0.05 }
+
+refuses "pulse: missing file" "*no waveform file*" { pulse_figures $work/none.txt 1.2 }
+set fh [open $work/garbled.txt w]
+puts $fh "time v(rfout) i(l) i(vdd)\n0 0 0 0\n1e-12 0.1 zz 0\n2e-12 0 0 0"
+close $fh
+refuses "pulse: garbled number" "*not a number*" { pulse_figures $work/garbled.txt 1.2 }
+set fh [open $work/short.txt w]
+puts $fh "time v(rfout) i(l) i(vdd)\n0 0 0 0\n1e-12 0.1 0\n2e-12 0 0 0"
+close $fh
+refuses "pulse: short row" "*fields*" { pulse_figures $work/short.txt 1.2 }
+refuses "pulse: wrong column count" "*columns*" { wave::read $work/pulse.txt 3 }
+
+proc two_pulse_row {t} {
+    list [synth::bursts $t {{0.5 50e-9 216.67e-9} {0.5 300e-9 466.67e-9}}] 5e-3 6e-3
+}
+set path [synth::write $work/pulse_two.txt {time v(rfout) i(l) i(vdd)} 550e-9 20e-12 two_pulse_row]
+refuses "pulse: two pulses" "*expected one pulse*" { pulse_figures $path 1.2 }
+
+# ---- code steps ------------------------------------------------------------
+# Code k is held on the pins over [k-1, k) x 100 ns; its amplitude follows
+# a cumulative dB table.
+proc steps_row {amplitudes t} {
+    set k [expr {min(15, int(floor($t / 100e-9)) + 1)}]
+    set a [lindex $amplitudes [expr {$k - 1}]]
+    list [synth::burst $t $a 0 1] \
+        [expr {($k & 8) ? 1.2 : 0}] [expr {($k & 4) ? 1.2 : 0}] \
+        [expr {($k & 2) ? 1.2 : 0}] [expr {($k & 1) ? 1.2 : 0}]
+}
+proc amplitudes {steps} {
+    set db -20.0
+    set list [list [expr {pow(10, $db / 20)}]]
+    foreach s $steps {
+        set db [expr {$db + $s}]
+        lappend list [expr {pow(10, $db / 20)}]
+    }
+    return $list
+}
+set names {time v(rfout) v(b3) v(b2) v(b1) v(b0)}
+foreach {label steps worst least} {
+    "small step early" {1.0 0.3 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 0.5} 2  0.3
+    "small step late"  {0.5 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 0.3 1.0} 13 0.3
+} {
+    set path [synth::write $work/steps.txt $names 1500e-9 25e-12 [list steps_row [amplitudes $steps]]]
+    set figures [steps_figures $path 1.2]
+    test "steps: $label, least step"  { near [dict get $figures min_step_db] $least 0.03 }
+    test "steps: $label, its code"    { expr {[dict get $figures min_step_code] == $worst} }
+    test "steps: $label, span"        { near [dict get $figures span_db] [tcl::mathop::+ {*}$steps] 0.05 }
+}
+test "steps: picker, 0.5 then 0.3" { expr {[lindex [wave::least_step {0 0.5 0.8} 1] 1] == 2} }
+test "steps: picker, 0.3 then 0.5" { expr {[lindex [wave::least_step {0 0.3 0.8} 1] 1] == 1} }
+test "steps: picker, a falling step is negative" { near [lindex [wave::least_step {0 1 0.5} 1] 0] -0.5 1e-9 }
+proc steps_gap_row {t} {
+    set row [steps_row [amplitudes [lrepeat 14 1.0]] $t]
+    if {$t >= 600e-9 && $t < 700e-9} { lset row 1 0; lset row 2 0; lset row 3 0; lset row 4 0 }
+    return $row
+}
+set path [synth::write $work/steps_gap.txt $names 1500e-9 25e-12 steps_gap_row]
+refuses "steps: a code missing" "*code 7 is missing*" { steps_figures $path 1.2 }
+
+# ---- pulse width -----------------------------------------------------------
+foreach {label first second} {"160 ns then 170 ns" 160e-9 170e-9 "170 ns then 160 ns" 170e-9 160e-9} {
+    proc width_row [list t] "list \[synth::bursts \$t {{0.4 50e-9 [expr {50e-9 + $first}]} {0.4 300e-9 [expr {300e-9 + $second}]}}\]"
+    set path [synth::write $work/width.txt {time v(rfout)} 550e-9 20e-12 width_row]
+    set figures [width_figures $path]
+    test "width: $label, worst is 160 ns" { near [dict get $figures width_ns] 160 1.5 }
+    test "width: $label, two pulses" { expr {[dict get $figures pulses] == 2} }
+}
+proc flat_row {t} { list 0.0 }
+set path [synth::write $work/flat.txt {time v(rfout)} 100e-9 50e-12 flat_row]
+refuses "width: no pulse" "*" { width_figures $path }
+
+# ---- average power ---------------------------------------------------------
+# Bits of 333.33 ns from 100 ns, pattern 1010: 2 mA for the first 166.67 ns
+# of a one, 0.1 mA otherwise, and a 10 mA start-up surge in the first repeat
+# that the mean must leave out.
+proc avg_row {t} {
+    set bit 333.333e-9
+    set k [expr {int(floor(($t - 100e-9) / $bit))}]
+    set phase [expr {$t - 100e-9 - $k * $bit}]
+    set current 0.1e-3
+    if {$k >= 0 && $k % 2 == 0 && $phase < 166.667e-9} { set current 2e-3 }
+    if {$k >= 0 && $k < 4} { set current [expr {$current + 10e-3}] }
+    set strobe [expr {($k >= 0 && $phase < 100e-9) ? 1.2 : 0.0}]
+    list $current $strobe
+}
+set path [synth::write $work/avg.txt {time i(vdd) v(bclk)} 3.2e-6 100e-12 avg_row]
+set figures [avgpwr_figures $path 1.2 1.2 4]
+test "avgpwr: 0.575 mA mean at 1.2 V is 0.69 mW" { near [dict get $figures p_avg_mw] 0.69 0.005 }
+test "avgpwr: one whole repeat after the first" { expr {[dict get $figures repeats] == 1} }
+proc avg_short_row {t} { list 1e-3 [expr {$t < 1e-6 ? 0 : 1.2}] }
+set path [synth::write $work/avg_short.txt {time i(vdd) v(bclk)} 2e-6 1e-9 avg_short_row]
+refuses "avgpwr: too few strobes" "*no whole repeat*" { avgpwr_figures $path 1.2 1.2 4 }
+
+# ---- buffer start-up -------------------------------------------------------
+# pd falls at 100 ns; clk swings 50% of the supply until 300 ns, then 100%.
+proc start_row {t} {
+    variable ::synth::pi
+    set pd [expr {$t < 100e-9 ? 1.2 : 0.0}]
+    set a [expr {$t < 300e-9 ? 0.3 : 0.6}]
+    set clk [expr {$t < 100e-9 ? 0.0 : 0.6 + $a * sin(2 * $::synth::pi * 922e6 * $t)}]
+    list $pd $clk
+}
+set path [synth::write $work/start.txt {time v(pd) v(clk)} 600e-9 20e-12 start_row]
+test "buf_start: full swing 0.2 us after release" {
+    near [dict get [buf_start_figures $path 1.2] t_start_us] 0.2 0.0025
+}
+proc start_never_row {t} {
+    list [expr {$t < 100e-9 ? 1.2 : 0.0}] [expr {0.6 + 0.3 * sin(2 * $::synth::pi * 922e6 * $t)}]
+}
+set path [synth::write $work/start_never.txt {time v(pd) v(clk)} 400e-9 20e-12 start_never_row]
+refuses "buf_start: never full swing" "*never reached*" { buf_start_figures $path 1.2 }
+
+# ---- bit reader ------------------------------------------------------------
+# Bits of 333.33 ns at M = 2 from 100 ns; the strobe rises at each bit start.
+set pattern 110110010
+proc tx_row {on_time pattern t} {
+    set bit 333.333e-9
+    set bursts {}
+    set starts {}
+    set i 0
+    foreach b [split $pattern ""] {
+        set s [expr {100e-9 + $i * $bit}]
+        lappend starts $s
+        if {$b} { lappend bursts [list 0.4 [expr {$s + 2e-9}] [expr {$s + 2e-9 + $on_time}]] }
+        incr i
+    }
+    list [synth::bursts $t $bursts] [synth::strobe $t 1.2 $starts 100e-9]
+}
+proc tx_case {name on_time pattern} {
+    synth::write $::work/$name.txt {time v(rfout) v(bclk)} 3.2e-6 25e-12 [list tx_row $on_time $pattern]
+}
+test "tx: good RZ stream reads clean" {
+    expr {[dict get [tx_figures [tx_case tx_good 166.67e-9 $pattern] 1.2 $pattern 2] bit_errors] == 0}
+}
+test "tx: 160 ns pulses read clean" {
+    expr {[dict get [tx_figures [tx_case tx_short 160e-9 $pattern] 1.2 $pattern 2] bit_errors] == 0}
+}
+test "tx: a stream stretched to NRZ fails every one" {
+    expr {[dict get [tx_figures [tx_case tx_nrz 333.333e-9 $pattern] 1.2 $pattern 2] bit_errors] >= 5}
+}
+test "tx: the inverted pattern fails every bit" {
+    expr {[dict get [tx_figures [tx_case tx_inverted 166.67e-9 001001101] 1.2 $pattern 2] bit_errors] == 9}
+}
+refuses "tx: pattern not binary" "*not binary*" { tx_figures $work/tx_good.txt 1.2 1102 2 }
+
+# ---- wake-up ---------------------------------------------------------------
+# The macro is released at 100 ns, set again at 1.3 us and released at
+# 1.5 us; the first pulses come 700 ns and 650 ns after their releases, and
+# one of them is 2 dB weak. The reference macro, released at 10 ns, pulses at 1.6 us.
+proc wake_row {weak t} {
+    set a_weak [expr {0.4 * pow(10, -2.0 / 20)}]
+    set a [expr {$weak eq "first" ? $a_weak : 0.4}]
+    set b [expr {$weak eq "second" ? $a_weak : 0.4}]
+    set pd [expr {($t < 100e-9 || ($t >= 1.3e-6 && $t < 1.5e-6)) ? 1.2 : 0}]
+    list [synth::bursts $t [list [list $a 800e-9 966.67e-9] [list $b 2.15e-6 2.31667e-6]]] $pd \
+         [synth::bursts $t {{0.4 800e-9 966.67e-9} {0.4 1.6e-6 1.76667e-6}}] [expr {$t < 10e-9 ? 1.2 : 0}]
+}
+set names {time v(rfout) v(pd) v(rfoutr) v(pdr)}
+set path [synth::write $work/wake_first.txt $names 2.5e-6 25e-12 {wake_row first}]
+test "wake: first release weak" { near [dict get [wake_figures $path 1.2 20] t_wake_us] 4.0333 0.01 }
+set path [synth::write $work/wake_second.txt $names 2.5e-6 25e-12 {wake_row second}]
+test "wake: second release weak" { near [dict get [wake_figures $path 1.2 20] t_wake_us] 3.9833 0.01 }
+set path [synth::write $work/wake_none.txt $names 2.5e-6 25e-12 {wake_row none}]
+set figures [wake_figures $path 1.2 20]
+test "wake: both full" { near [dict get $figures t_wake_us] 0.7 0.01 }
+test "wake: settled amplitude from the late reference pulse" { near [dict get $figures settled_v] 0.4 0.01 }
+proc wake_one_release_row {t} {
+    set row [wake_row none $t]
+    lset row 1 [expr {$t < 100e-9 ? 1.2 : 0}]
+    return $row
+}
+set path [synth::write $work/wake_once.txt $names 2.5e-6 25e-12 wake_one_release_row]
+refuses "wake: one release only" "*two releases*" { wake_figures $path 1.2 20 }
+
+# ---- environment -----------------------------------------------------------
+refuses "env: a missing variable" "*not set*" { wave::env_number SERPA_NO_SUCH_VARIABLE }
+set env(SERPA_TEST_GARBLED) 1.2V
+refuses "env: a garbled number" "*not a number*" { wave::env_number SERPA_TEST_GARBLED }
+
+file delete -force $work
+puts "meas: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

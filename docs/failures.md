@@ -1,0 +1,31 @@
+# Serpa design failures
+
+Each entry is a failure met while designing, with its cause and its fix.
+
+## 1. Carrier buffer and pre-driver
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| B1 | ngspice stopped with "unknown parameter (cparasitic)" | The kit's wire load is a subcircuit, so an instance named C is read as a plain capacitor | Wire loads are X instances |
+| B2 | The buffer's loop gain read 0.4 (-7.9 dB) where gm/gds predicts about 13 | The gain stages drew their current through the first stage's header, whose source moved and closed a second loop around R_f | The first stage has a header and decoupling of its own; loop gain is now 24.7 dB at tt |
+| B3 | clk duty 47.6% and g duty 39.5% at slow_cold | A 2 um first-stage header dropped 16 to 30 mV against the gain stages' rail | A 4 um header with 0.29 pF decoupling; clk duty is 49.8% at every corner |
+| B4 | g duty 53.6% at tt and 54.7% at slow_cold from a 50% clk | Balanced gates, and a weak NAND pull-up delayed g's fall | The NAND3's pull-up and the first inverter are skewed to bring g near 45% |
+| B5 | g duty 33 to 36% and g rise 85 to 98 ps | Skew put in the second inverter overshot and slowed the final stage | The skew stays in the NAND3 and the first inverter |
+| B6 | A bench with only serpa_buf_core failed with "unknown subckt" | signoff copies a cell's file only when that cell itself is instantiated | The loop bench places a closed serpa_buf beside the opened core and uses it as the bias reference |
+| B7 | A g fall time of -1031 ps | A trig/targ measure caught an edge already in progress | Chained `when` measures from 1.3 us |
+| B8 | Nanoampere errors on power-down and idle currents | Averaging windows were not whole carrier cycles | Whole-cycle windows |
+
+## 2. RZ logic and its cosimulation
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| L1 | vlnggen wrote a library named `.so` | It names its output after a `.v` source, and the sources are `.sv` | Each library is built in a folder of its own and relinked to its name (mk/logic.mk) |
+| L2 | The data source ran the logic's code and rz never rose, with no error | d_cosim loads libraries RTLD_GLOBAL and both define class Vlng | Each library is relinked with -Wl,-Bsymbolic |
+| L3 | Segfault with two d_cosim instances | Both used the default irreversible=1 | irreversible=1 and 2 |
+| L4 | Segfault from an adc_bridge | Input and output vectors of unequal length, which ngspice does not report | Vectors counted |
+| L5 | Icarus tests started in X | A level set in a declaration gives no clear edge at time 0 | The testbenches assert the clear at 1 ns; m_q resets to 0 as in Verilator |
+| L6 | 20 REF periods were 13 ps short in Icarus | 1000/6 ns rounded to 83.333 ns halves | A period of 166.666 ns |
+| L7 | A test of the CODE rule passed on a design that loads CODE at every edge | Under the input rule both designs look the same | Runs with CODE free-running were added |
+| L8 | `.meas ... param=` failed under signoff ("insertnumber: fails") | Netlist-level measures with expressions | Measures with let and echo in .control |
+| L9 | Optional parameters kept their include's defaults | The last .param wins in ngspice | Optional parameters are set after the include |
+| L10 | A set flip-flop for m_q in synthesis | m_q reset to 2 | m_q resets to 0 and is loaded at the first sample |
