@@ -6,7 +6,7 @@
 .param code         = 15
 .param pattern      = 1
 .param t_pd_release = 160
-.param t_rf_on      = 0
+.param t_rf_on      = 650
 .include benches/logic.inc
 .include benches/fixture.inc
 .include spice/serpa_tx.spice

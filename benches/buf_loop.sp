@@ -1,5 +1,3 @@
-Serpa carrier buffer, loop gain by Tian's method
-* ------------------------------------------------------------------
 * buf_loop.sp  buffer feedback loop gain and phase margin
 * ------------------------------------------------------------------
 

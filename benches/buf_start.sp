@@ -1,5 +1,3 @@
-Serpa carrier buffer start-up from power-down, pre-driver as its load
-* ------------------------------------------------------------------
 * buf_start.sp  buffer start-up, clk and g figures
 * ------------------------------------------------------------------
 

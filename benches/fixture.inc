@@ -3,6 +3,9 @@
 * ------------------------------------------------------------------
 * Set before this include: t_rf_on (ns, carrier starts). Pins en pd
 * b3 b2 b1 b0 come from the including deck, through kit buffers.
+* Benches that do not measure start-up let the carrier in at 650 ns,
+* 184 ns ahead of the first sample: the buffer is at full swing within
+* 50 ns (bench buf_start), and the quiet lead halves their run time.
 
 * supplies
 Vdda  vdda   0     {vdd}

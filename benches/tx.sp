@@ -6,7 +6,7 @@
 .param code         = 15
 .param pattern      = 2
 .param t_pd_release = 160
-.param t_rf_on      = 0
+.param t_rf_on      = 650
 .include benches/logic.inc
 .param code_b       = 11
 .param t_code_b     = 2170

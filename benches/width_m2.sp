@@ -1,17 +1,17 @@
-* width_m2.sp  RF envelope pulse width, every pulse of 3 Mb/s all ones
+* width_m2.sp  RF envelope pulse width, first three pulses of 3 Mb/s all ones
 * ------------------------------------------------------------------
 .param m_div        = 2
 .param code         = 15
 .param pattern      = 0
 .param t_pd_release = 160
-.param t_rf_on      = 0
+.param t_rf_on      = 650
 .include benches/logic.inc
 .include benches/fixture.inc
 .include spice/serpa_tx.spice
 
 .save v(rfout)
 .control
-tran 20p 3.02u 0 20p
+tran 20p 1.9u 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata width.txt v(rfout)

@@ -14,11 +14,7 @@ proc pulse_figures {path vdda} {
     }
     lassign [lindex $pulses 0] t_rise t_fall
 
-    # settled window, whole carrier cycles from its start
-    set t0 [expr {$t_rise + 40e-9}]
-    set t1 [expr {$t_fall - 10e-9}]
-    set cycles [expr {int(floor(($t1 - $t0) * $wave::f_carrier + 1e-9))}]
-    set t1 [expr {$t0 + $cycles / $wave::f_carrier}]
+    lassign [wave::settled_window $t_rise $t_fall] t0 t1
 
     set p_out  [wave::mean_power $time $rfout $t0 $t1]
     set p_coil [expr {$vdda * [wave::mean $time $i_coil $t0 $t1]}]

@@ -273,6 +273,18 @@ proc wave::pulses {envelope reference} {
     return $result
 }
 
+# Settled window of a pulse, whole carrier cycles from 40 ns after its rise
+# to no later than 10 ns before its fall: {t0 t1}
+proc wave::settled_window {t_rise t_fall} {
+    variable f_carrier
+    set t0 [expr {$t_rise + 40e-9}]
+    set cycles [expr {int(floor(($t_fall - 10e-9 - $t0) * $f_carrier + 1e-9))}]
+    if {$cycles < 1} {
+        error "wave: pulse at [format %.4g $t_rise] s has no settled cycle"
+    }
+    return [list $t0 [expr {$t0 + $cycles / $f_carrier}]]
+}
+
 # ---- worst-case pickers --------------------------------------------------
 
 # Least step of an ascending series: {step index}, index k for P(k+1) - P(k),

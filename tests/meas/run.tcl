@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 set meas [file join $here .. .. meas]
-foreach script {pulse steps width avgpwr buf_start tx wake} {
+foreach script {pulse steps width avgpwr buf_start tx wake codechg} {
     source [file join $meas $script.tcl]
 }
 source [file join $here synth.tcl]
@@ -229,6 +229,32 @@ proc wake_one_release_row {t} {
 }
 set path [synth::write $work/wake_once.txt $names 2.5e-6 25e-12 wake_one_release_row]
 refuses "wake: one release only" "*two releases*" { wake_figures $path 1.2 20 }
+
+# ---- first pulse after a code change ---------------------------------------
+# Seven pulses every 333.33 ns; pulse k has amplitude a_k and width w_k.
+proc codechg_row {amplitudes widths t} {
+    set bursts {}
+    foreach a $amplitudes w $widths k {0 1 2 3 4 5 6} {
+        set start [expr {50e-9 + $k * 333.333e-9}]
+        lappend bursts [list $a $start [expr {$start + $w}]]
+    }
+    list [synth::bursts $t $bursts]
+}
+proc db_gain {a db} { expr {$a * pow(10, $db / 20.0)} }
+set a0 0.4
+foreach {label first third fifth worst w1 w5 wworst} {
+    "large error first" -0.5 0.0 0.2 0.5 160e-9 170e-9 160
+    "large error last"   0.2 0.0 -0.5 0.5 170e-9 160e-9 160
+} {
+    set amplitudes [list $a0 [db_gain $a0 $first] $a0 [db_gain $a0 $third] $a0 [db_gain $a0 $fifth] $a0]
+    set widths [list 166.67e-9 $w1 166.67e-9 166.67e-9 166.67e-9 $w5 166.67e-9]
+    set path [synth::write $work/codechg.txt {time v(rfout)} 2.4e-6 25e-12 [list codechg_row $amplitudes $widths]]
+    set figures [codechg_figures $path {7to8 1 8to7 3 7to15 5}]
+    test "codechg: $label, worst error" { near [dict get $figures err_db] $worst 0.03 }
+    test "codechg: $label, signed first error" { near [dict get $figures err_7to8_db] $first 0.03 }
+    test "codechg: $label, widest miss" { near [dict get $figures width_ns] $wworst 2.2 }
+}
+refuses "codechg: too few pulses" "*needs pulse*" { codechg_figures $path {late 6} }
 
 # ---- environment -----------------------------------------------------------
 refuses "env: a missing variable" "*not set*" { wave::env_number SERPA_NO_SUCH_VARIABLE }

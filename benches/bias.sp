@@ -1,0 +1,67 @@
+* bias.sp  unit current, bias current, code-15 swing, line settling
+* ------------------------------------------------------------------
+* The blocks are wired as in serpa_tx, but the array's VDDA pin has
+* its own source so that the bias current can be read alone.
+
+* supplies
+Vdda  vdda  0     {vdd}
+Vpa   vpa   0     {vdd}
+Vddd  vddd  0     {vddd}
+
+* carrier, -10 dBm available from 50 ohm
+Vrf   src   0     dc 0 sin(0 0.2 922e6)
+Rs    src   rfin  50
+
+* pins through kit buffers: code 7, then 15 at 30 ns, enable from 300 ns
+Ven   en_a  0     pwl(0 0 300n 0 300.1n {vddd})
+Vb3   b3_a  0     pwl(0 0 30n 0 30.1n {vddd})
+Vpd   pd_a  0     dc 0
+Vcode cd_a  0     dc {vddd}
+Xben  en    en_a  vddd 0 sg13g2_buf_2
+Xbpd  pd    pd_a  vddd 0 sg13g2_buf_2
+Xb3   b3    b3_a  vddd 0 sg13g2_buf_2
+Xb2   b2    cd_a  vddd 0 sg13g2_buf_2
+Xb1   b1    cd_a  vddd 0 sg13g2_buf_2
+Xb0   b0    cd_a  vddd 0 sg13g2_buf_2
+
+* transmitter
+Xbuf  rfin  clk   pd    vdda  0                           serpa_buf
+Xdrv  clk   en    pd    g     vdda  0                     serpa_predrv
+Xpa   drain g     b3    b2    b1    b0   pd   vpa   0     serpa_pa
+Xm    drain rfout vdda  0                                 serpa_match
+Rl    rfout 0     50
+
+* DC copy of the array, code 15, switches on, drain held at VDDA
+Vcpy  vdda  dcpy  0
+Xcpy  dcpy  vdda  vdda  vdda  vdda  vdda  0    vdda  0    serpa_pa
+
+.save v(drain) v(vdda) v(vddd) v(b3) v(xpa.line3) i(vpa) i(vcpy)
+
+.control
+tran 5p 500n 0 20p
+
+* unit current, DC copy over 15 legs
+meas tran i_copy avg i(vcpy) from=100n to=290n
+let i_unit = 1e3 * i_copy / 15
+echo "i_unit_ma = $&i_unit"
+
+* bias current from the array's VDDA pin, enable low, code 15
+meas tran i_pa avg i(vpa) from=200n to=290n
+let i_bias = -1e6 * i_pa
+echo "i_bias_ua = $&i_bias"
+
+* 8-leg line from code 7 to 15, last time outside 1% of its final value
+let half = 0.5 * vecmax(v(vddd))
+meas tran t_code when v(b3)=$&half rise=1
+meas tran v_final avg v(xpa.line3) from=280n to=290n
+let outside = abs(v(xpa.line3) - v_final) gt 0.01 * v_final
+let t_out   = vecmax(time * outside * (time lt 290n))
+let settle  = 1e9 * (t_out - t_code)
+echo "settle_ns = $&settle"
+
+* code-15 drain swing, continuous enable, settled cycles
+let window = (time gt 380n) * (time lt 500n)
+let swing  = vecmax(abs(v(drain) - v(vdda)) * window)
+echo "swing_v = $&swing"
+.endc
+.end

@@ -1,0 +1,111 @@
+* ------------------------------------------------------------------
+* serpa_pa.spice  output array, group switches and bias
+* ------------------------------------------------------------------
+
+* ------------------------------------------------------------------
+* unit leg
+* ------------------------------------------------------------------
+.subckt serpa_pa_unit drain g line vdda vssa
+Xpr   drain vdda  mid  vssa sg13_lv_nmos w=16u   l=0.13u ng=8   ; gate at VDDA, holds mid near 0.65 V
+Xcas  mid   line  src  vssa sg13_lv_nmos w=16u   l=0.2u  ng=12  ; 0.6 mA peak, 1.33 um fingers as replica
+Xsw   src   g     vssa vssa sg13_lv_nmos w=8u    l=0.13u ng=6   ; triode, about 50 mV at 0.6 mA
+Xwmid mid   vssa  cparasitic c=2f
+.ends serpa_pa_unit
+
+* ------------------------------------------------------------------
+* group line switch
+* ------------------------------------------------------------------
+* Part of the line's decoupling (cpk) waits at VDDA while the group is
+* off and is shared onto the line as it turns on, so the mirror has
+* only the remainder to supply. The share, 0.62, keeps the slow corner
+* short of vcas and lets the others overshoot, which the replica sinks fast.
+.subckt serpa_pa_line bit pdn line vcas vdda vssa
+.param wtg=1u wpd=0.5u sa=10u sb=10u
+Xnp1  enb   bit   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; NAND2(bit, pdn)
+Xnp2  enb   pdn   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u
+Xnn1  enb   bit   nx   vssa sg13_lv_nmos w=0.5u  l=0.13u
+Xnn2  nx    pdn   vssa vssa sg13_lv_nmos w=0.5u  l=0.13u
+Xip   en    enb   vdda vdda sg13_lv_pmos w=1u    l=0.13u
+Xin   en    enb   vssa vssa sg13_lv_nmos w=0.5u  l=0.13u
+
+* line to vcas, or to 0 when off
+Xtn   vcas  en    line vssa sg13_lv_nmos w={wtg} l=0.13u         ; pass, scaled to the group
+Xtp   vcas  enb   line vdda sg13_lv_pmos w={wtg} l=0.13u
+Xoff  line  enb   vssa vssa sg13_lv_nmos w={wpd} l=0.13u
+
+* decoupling, 0.38 fixed and 0.62 precharged
+Xca   line  vssa  cap_cmim w={sa}  l={sa}
+Xcb   cpk   vssa  cap_cmim w={sb}  l={sb}
+Xpk   cpk   en    vdda vdda sg13_lv_pmos w={wpd} l=0.13u         ; to VDDA when off
+Xsn   cpk   en    line vssa sg13_lv_nmos w={wtg} l=0.13u         ; onto the line when on
+Xsp   cpk   enb   line vdda sg13_lv_pmos w={wtg} l=0.13u
+.ends serpa_pa_line
+
+* ------------------------------------------------------------------
+* array, bias and group lines
+* ------------------------------------------------------------------
+.subckt serpa_pa drain g b3 b2 b1 b0 pd vdda vssa
+
+* power-down inverter
+Xpdp  pdn   pd    vdda vdda sg13_lv_pmos w=0.5u  l=0.13u
+Xpdn  pdn   pd    vssa vssa sg13_lv_nmos w=0.3u  l=0.13u
+
+* reference, I_ref = (VDDA - V_D) / R_ref
+Xpds  rtop  pd    vdda vdda sg13_lv_pmos w=2u    l=0.13u         ; PD switch, 20 mV drop
+Xref  rtop  vd    vssa rppd         w=0.5u  l=180u               ; 10 uA at 1.2 V
+Xdio  vd    vd    vssa vssa sg13_lv_nmos w=40u   l=1u    ng=8    ; low density, V_D about 0.23 V
+Xcpy  cpd   vd    vssa vssa sg13_lv_nmos w=40u   l=1u    ng=8    ; 1:1 copy
+Xcpc  pg    vcc   cpd  vssa sg13_lv_nmos w=40u   l=1u    ng=4    ; holds cpd at V_D
+
+* copy cascode gate, V_D plus one Vgs at the copy's density
+Xrc   rtop  vcc   vssa rppd         w=0.5u  l=320u               ; 4.5 uA
+Xccd  vcc   vcc   csd  vssa sg13_lv_nmos w=20u   l=1u    ng=2    ; half of Xcpc at half the current
+Xcdd  csd   csd   vssa vssa sg13_lv_nmos w=20u   l=1u    ng=4    ; half of Xdio, same density
+
+* copy into replica
+Xpdi  pg    pg    vdda vdda sg13_lv_pmos w=8u    l=1u    ng=2    ; 10 uA diode
+Xpout vcas  pg    vdda vdda sg13_lv_pmos w=40u   l=1u    ng=10   ; 5x, 50 uA into replica
+Xpgu  pg    pdn   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; mirror off in PD
+
+* replica of one unit, 1/12 of its fingers
+Xrcas vcas  vcas  rsrc vssa sg13_lv_nmos w=1.333u l=0.2u ng=1    ; one cascode finger
+Xrsw  rsrc  vdda  vssa vssa sg13_lv_nmos w=0.667u l=0.13u ng=1   ; switch on, as g high
+Xvoff vcas  pd    vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; vcas to 0 in PD
+Xwvc  vcas  vssa  cparasitic c=20f
+
+* group lines, 10 pF split 8:4:2:1, switches scaled to the group
+Xl3   b3    pdn   line3 vcas vdda vssa serpa_pa_line wtg=4u   wpd=2u   sa=36.8u sb=46.9u ; 5.33 pF
+Xl2   b2    pdn   line2 vcas vdda vssa serpa_pa_line wtg=2u   wpd=1u   sa=26u   sb=33.2u ; 2.67 pF
+Xl1   b1    pdn   line1 vcas vdda vssa serpa_pa_line wtg=1u   wpd=0.5u sa=18.4u sb=23.5u ; 1.33 pF
+Xl0   b0    pdn   line0 vcas vdda vssa serpa_pa_line wtg=0.5u wpd=0.3u sa=13u   sb=16.6u ; 0.67 pF
+
+* unit legs, 8:4:2:1
+Xu0   drain g line3 vdda vssa serpa_pa_unit
+Xu1   drain g line3 vdda vssa serpa_pa_unit
+Xu2   drain g line3 vdda vssa serpa_pa_unit
+Xu3   drain g line3 vdda vssa serpa_pa_unit
+Xu4   drain g line3 vdda vssa serpa_pa_unit
+Xu5   drain g line3 vdda vssa serpa_pa_unit
+Xu6   drain g line3 vdda vssa serpa_pa_unit
+Xu7   drain g line3 vdda vssa serpa_pa_unit
+Xu8   drain g line2 vdda vssa serpa_pa_unit
+Xu9   drain g line2 vdda vssa serpa_pa_unit
+Xu10  drain g line2 vdda vssa serpa_pa_unit
+Xu11  drain g line2 vdda vssa serpa_pa_unit
+Xu12  drain g line1 vdda vssa serpa_pa_unit
+Xu13  drain g line1 vdda vssa serpa_pa_unit
+Xu14  drain g line0 vdda vssa serpa_pa_unit
+
+* end dummies, every terminal at vssa
+Xdm0  vssa  vssa  vssa vssa vssa serpa_pa_unit
+Xdm1  vssa  vssa  vssa vssa vssa serpa_pa_unit
+
+* wire loads
+Xwdr  drain vssa  cparasitic c=20f
+Xwg   g     vssa  cparasitic c=20f
+Xwl3  line3 vssa  cparasitic c=10f
+Xwl2  line2 vssa  cparasitic c=6f
+Xwl1  line1 vssa  cparasitic c=4f
+Xwl0  line0 vssa  cparasitic c=3f
+
+.ends serpa_pa

@@ -29,3 +29,15 @@ Each entry is a failure met while designing, with its cause and its fix.
 | L8 | `.meas ... param=` failed under signoff ("insertnumber: fails") | Netlist-level measures with expressions | Measures with let and echo in .control |
 | L9 | Optional parameters kept their include's defaults | The last .param wins in ngspice | Optional parameters are set after the include |
 | L10 | A set flip-flop for m_q in synthesis | m_q reset to 2 | m_q resets to 0 and is loaded at the first sample |
+
+## 3. Output array, bias and match
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| A1 | Code 15 gives -2.42 dBm at slow_cold (row: -2 dBm) and the drain swings 0.884 V at fast_hot (window: 0.87 V) | The unit current moves 2.10x from slow_cold to fast_hot against the plan's 1.7: the low-density diode's V_D drifts 140 mV over the corners (I_ref alone moves 1.78x) and the copy and replica chain adds 1.17x | Open: the bias law is being reworked (signoff/pending) |
+| A2 | The weak-inversion copy of I_ref ran 1.3 to 1.5x high, more at fast_hot | Its drain sat near 0.64 V while the diode's was at 0.23 V; a longer L did not help | A cascode on the copy, whose gate comes from a stacked-diode branch that holds the copy's drain at V_D (within 3%) |
+| A3 | A cascode gate taken from a tap on R_ref did not track over corners | The tap follows the resistor, not the diode | Dropped for the stacked-diode branch of A2 |
+| A4 | The 8-leg group line settled in 190 ns at tt | The 50 uA replica had to slew 3.5 pC into 5.33 pF | 0.62 of each line's decoupling waits at VDDA while its group is off and is shared onto the line as the group turns on; settling is now 40 to 83 ns |
+| A5 | pa_stress reads 1.79 V at tt and 2.20 V at fast_hot | The drain peaks at VDDA plus the swing and the protection device's bulk is at VSSA, so its drain-to-bulk junction exceeds 1.5 V; gate, drain and source pairs stay at 1.35 V or less | Open: an isolated p-well for the protection devices (signoff/pending) |
+| A6 | ngspice control scripts misread | `>` inside `let` is output redirection; `meas avg` takes no expression; a `define` with parameters named like vectors clashes; a vector is lost at the next analysis | `gt` and `lt`; vectors built with `let` first; other parameter names; values carried in `set` variables |
+| A7 | A design run of the steps bench started ten mismatch samples at once | `signoff sim` runs a row's samples too | `--samples 0` while designing |
