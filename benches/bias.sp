@@ -1,4 +1,4 @@
-* bias.sp  unit current, bias current, code-15 swing, line settling
+* bias.sp  unit current, bias current, V_D, swing, line settling
 * ------------------------------------------------------------------
 * The blocks are wired as in serpa_tx, but the array's VDDA pin has
 * its own source so that the bias current can be read alone.
@@ -35,7 +35,7 @@ Rl    rfout 0     50
 Vcpy  vdda  dcpy  0
 Xcpy  dcpy  vdda  vdda  vdda  vdda  vdda  0    vdda  0    serpa_pa
 
-.save v(drain) v(vdda) v(vddd) v(b3) v(xpa.line3) i(vpa) i(vcpy)
+.save v(drain) v(vdda) v(vddd) v(b3) v(xpa.line3) v(xpa.vd) i(vpa) i(vcpy)
 
 .control
 tran 5p 500n 0 20p
@@ -49,6 +49,10 @@ echo "i_unit_ma = $&i_unit"
 meas tran i_pa avg i(vpa) from=200n to=290n
 let i_bias = -1e6 * i_pa
 echo "i_bias_ua = $&i_bias"
+
+* reference diode voltage, V_D
+meas tran v_d avg v(xpa.vd) from=200n to=290n
+echo "v_d_v = $&v_d"
 
 * 8-leg line from code 7 to 15, last time outside 1% of its final value
 let half = 0.5 * vecmax(v(vddd))

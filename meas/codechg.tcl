@@ -6,9 +6,11 @@ source [file join [file dirname [info script]] wave.tcl]
 # Pulse power of each whole pulse in dBm, with its width in ns
 proc codechg_pulses {time rfout} {
     set envelope  [wave::envelope $time $rfout]
-    set reference [wave::envelope_max $envelope [lindex $time 0] [lindex $time end]]
+    set peak [wave::envelope_max $envelope [lindex $time 0] [lindex $time end]]
+
+    # found at 20% of the strongest, so that code 7 beside code 15 counts
     set result {}
-    foreach pulse [wave::pulses $envelope $reference] {
+    foreach pulse [wave::pulses $envelope [expr {0.4 * $peak}]] {
         lassign $pulse t_rise t_fall
         lassign [wave::settled_window $t_rise $t_fall] t0 t1
         lappend result [list [wave::dbm [wave::mean_power $time $rfout $t0 $t1]] \

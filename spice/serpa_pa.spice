@@ -51,24 +51,24 @@ Xpdp  pdn   pd    vdda vdda sg13_lv_pmos w=0.5u  l=0.13u
 Xpdn  pdn   pd    vssa vssa sg13_lv_nmos w=0.3u  l=0.13u
 
 * reference, I_ref = (VDDA - V_D) / R_ref
-Xpds  rtop  pd    vdda vdda sg13_lv_pmos w=2u    l=0.13u         ; PD switch, 20 mV drop
-Xref  rtop  vd    vssa rppd         w=0.5u  l=180u               ; 10 uA at 1.2 V
-Xdio  vd    vd    vssa vssa sg13_lv_nmos w=40u   l=1u    ng=8    ; low density, V_D about 0.23 V
-Xcpy  cpd   vd    vssa vssa sg13_lv_nmos w=40u   l=1u    ng=8    ; 1:1 copy
-Xcpc  pg    vcc   cpd  vssa sg13_lv_nmos w=40u   l=1u    ng=4    ; holds cpd at V_D
-
-* copy cascode gate, V_D plus one Vgs at the copy's density
-Xrc   rtop  vcc   vssa rppd         w=0.5u  l=320u               ; 4.5 uA
-Xccd  vcc   vcc   csd  vssa sg13_lv_nmos w=20u   l=1u    ng=2    ; half of Xcpc at half the current
-Xcdd  csd   csd   vssa vssa sg13_lv_nmos w=20u   l=1u    ng=4    ; half of Xdio, same density
+* V_D is a long diode at high density, just above its zero-temperature
+* point: 0.60 V slow_cold, 0.63 V tt, 0.69 V fast_hot. It rises toward
+* the fast, hot, high-supply corner and so offsets part of the supply
+* and poly terms; a low-density diode fell 140 mV the other way.
+Xpds  rtop  pd    vdda vdda sg13_lv_pmos w=4u    l=0.13u         ; PD switch, 5 mV drop
+Xref  rtop  vd    vssa rppd         w=0.5u  l=108u               ; 10 uA at 1.2 V
+Xdio  vd    vd    vssa vssa sg13_lv_nmos w=2.5u  l=8u            ; 4 uA/um, above the zero-TC point
+Xcpy  pg    vd    vssa vssa sg13_lv_nmos w=2.5u  l=8u            ; 1:1 copy, 8 um holds it without a cascode
 
 * copy into replica
 Xpdi  pg    pg    vdda vdda sg13_lv_pmos w=8u    l=1u    ng=2    ; 10 uA diode
 Xpout vcas  pg    vdda vdda sg13_lv_pmos w=40u   l=1u    ng=10   ; 5x, 50 uA into replica
 Xpgu  pg    pdn   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; mirror off in PD
 
-* replica of one unit, 1/12 of its fingers
-Xrcas vcas  vcas  rsrc vssa sg13_lv_nmos w=1.333u l=0.2u ng=1    ; one cascode finger
+* replica of one unit, 1/12 of its fingers, protection device included
+* so that its cascode sees about the unit's mid voltage at every corner
+Xrpr  vcas  vdda  rmid vssa sg13_lv_nmos w=1.333u l=0.13u ng=1   ; 1/12 of the protection device
+Xrcas rmid  vcas  rsrc vssa sg13_lv_nmos w=1.333u l=0.2u ng=1    ; one cascode finger
 Xrsw  rsrc  vdda  vssa vssa sg13_lv_nmos w=0.667u l=0.13u ng=1   ; switch on, as g high
 Xvoff vcas  pd    vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; vcas to 0 in PD
 Xwvc  vcas  vssa  cparasitic c=20f

@@ -254,6 +254,12 @@ foreach {label first third fifth worst w1 w5 wworst} {
     test "codechg: $label, signed first error" { near [dict get $figures err_7to8_db] $first 0.03 }
     test "codechg: $label, widest miss" { near [dict get $figures width_ns] $wworst 2.2 }
 }
+set amplitudes {0.18 0.2 0.2 0.18 0.18 0.4 0.4}
+set widths [lrepeat 7 166.67e-9]
+set path [synth::write $work/codechg_weak.txt {time v(rfout)} 2.4e-6 25e-12 [list codechg_row $amplitudes $widths]]
+test "codechg: code 7 pulses beside code 15 ones are found" {
+    near [dict get [codechg_figures $path {7to8 1 8to7 3 7to15 5}] err_db] 0.0 0.03
+}
 refuses "codechg: too few pulses" "*needs pulse*" { codechg_figures $path {late 6} }
 
 # ---- environment -----------------------------------------------------------
