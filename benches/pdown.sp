@@ -1,19 +1,13 @@
 * pdown.sp  power-down supply current, carrier running
-* ----------------------------------------------------------------------
+* ------------------------------------------------------------------
+.param t_rf_on = 0
+.include benches/fixture.inc
 .include spice/serpa_tx.spice
 
-* supplies
-Vdda  vdda 0 {vdd}
-Vddd  vddd 0 {vddd}
-
-* carrier, -10 dBm available from 50 ohm
-Vrf   src  0    dc 0 sin(0 0.2 922e6)
-Rs    src  rfin 50
-Xpad  rfin 0    cparasitic c=50f
-
-* pins through kit buffers: pd high, en toggling at the bit rate, code 15
+* pins through kit buffers: pd high, en low as the logic holds it in
+* power-down, code 15
 Vpd   pd_a 0    dc {vddd}
-Ven   en_a 0    pulse(0 {vddd} 100n 100p 100p 166.67n 333.33n)
+Ven   en_a 0    dc 0
 Vcode cd_a 0    dc {vddd}
 Xbpd  pd   pd_a vddd 0 sg13g2_buf_2
 Xben  en   en_a vddd 0 sg13g2_buf_2
@@ -22,8 +16,9 @@ Xb2   b2   cd_a vddd 0 sg13g2_buf_2
 Xb1   b1   cd_a vddd 0 sg13g2_buf_2
 Xb0   b0   cd_a vddd 0 sg13g2_buf_2
 
-Xtx   rfin rfout en pd b3 b2 b1 b0 vdda 0 serpa_tx
-Rl    rfout 0 50
+* leakage is nanoamperes under a carrier that moves microamperes through
+* device capacitances: tight tolerances keep the mean's error below 1 nA
+.options reltol=1e-5 abstol=1e-14
 
 .save i(vdda)
 .control

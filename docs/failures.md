@@ -34,10 +34,13 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
-| A1 | Code 15 gives -2.42 dBm at slow_cold (row: -2 dBm) and the drain swings 0.884 V at fast_hot (window: 0.87 V) | The unit current moves 2.10x from slow_cold to fast_hot against the plan's 1.7: the low-density diode's V_D drifts 140 mV over the corners (I_ref alone moves 1.78x) and the copy and replica chain adds 1.17x | Open: the bias law is being reworked (signoff/pending) |
+| A1 | Code 15 gave -2.42 dBm at slow_cold (row: -2 dBm) and the drain swung 0.884 V at fast_hot (window: 0.87 V) | The unit current moved 2.10x from slow_cold to fast_hot against the plan's 1.7: the low-density reference diode's V_D fell 140 mV towards fast_hot (I_ref alone moved 1.78x) and the copy and replica chain added 1.17x | A long diode at high density (2.5/8 um), whose V_D rises 90 mV towards fast_hot (0.60 to 0.69 V) and offsets part of the supply and poly terms; a protection device in the replica (A8). Code 15 now gives -1.02 dBm at slow_cold and the swing ratio is 1.71 |
 | A2 | The weak-inversion copy of I_ref ran 1.3 to 1.5x high, more at fast_hot | Its drain sat near 0.64 V while the diode's was at 0.23 V; a longer L did not help | A cascode on the copy, whose gate comes from a stacked-diode branch that holds the copy's drain at V_D (within 3%) |
 | A3 | A cascode gate taken from a tap on R_ref did not track over corners | The tap follows the resistor, not the diode | Dropped for the stacked-diode branch of A2 |
 | A4 | The 8-leg group line settled in 190 ns at tt | The 50 uA replica had to slew 3.5 pC into 5.33 pF | 0.62 of each line's decoupling waits at VDDA while its group is off and is shared onto the line as the group turns on; settling is now 40 to 83 ns |
-| A5 | pa_stress reads 1.79 V at tt and 2.20 V at fast_hot | The drain peaks at VDDA plus the swing and the protection device's bulk is at VSSA, so its drain-to-bulk junction exceeds 1.5 V; gate, drain and source pairs stay at 1.35 V or less | Open: an isolated p-well for the protection devices (signoff/pending) |
+| A5 | pa_stress reads 1.82 V at tt and 2.16 V at fast_hot | The drain peaks at VDDA plus the swing and the protection device's bulk is at VSSA, so its drain-to-bulk junction exceeds 1.5 V; gate, drain and source pairs stay at 1.35 V or less | Open: an isolated p-well for the protection devices (signoff/pending) |
 | A6 | ngspice control scripts misread | `>` inside `let` is output redirection; `meas avg` takes no expression; a `define` with parameters named like vectors clashes; a vector is lost at the next analysis | `gt` and `lt`; vectors built with `let` first; other parameter names; values carried in `set` variables |
+| A8 | The copy chain added 1.17x to the unit current's spread | The replica's cascode drain sat at vcas while each unit's sat below its protection device, 0.34 V at slow_cold | A 1/12 protection device, gate at VDDA, in the replica; the chain now adds 1.06x |
+| A9 | The copy cascode of A2 had no headroom once V_D was 0.6 V | It must hold its node above the PMOS mirror's gate | Removed; the copy is 8 um long instead (found by hand before simulation) |
+| A10 | Two design runs of one bench stopped with "another run is using" its folder | Runs of one configuration share a folder per bench | Each design run gets its own --out folder |
 | A7 | A design run of the steps bench started ten mismatch samples at once | `signoff sim` runs a row's samples too | `--samples 0` while designing |
