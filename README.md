@@ -30,7 +30,44 @@ transients through ngspice's d_cosim with Verilator (benches/logic.inc).
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below are the worst over the corners tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot
+(ff, 1.32 V, 85 C), from the sign-off run `signoff run signoff/serpa.toml` of commit 9f036e5 on a
+clean clone (2026-12-22, verdict SIGNOFF OPEN). Every analog figure is from the schematic with the
+kit's junction areas and estimated wire loads: serpa_pa is not drawn yet.
+
+| Row | Limit | Worst (corner) | Range over corners | Status |
+|---|---|---|---|---|
+| Pulse output power, code 15 | >= -2 dBm | -1.02 dBm (slow_cold) | -1.02 to 4.15 dBm | met |
+| Least code step, codes 1 to 15 | >= 0.2 dB | 0.50 dB (fast_hot) | 0.50 to 0.60 dB | met |
+| Least code step, ten mismatch samples at tt | >= 0.2 dB | 0.54 dB | 0.54 to 0.57 dB | met |
+| Pulse width, M = 2 | 158.3 to 175.0 ns | 167.9 ns (tt) | 167.4 to 167.9 ns | met |
+| Pulse width, M = 20 | 158.3 to 175.0 ns | 167.9 ns (tt) | 167.4 to 167.9 ns | met |
+| Average power, 3 Mb/s, 1010, code 15 | <= 2.2 mW | 1.43 mW (tt) | | met |
+| Average power ratio, 0.3 over 3 Mb/s (model) | <= 0.45 | | | not built (pending) |
+| Power-down current | <= 2 uA | 0.36 uA (fast_hot) | 0.0008 to 0.36 uA | met |
+| Wake-up, M = 20, both REF phases | <= 2 us | 0.83 us (tt) | 0.83 us | met |
+| Bit errors, whole circuit, 3 Mb/s | 0 | 0 | 0 at every corner | met |
+| Buffer loop phase margin | >= 45 deg | 75.4 deg (slow_cold) | 75.4 to 83.1 deg | met |
+| Buffer start-up | <= 1 us | 0.047 us (slow_cold) | 0.020 to 0.047 us | met |
+| Logic outputs unknown after reset (Icarus) | 0 | 0 | | met |
+| Model agreement at codes 1, 8, 15; logic bench; flow | | | | not built (pending) |
+| Drain efficiency, tt (stretch) | >= 35% | 35.1% | | met |
+| Code 1 to 15 span (stretch) | >= 20 dB | 23.1 dB (fast_hot) | 23.1 to 23.3 dB | met |
+
+The project's own rows guard the plan's budgets and the design review's findings.
+
+| Row | Limit | Worst (corner) | Status |
+|---|---|---|---|
+| Peak voltage across any two terminals of an array device | <= 1.5 V | 2.16 V (fast_hot) | missed (pending): drain-to-bulk junction of the protection device |
+| Code-15 drain swing, slow_cold | 0.41 to 0.66 V | 0.493 V | met |
+| Code-15 drain swing, fast_hot | <= 0.87 V | 0.845 V | met |
+| 8-leg group line settling, code 7 to 15 | <= 150 ns | 107 ns (slow_cold) | met |
+| First pulse after a code change against the next | <= 0.1 dB | 0.061 dB (slow_cold) | met |
+| Width of the first pulse after a code change | 158.3 to 175.0 ns | 167.9 ns (tt) | met |
+| Drain load at 922 MHz, tt | 120 to 150 ohm | 123.6 ohm | met |
+| Match resonance, tt | 903.6 to 940.4 MHz | 925.0 MHz | met |
+
+What is not met or not built yet is listed, with its reason, in signoff/pending.
 
 ## 3. Commands
 
