@@ -52,4 +52,4 @@ Each entry is a failure met while designing, with its cause and its fix.
 | M1 | The power-down current read -2 nA at slow_cold | The bench toggled en in power-down, and the 0.5 us window held one more rising edge than falling ones, so gate charge pumped into VDDA; in use the logic holds rz low in power-down | en is held low in the bench, and tolerances are tightened there; it now reads 0.8 nA at slow_cold |
 | M2 | The code-change bench found four of seven pulses | Pulses were found at half the strongest pulse, and code 7 is under half of code 15 | They are found at 20% of the strongest and each is then measured at half its own amplitude |
 | M3 | Two design runs of one bench at two corners wiped each other's folder | `signoff sim` empties a bench's folder when it starts | Each design run gets its own --out folder |
-| M4 | A transient of the whole macro took 7.4 minutes for 1.2 us | reltol=1e-4 and a carrier running from time 0 | Default reltol with Gear integration (widths and powers moved by under 0.05%), and a carrier that starts 184 ns before the first sample in benches that do not measure start-up |
+| M4 | A transient of the whole macro took 7.4 minutes for 1.2 us | reltol=1e-4 and a carrier running from time 0 | Default reltol with Gear integration (the M = 20 pulse width moved from 166.91 to 166.88 ns), and a carrier that starts 184 ns before the first sample in benches that do not measure start-up |
