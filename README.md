@@ -33,8 +33,8 @@ transients through ngspice's d_cosim with Verilator (benches/logic.inc).
 The figures below are the worst over the corners tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot
 (ff, 1.32 V, 85 C), from the sign-off run `signoff run signoff/serpa.toml` of commit 9f036e5 on a
 clean clone (2026-12-22, verdict SIGNOFF OPEN), repeated by .ci/run on commit 98ab3eb with the same
-figures. Every analog figure is from the schematic with the
-kit's junction areas and estimated wire loads: serpa_pa is not drawn yet.
+figures. Every analog figure is from the schematic with the kit's junction areas and estimated wire
+loads: serpa_pa is not drawn yet.
 
 | Row | Limit | Worst (corner) | Range over corners | Status |
 |---|---|---|---|---|
