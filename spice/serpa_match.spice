@@ -15,7 +15,7 @@ L1    vdda  coil  12.7n
 R1    coil  drain 3.68
 
 * pads and wires
-Xwd   drain vssa  cparasitic c=30f
-Xwo   out   vssa  cparasitic c=30f
+Xwd   drain vssa  cparasitic c=30f                              ; drain pad to the coil
+Xwo   out   vssa  cparasitic c=30f                              ; RFOUT pad
 
 .ends serpa_match

@@ -9,7 +9,7 @@
 Xpr   drain vdda  mid  vssa sg13_lv_nmos w=16u   l=0.13u ng=8   ; gate at VDDA, holds mid near 0.65 V
 Xcas  mid   line  src  vssa sg13_lv_nmos w=16u   l=0.2u  ng=12  ; 0.6 mA peak, 1.33 um fingers as replica
 Xsw   src   g     vssa vssa sg13_lv_nmos w=8u    l=0.13u ng=6   ; triode, about 50 mV at 0.6 mA
-Xwmid mid   vssa  cparasitic c=2f
+Xwmid mid   vssa  cparasitic c=2f                             ; stack link inside the unit
 .ends serpa_pa_unit
 
 * ------------------------------------------------------------------
@@ -21,24 +21,24 @@ Xwmid mid   vssa  cparasitic c=2f
 * short of vcas and lets the others overshoot, which the replica sinks fast.
 .subckt serpa_pa_line bit pdn line vcas vdda vssa
 .param wtg=1u wpd=0.5u sa=10u sb=10u
-Xnp1  enb   bit   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; NAND2(bit, pdn)
-Xnp2  enb   pdn   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u
-Xnn1  enb   bit   nx   vssa sg13_lv_nmos w=0.5u  l=0.13u
-Xnn2  nx    pdn   vssa vssa sg13_lv_nmos w=0.5u  l=0.13u
-Xip   en    enb   vdda vdda sg13_lv_pmos w=1u    l=0.13u
-Xin   en    enb   vssa vssa sg13_lv_nmos w=0.5u  l=0.13u
+Xnp1  enb   bit   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; NAND2(bit, pdn), static, small
+Xnp2  enb   pdn   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; static, small
+Xnn1  enb   bit   nx   vssa sg13_lv_nmos w=0.5u  l=0.13u         ; stack of two, static
+Xnn2  nx    pdn   vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; stack of two, static
+Xip   en    enb   vdda vdda sg13_lv_pmos w=1u    l=0.13u         ; drives the 4u pass gates of the 8-leg line
+Xin   en    enb   vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; equal edges with Xip
 
 * line to vcas, or to 0 when off
 Xtn   vcas  en    line vssa sg13_lv_nmos w={wtg} l=0.13u         ; pass, scaled to the group
-Xtp   vcas  enb   line vdda sg13_lv_pmos w={wtg} l=0.13u
-Xoff  line  enb   vssa vssa sg13_lv_nmos w={wpd} l=0.13u
+Xtp   vcas  enb   line vdda sg13_lv_pmos w={wtg} l=0.13u         ; passes vcas near the NMOS threshold
+Xoff  line  enb   vssa vssa sg13_lv_nmos w={wpd} l=0.13u         ; empties the line in well under 150 ns
 
 * decoupling, 0.38 fixed and 0.62 precharged
-Xca   line  vssa  cap_cmim w={sa}  l={sa}
-Xcb   cpk   vssa  cap_cmim w={sb}  l={sb}
+Xca   line  vssa  cap_cmim w={sa}  l={sa}                        ; RF ground of the cascode gates
+Xcb   cpk   vssa  cap_cmim w={sb}  l={sb}                        ; precharged share
 Xpk   cpk   en    vdda vdda sg13_lv_pmos w={wpd} l=0.13u         ; to VDDA when off
 Xsn   cpk   en    line vssa sg13_lv_nmos w={wtg} l=0.13u         ; onto the line when on
-Xsp   cpk   enb   line vdda sg13_lv_pmos w={wtg} l=0.13u
+Xsp   cpk   enb   line vdda sg13_lv_pmos w={wtg} l=0.13u         ; full transfer near VDDA
 .ends serpa_pa_line
 
 * ------------------------------------------------------------------
@@ -47,8 +47,8 @@ Xsp   cpk   enb   line vdda sg13_lv_pmos w={wtg} l=0.13u
 .subckt serpa_pa drain g b3 b2 b1 b0 pd vdda vssa
 
 * power-down inverter
-Xpdp  pdn   pd    vdda vdda sg13_lv_pmos w=0.5u  l=0.13u
-Xpdn  pdn   pd    vssa vssa sg13_lv_nmos w=0.3u  l=0.13u
+Xpdp  pdn   pd    vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; static, small
+Xpdn  pdn   pd    vssa vssa sg13_lv_nmos w=0.3u  l=0.13u         ; static, least size
 
 * reference, I_ref = (VDDA - V_D) / R_ref
 * V_D is a long diode at high density, just above its zero-temperature
@@ -71,7 +71,7 @@ Xrpr  vcas  vdda  rmid vssa sg13_lv_nmos w=1.333u l=0.13u ng=1   ; 1/12 of the p
 Xrcas rmid  vcas  rsrc vssa sg13_lv_nmos w=1.333u l=0.2u ng=1    ; one cascode finger
 Xrsw  rsrc  vdda  vssa vssa sg13_lv_nmos w=0.667u l=0.13u ng=1   ; switch on, as g high
 Xvoff vcas  pd    vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; vcas to 0 in PD
-Xwvc  vcas  vssa  cparasitic c=20f
+Xwvc  vcas  vssa  cparasitic c=20f                             ; vcas route to the four line switches
 
 * group lines, 10 pF split 8:4:2:1, switches scaled to the group
 Xl3   b3    pdn   line3 vcas vdda vssa serpa_pa_line wtg=4u   wpd=2u   sa=36.8u sb=46.9u ; 5.33 pF
@@ -101,9 +101,9 @@ Xdm0  vssa  vssa  vssa vssa vssa serpa_pa_unit
 Xdm1  vssa  vssa  vssa vssa vssa serpa_pa_unit
 
 * wire loads
-Xwdr  drain vssa  cparasitic c=20f
-Xwg   g     vssa  cparasitic c=20f
-Xwl3  line3 vssa  cparasitic c=10f
+Xwdr  drain vssa  cparasitic c=20f                             ; drain bus over 15 units
+Xwg   g     vssa  cparasitic c=20f                             ; gate bus over 15 units
+Xwl3  line3 vssa  cparasitic c=10f                             ; line wires, by group span
 Xwl2  line2 vssa  cparasitic c=6f
 Xwl1  line1 vssa  cparasitic c=4f
 Xwl0  line0 vssa  cparasitic c=3f

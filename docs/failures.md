@@ -1,6 +1,8 @@
 # Serpa design failures
 
-Each entry is a failure met while designing, with its cause and its fix.
+Each entry is a failure met while designing, with its cause and its fix. Figures in this record
+come from design runs on the schematic, `signoff sim signoff/serpa.toml BENCH --corner C` with the
+bench and corner named in the entry (2026-12-22); the signed figures are in README.md, section 2.
 
 ## 1. Carrier buffer and pre-driver
 
