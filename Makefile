@@ -5,8 +5,9 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 BENCH    ?= tx
+JOBS     ?= 2
 
-.PHONY: all tx sim test test-meas lock-copy signoff clean
+.PHONY: all tx sim test test-meas lock-copy signoff crossings clean
 
 # whole circuit at typical is the main job
 all: tx
@@ -30,6 +31,10 @@ signoff: cosim
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# block benches at the crossings, outside CI; the table is committed
+crossings: cosim
+	tclsh crossings/run.tcl doc/crossings.md $(JOBS)
 
 lock-copy:
 	rsync -rl --exclude pending ../shared/lock/ .
