@@ -18,6 +18,7 @@ sim: cosim
 	$(SIGNOFF) sim signoff/serpa.toml $(BENCH) --corner $(CORNER)
 
 include mk/logic.mk
+include mk/layout.mk
 
 # ---- tests --------------------------------------------------------------
 test: test-meas logic-test signoff
@@ -25,7 +26,7 @@ test: test-meas logic-test signoff
 test-meas:
 	tclsh tests/meas/run.tcl
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

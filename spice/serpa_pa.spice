@@ -9,7 +9,6 @@
 Xpr   drain vdda  mid  vssa sg13_lv_nmos w=16u   l=0.13u ng=8   ; gate at VDDA, holds mid near 0.65 V
 Xcas  mid   line  src  vssa sg13_lv_nmos w=16u   l=0.2u  ng=12  ; 0.6 mA peak, 1.33 um fingers as replica
 Xsw   src   g     vssa vssa sg13_lv_nmos w=8u    l=0.13u ng=6   ; triode, about 50 mV at 0.6 mA
-Xwmid mid   vssa  cparasitic c=2f                             ; stack link inside the unit
 .ends serpa_pa_unit
 
 * ------------------------------------------------------------------
@@ -65,13 +64,12 @@ Xpdi  pg    pg    vdda vdda sg13_lv_pmos w=8u    l=1u    ng=2    ; 10 uA diode
 Xpout vcas  pg    vdda vdda sg13_lv_pmos w=40u   l=1u    ng=10   ; 5x, 50 uA into replica
 Xpgu  pg    pdn   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; mirror off in PD
 
-* replica of one unit, 1/12 of its fingers, protection device included
+* replica of one unit, about 1/4 of its fingers, protection device included
 * so that its cascode sees about the unit's mid voltage at every corner
-Xrpr  vcas  vdda  rmid vssa sg13_lv_nmos w=1.333u l=0.13u ng=1   ; 1/12 of the protection device
-Xrcas rmid  vcas  rsrc vssa sg13_lv_nmos w=1.333u l=0.2u ng=1    ; one cascode finger
-Xrsw  rsrc  vdda  vssa vssa sg13_lv_nmos w=0.667u l=0.13u ng=1   ; switch on, as g high
+Xrpr  vcas  vdda  rmid vssa sg13_lv_nmos w=4u    l=0.13u ng=2   ; 1/4 of the protection device
+Xrcas rmid  vcas  rsrc vssa sg13_lv_nmos w=4u    l=0.2u  ng=3   ; three cascode fingers
+Xrsw  rsrc  vdda  vssa vssa sg13_lv_nmos w=2u    l=0.13u ng=2   ; switch on, as g high
 Xvoff vcas  pd    vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; vcas to 0 in PD
-Xwvc  vcas  vssa  cparasitic c=20f                             ; vcas route to the four line switches
 
 * group lines, 10 pF split 8:4:2:1, switches scaled to the group
 Xl3   b3    pdn   line3 vcas vdda vssa serpa_pa_line wtg=4u   wpd=2u   sa=36.8u sb=46.9u ; 5.33 pF
@@ -99,13 +97,5 @@ Xu14  drain g line0 vdda vssa serpa_pa_unit
 * end dummies, every terminal at vssa
 Xdm0  vssa  vssa  vssa vssa vssa serpa_pa_unit
 Xdm1  vssa  vssa  vssa vssa vssa serpa_pa_unit
-
-* wire loads
-Xwdr  drain vssa  cparasitic c=20f                             ; drain bus over 15 units
-Xwg   g     vssa  cparasitic c=20f                             ; gate bus over 15 units
-Xwl3  line3 vssa  cparasitic c=10f                             ; line wires, by group span
-Xwl2  line2 vssa  cparasitic c=6f
-Xwl1  line1 vssa  cparasitic c=4f
-Xwl0  line0 vssa  cparasitic c=3f
 
 .ends serpa_pa

@@ -1,0 +1,23 @@
+# ------------------------------------------------------------------
+# layout.mk  serpa_pa drawn by Magic, GDS and picture
+# ------------------------------------------------------------------
+LAYOUT_DIR  ?= build/layout
+MAGIC_RC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE  ?= python3
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_DIR)/serpa_pa.gds
+
+$(LAYOUT_DIR)/serpa_pa_magic.gds: layout/serpa_pa.tcl
+	mkdir -p $(LAYOUT_DIR)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/serpa_pa.tcl \
+	    < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	grep "ground_drop_mv" $(LAYOUT_DIR)/magic.log
+	test -f $@
+
+$(LAYOUT_DIR)/serpa_pa.gds: $(LAYOUT_DIR)/serpa_pa_magic.gds layout/extblock.py
+	$(PYTHON_EXE) layout/extblock.py $< $@
+
+layout-png: $(LAYOUT_DIR)/serpa_pa.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< doc/serpa_pa_layout.png
