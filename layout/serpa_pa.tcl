@@ -338,7 +338,6 @@ proc rise {x y0 net} {
 }
 
 set cursor 14.0
-set nwell_x0 {}
 
 # one device: kind, size key or {w l nf}, nets of drain, gate, source
 proc place {kind dims drain gate source} {
@@ -393,45 +392,24 @@ proc tap {net} {
     set cursor [expr {$x0 + 1.9}]
 }
 
-# ---- NMOS side ---------------------------------------------------------------
-tap vssa
-place sg13_lv_nmos pdn  pdn  pd   vssa
-place sg13_lv_nmos voff vcas pd   vssa
-
-# reference diode and its copy between dummies
-set cursor [expr {$cursor + 0.5}]
-place sg13_lv_nmos dio  vssa vssa vssa
-place sg13_lv_nmos dio  vd   vd   vssa
-place sg13_lv_nmos cpy  pg   vd   vssa
-place sg13_lv_nmos dio  vssa vssa vssa
-tap vssa
-
-# R_ref in series segments, ends at the top
-set cursor [expr {$cursor + 0.8}]
-set segment_l [expr {double($ref_l) / $ref_segments}]
-set height [expr {$segment_l + 0.86}]
-set top [expr {$device_top - 0.15}]
-set bottom [expr {$device_top - $height + 0.15}]
-for {set i 0} {$i < $ref_segments} {incr i} {
-    set x [expr {$cursor + $i * 2.0}]
-    box [snap $x]um [snap [expr {$device_top - $height}]]um [snap $x]um [snap [expr {$device_top - $height}]]um
-    magic::gencell sg13g2::rppd ref$i w $ref_w l $segment_l bar 0 guard 0 doports 0
-    set x [expr {$x + $ref_w / 2.0}]
-    if {$i == 0} {
-        rise $x $top rtop
-    } elseif {$i == $ref_segments - 1} {
-        rise $x $top vd
-    }
-    if {$i < $ref_segments - 1} {
-        set y [expr {$i % 2 ? $top : $bottom}]
-        rect m2 [expr {$x - 0.18}] [expr {$y - 0.15}] [expr {$x + 2.18}] [expr {$y + 0.15}]
+# each line's switch sits above its two MIMs; the bias fills the gaps
+set x 14.0
+foreach k {3 2 1 0} {
+    set mim_x($k) $x
+    foreach side [lrange $line($k) 2 3] {
+        set x [expr {$x + $side + 1.2 + 2.0}]
     }
 }
-set cursor [expr {$cursor + $ref_segments * 2.0 + 0.5}]
-tap vssa
+set mim_right $x
 
-# line switches: device type, size, drain, gate, source; the size is
-# a key of the size table, or the line's pass or pull-down width
+proc well {x0 x1} {
+    global device_top
+    rect nwell $x0 [expr {$device_top - 6.0}] $x1 [expr {$device_top - 0.06}]
+}
+
+# ---- line switches -------------------------------------------------------------
+# device type, size, drain, gate, source; the size is a key of the size
+# table, or the line's pass or pull-down width
 set line_devices {
     nmos inv_n  enb  bit  nx
     nmos inv_n  nx   pdn  vssa
@@ -446,11 +424,17 @@ set line_devices {
     pmos pull   cpk  en   vdda
     pmos pass   cpk  enb  line
 }
-proc line_switches {type tap_net} {
-    global line line_devices
-    foreach k {3 2 1 0} {
-        lassign $line($k) pass pull
-        set names [list bit b$k enb enb$k nx nx$k en en$k line line$k cpk cpk$k]
+proc line_switch {k} {
+    global line line_devices cursor mim_x
+    set cursor [expr {max($cursor, $mim_x($k) + 1.0)}]
+    lassign $line($k) pass pull
+    set names [list bit b$k enb enb$k nx nx$k en en$k line line$k cpk cpk$k]
+    foreach type {nmos pmos} tap_net {vssa vdda} {
+        if {$type eq "pmos"} {
+            set cursor [expr {$cursor + 2.0}]
+            set well_x0 [expr {$cursor - 1.0}]
+        }
+        tap $tap_net
         foreach {kind dims drain gate source} $line_devices {
             if {$kind ne $type} continue
             if {$dims eq "pass"} {set dims [list $pass 0.13 1]}
@@ -460,31 +444,82 @@ proc line_switches {type tap_net} {
         }
         tap $tap_net
     }
+    well $well_x0 [expr {$cursor - 0.2}]
+    set cursor [expr {$cursor + 2.0}]
 }
-line_switches nmos vssa
 
-# ---- PMOS side, one well -----------------------------------------------------
-set cursor [expr {$cursor + 2.0}]
-set nwell_x0 [expr {$cursor - 1.0}]
-tap vdda
-place sg13_lv_pmos pdp  pdn  pd   vdda
-place sg13_lv_pmos pds  rtop pd   vdda
-place sg13_lv_pmos pgu  pg   pdn  vdda
+# ---- bias, NMOS ----------------------------------------------------------------
+proc bias_nmos {} {
+    global cursor device_top ref_l ref_w ref_segments
+    tap vssa
+    place sg13_lv_nmos pdn  pdn  pd   vssa
+    place sg13_lv_nmos voff vcas pd   vssa
 
-# mirror: half the output each side of the diode, dummies at the ends
-lassign $size(pout) pout_w pout_l pout_nf
-set half_out [list [expr {$pout_w / 2.0}] $pout_l [expr {$pout_nf / 2}]]
-set mirror_dummy [list [expr {$pout_w / $pout_nf}] $pout_l 1]
-place sg13_lv_pmos $mirror_dummy vdda vdda vdda
-place sg13_lv_pmos $half_out     vcas pg   vdda
-place sg13_lv_pmos pdi           pg   pg   vdda
-place sg13_lv_pmos $half_out     vcas pg   vdda
-place sg13_lv_pmos $mirror_dummy vdda vdda vdda
-tap vdda
+    # reference diode and its copy between dummies
+    set cursor [expr {$cursor + 0.5}]
+    place sg13_lv_nmos dio  vssa vssa vssa
+    place sg13_lv_nmos dio  vd   vd   vssa
+    place sg13_lv_nmos cpy  pg   vd   vssa
+    place sg13_lv_nmos dio  vssa vssa vssa
+    tap vssa
 
-line_switches pmos vdda
+    # R_ref in series segments, both ends at the top
+    set cursor [expr {$cursor + 0.8}]
+    set segment_l [expr {double($ref_l) / $ref_segments}]
+    set height [expr {$segment_l + 0.86}]
+    set top [expr {$device_top - 0.15}]
+    set bottom [expr {$device_top - $height + 0.15}]
+    for {set i 0} {$i < $ref_segments} {incr i} {
+        set x [expr {$cursor + $i * 2.0}]
+        set y [expr {$device_top - $height}]
+        box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+        magic::gencell sg13g2::rppd ref$i w $ref_w l $segment_l bar 0 guard 0 doports 0
+        set x [expr {$x + $ref_w / 2.0}]
+        if {$i == 0} {
+            rise $x $top rtop
+        } elseif {$i == $ref_segments - 1} {
+            rise $x $top vd
+        }
+        if {$i < $ref_segments - 1} {
+            set y [expr {$i % 2 ? $top : $bottom}]
+            rect m2 [expr {$x - 0.18}] [expr {$y - 0.15}] [expr {$x + 2.18}] [expr {$y + 0.15}]
+        }
+    }
+    set cursor [expr {$cursor + $ref_segments * 2.0 + 0.5}]
+    tap vssa
+    set cursor [expr {$cursor + 2.0}]
+}
+
+# ---- bias, PMOS ----------------------------------------------------------------
+proc bias_pmos {} {
+    global cursor size
+    set well_x0 [expr {$cursor - 1.0}]
+    tap vdda
+    place sg13_lv_pmos pdp  pdn  pd   vdda
+    place sg13_lv_pmos pds  rtop pd   vdda
+    place sg13_lv_pmos pgu  pg   pdn  vdda
+
+    # mirror: half the output each side of the diode, dummies at the ends
+    lassign $size(pout) pout_w pout_l pout_nf
+    set half_out [list [expr {$pout_w / 2.0}] $pout_l [expr {$pout_nf / 2}]]
+    set mirror_dummy [list [expr {$pout_w / $pout_nf}] $pout_l 1]
+    place sg13_lv_pmos $mirror_dummy vdda vdda vdda
+    place sg13_lv_pmos $half_out     vcas pg   vdda
+    place sg13_lv_pmos pdi           pg   pg   vdda
+    place sg13_lv_pmos $half_out     vcas pg   vdda
+    place sg13_lv_pmos $mirror_dummy vdda vdda vdda
+    tap vdda
+    well $well_x0 [expr {$cursor - 0.2}]
+    set cursor [expr {$cursor + 2.0}]
+}
+
+line_switch 3
+bias_nmos
+line_switch 2
+bias_pmos
+line_switch 1
+line_switch 0
 set periphery_right $cursor
-rect nwell $nwell_x0 [expr {$device_top - 6.0}] [expr {$cursor - 0.2}] [expr {$device_top - 0.06}]
 
 # ======================================================================
 # Group-line decoupling
@@ -493,9 +528,9 @@ rect nwell $nwell_x0 [expr {$device_top - 6.0}] [expr {$cursor - 0.2}] [expr {$d
 # group. Bottom plates (metal 5) go to VSSA; top plates leave on top
 # metal 1 and drop on metal 4 to their tracks.
 set mim_top [expr {$device_top - $ref_l / $ref_segments - 4.9}]
-set cursor 14.0
 set drops {}
 foreach k {3 2 1 0} {
+    set cursor $mim_x($k)
     lassign $line($k) pass pull fixed shared
     foreach side [list $fixed $shared] net [list line$k cpk$k] {
         set plate [expr {$side + 1.2}]
@@ -526,7 +561,6 @@ foreach drop $drops {
     rect m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$track + 0.3}]
     rect via3 [expr {$x - 0.1}] [expr {$track - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.1}]
 }
-set mim_right $cursor
 
 # ======================================================================
 # Tracks, links to the array, ports
