@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------
 # serpa_pa.tcl  output array, line switches and bias, drawn
 # ----------------------------------------------------------------------
-# magic -dnull -noconsole -rcfile $PDK_ROOT/.../ihp-sg13g2.magicrc layout/serpa_pa.tcl
-# Writes build/layout/serpa_pa_magic.gds. Coordinates are in um.
+# Run by `make layout`, which writes build/layout/serpa_pa.gds. All
+# coordinates are in um.
 
 # ---- device sizes ------------------------------------------------------
 # total width, length, fingers, as in spice/serpa_pa.spice
@@ -196,6 +196,8 @@ rect via2 [expr {$bus_left + 0.2}] [expr {$sb0 + 1.2}] \
 # switch, cascode and protection device stacked on one centre line.
 set unit_count 0
 set column 0
+# first schematic leg of each group, less one
+array set next_leg {A -1 B 7 C 11 E 13}
 set columns {}
 foreach kind $row {
     set x [expr {$array_x + $column * $column_width}]
@@ -231,6 +233,16 @@ foreach kind $row {
         rect m3 $bar_x0 $y0 $bar_x1 $y1
         rect via2 [expr {$bar_x0 + 0.1}] [expr {$y0 + 0.1}] \
             [expr {$bar_x1 - 0.1}] [expr {$y1 - 0.1}]
+    }
+
+    # schematic names of a leg's inner nets, which the benches probe
+    if {$kind in {A B C E}} {
+        set leg [incr next_leg($kind)]
+        foreach net {mid src} bar [list $mid_bar $src_bar] {
+            box [snap [expr {$bar_x0 + 0.05}]]um [snap [expr {[lindex $bar 0] + 0.3}]]um \
+                [snap [expr {$bar_x0 + 0.05}]]um [snap [expr {[lindex $bar 0] + 0.3}]]um
+            label xu${leg}_$net c m3
+        }
     }
 
     # straps: drains up, sources down

@@ -1,0 +1,116 @@
+# serpa_pa layout
+
+serpa_pa, the output array with its cascode switches, group-line switches, line decoupling and
+bias mirror, is drawn by layout/serpa_pa.tcl from the IHP SG13G2 device generators of Magic. The
+script places every device, draws the straps and buses, labels the ports and writes the GDS;
+layout/extblock.py then adds the EXTBlock layer over the rppd bodies, which Magic leaves out.
+`make layout` builds build/layout/serpa_pa.gds (never committed), and `make layout-png` draws
+doc/serpa_pa_layout.png from it. The device sizes sit in one table at the top of the script and
+equal those of spice/serpa_pa.spice.
+
+![serpa_pa layout](serpa_pa_layout.png)
+
+## 1. Floorplan
+
+The cell is 253.5 um by 131.6 um (33,365 um2). It is built in three bands, from the top:
+
+| Band | Contents | Height |
+|---|---|---|
+| Array | drain bus, 18 columns of 11 um (15 legs, the replica, 2 dummies), source bus, 7 gate buses | 36 um |
+| Switches and bias | one row of devices under a channel of 32 metal-3 tracks, one a net | 48 um |
+| Decoupling | the eight line MIMs, each line's pair under its own switch | 48 um |
+
+Each array column stacks the switch, the code cascode and the protection device on one centre
+line. Sources run down and drains up on metal 2 into metal-2 and metal-3 bars between the devices
+(the nets src and mid). The gates leave on metal 1 into a 3 um margin at the column's left, and
+drop on metal 4 to their buses, which run under the source bus. The column order is
+
+    D A B A C A B A E R A B A C A B A D
+
+with A the 8-leg group (line3), B the 4-leg group (line2), C the 2-leg group (line1), E the single
+leg (line0), R the replica and D a dummy. The inner nets of each leg carry its schematic name
+(xu0_mid, xu0_src and so on) as a label, so that the benches' probes find them in the extracted
+netlist.
+
+The ports are labelled in the top cell as follows.
+
+| Port | Layer | Place |
+|---|---|---|
+| drain | TopMetal2 | drain bus, array centre, for the off-core coil |
+| g | Metal5 | g bus, left end |
+| vdda | Metal5 | vdda bus, left end |
+| vssa | Metal5 | source bus, array centre |
+| b3, b2, b1, b0, pd | Metal3 | their tracks, left end |
+
+## 2. Matching
+
+Every group's legs are placed symmetrically about the row's centre: the centroid of A, B and C is
+exactly the centre (column 8.5), and E and R stand on either side of it, E at column 8 and R at
+column 9. A linear gradient along the row therefore cancels in every code. The dummies give the
+end legs the same neighbours as the inner ones; their devices are wired as in the schematic, every
+terminal at VSSA but the inner mid and src nets.
+
+The replica (Xrpr, Xrcas, Xrsw: 4/0.13 um in 2 fingers, 4/0.2 um in 3 fingers, 2/0.13 um in 2
+fingers) is drawn in a column of its own beside E, with the unit's finger widths (1.33 um for the
+cascode), so it runs at the unit's current density. Its switch sources drop into the source bus at
+the centre, beside the vssa port.
+
+The PMOS mirror is common-centroid: Xpout is split into two halves of five fingers on either side
+of Xpdi's two fingers, with a dummy finger at each end. The reference diode Xdio and its copy Xcpy
+(single fingers, 2.5/8 um) stand side by side between two dummies of the same size; a single
+finger each leaves no room to interdigitate them. R_ref (Xref) is six series rppd segments of
+0.5/18 um, drawn with 'bar 0'. Every dummy has all its terminals on one supply, so LVS drops it.
+
+## 3. Buses
+
+The drain and source buses are sized for the code-15 peak at fast_hot, about 11 mA, by the current
+densities of the SG13G2 Process Specification, section 2.15 (11 years at 105 C).
+
+| Bus | Layers | Width | Limit of one layer | Peak |
+|---|---|---|---|---|
+| drain | Metal4, Metal5, TopMetal1, TopMetal2 | 8 um | 16 mA (Metal4) | 11 mA |
+| source | Metal2, Metal3, Metal5, with Metal4 between the margins | 6 um | 12 mA (Metal2) | 11 mA |
+
+Each layer alone carries the peak. A leg reaches the drain bus through a 7 um by 0.8 um Via3 array
+of 34 cuts (13.6 mA at 0.4 mA a cut, against 0.73 mA) and its five Metal2 drain straps (0.6 mA each at
+0.2 um). The switch sources join the source bus on Metal2 itself, with no via in between.
+
+## 4. Ground return
+
+The worst drop between the replica's source and any leg's switch source at the code-15 peak is
+1.22 mV, against 3 mV (design review R11). The script computes it on every build from the drawn
+straps and prints it as ground_drop_mv. The figure below is from `make layout` on 2026-12-23.
+
+| Quantity | Value |
+|---|---|
+| Peak current, code 15 | 11 mA, 0.733 mA a leg |
+| Source bus | Metal2, Metal3 and Metal5 in parallel, 6 um: 0.0049 ohm/um |
+| A leg's source straps | three Metal2 straps of 0.2 um by 1.08 um in parallel: 0.158 ohm |
+| Worst drop, replica to leg | 1.22 mV (an end leg) |
+
+Each layer's sheet resistance is the target of the Process Specification, section 2.13 (88
+mohm/sq for Metal2 to Metal5). The current of every leg enters the bus at its column and leaves at
+the vssa port at the array's centre; the drop at a leg is the sum, over the bus between it and
+the centre, of the bus resistance times the current of the legs beyond. The leg's own straps add
+its current times 0.158 ohm. Metal4, which is cut at each column margin, is left out, and the via
+arrays between the layers (thousands of cuts) are taken as ideal, so the figure is high rather
+than low. At the maximum sheet resistance (103 mohm/sq) the drop is 1.43 mV. The contacts and Via1
+cuts inside each device are part of the device and are not counted.
+
+## 5. Checks
+
+The layout is signed off by `signoff run signoff/pa_core.toml -j 2` (kind analog, corners tt,
+slow_cold and fast_hot). Its results on 2026-12-23 are listed below.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout decks | no violation |
+| LVS, Magic and netgen | match: 129 devices, 70 nets, sizes within 1% |
+| Extraction | capacitance, build/extracted/serpa_pa.spice |
+| group_weights_extracted (max 2%) | 0.0068% at tt, 0.00004% at slow_cold, 0.35% at fast_hot |
+| Fault layout_line_swap | caught by LVS |
+
+The planted fault tests/faults/layout_line_swap.patch ties the cascode gate of the first A leg
+right of the replica to line2, so that the groups draw 7 and 5 legs; LVS reports line3 and line2
+unmatched. serpa_pa's cell in signoff/serpa.toml names the same GDS, so every bench there simulates
+the extracted array (`--schematic` runs the schematic for comparison).
