@@ -79,7 +79,7 @@ of 34 cuts (13.6 mA at 0.4 mA a cut, against 0.73 mA) and its five Metal2 drain 
 
 The worst drop between the replica's source and any leg's switch source at the code-15 peak is
 1.22 mV, against 3 mV (design review R11). The script computes it on every build from the drawn
-straps and prints it as ground_drop_mv. The figure below is from `make layout` on 2026-12-23.
+straps and prints it as ground_drop_mv. The figures below are from `make layout` at commit 3f5f1c4.
 
 | Quantity | Value |
 |---|---|
@@ -100,7 +100,7 @@ cuts inside each device are part of the device and are not counted.
 ## 5. Checks
 
 The layout is signed off by `signoff run signoff/pa_core.toml -j 2` (kind analog, corners tt,
-slow_cold and fast_hot). Its results on 2026-12-23 are listed below.
+slow_cold and fast_hot). Its results at commit 3f5f1c4 (verdict SIGNOFF PASS) are listed below.
 
 | Check | Result |
 |---|---|
@@ -114,3 +114,22 @@ The planted fault tests/faults/layout_line_swap.patch ties the cascode gate of t
 right of the replica to line2, so that the groups draw 7 and 5 legs; LVS reports line3 and line2
 unmatched. serpa_pa's cell in signoff/serpa.toml names the same GDS, so every bench there simulates
 the extracted array (`--schematic` runs the schematic for comparison).
+
+The extracted array was resimulated in the macro at tt against its schematic, with the replica at
+its new size and the mirror unchanged (both at commit 3f5f1c4).
+
+| Run | Extracted | Schematic |
+|---|---|---|
+| pulse: pout_dbm, code 15 | -7.106 dBm | -7.093 dBm |
+| pulse: drain_eff_pct | 11.40% | 11.47% |
+| pulse: p_vdda_mw | 2.475 mW | 2.325 mW |
+| pulse: stress_v | 1.410 V | 1.416 V |
+| weights: i_leg_ma, weight_err_pct | 0.2166 mA, 0.0068% | 0.2185 mA, 0.0068% |
+
+The weights figures are from `signoff sim signoff/serpa.toml weights --corner tt` (with
+`--schematic` for the right column). The pulse bench probes each leg's mid and src through
+serpa_tx (xtx.xpa.xu0.mid), a path that signoff does not rename to the extracted netlist's xu0_mid,
+so its extracted run used a copy of benches/pulse.sp with those names written flat; the schematic
+column is `signoff sim signoff/serpa.toml pulse --corner tt --schematic`. The code-15 power is low
+in both because the replica now draws a quarter of a unit's width from the same 50 uA, so each
+leg runs at about a third of its former current until the mirror is rescaled.
