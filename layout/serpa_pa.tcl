@@ -22,7 +22,8 @@ array set size {
     pout    {40     1     10}
     pgu     {0.5    0.13  1}
     voff    {0.5    0.13  1}
-    gate    {0.5    0.13  1}
+    nand_p  {0.5    0.13  1}
+    nand_n  {0.5    0.13  1}
     inv_p   {1      0.13  1}
     inv_n   {0.5    0.13  1}
 }
@@ -68,10 +69,9 @@ set track_pitch  0.7
 set device_top   -25.0
 
 # ---- kit rules used here ---------------------------------------------------
-# sheet resistance (ohm/sq) and via resistance (ohm/cut), targets of the
-# SG13G2 Process Specification, section 2.13 and 2.14
-array set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011}
-set via_ohm      9.0
+# sheet resistance (ohm/sq), targets of the SG13G2 Process
+# Specification, section 2.13
+array set sheet {m2 0.088 m3 0.088 m5 0.088}
 
 # ---- drawing helpers -----------------------------------------------------
 proc snap {value} {
@@ -302,7 +302,7 @@ foreach kind $row {
             rect via4 [expr {$drop - 0.1}] [expr {$y1 - 0.1}] [expr {$drop + 0.1}] [expr {$y1 + 0.1}]
         }
     }
-    lappend columns [list $kind $x $lower]
+    lappend columns [list $kind $x]
     incr column
 }
 
@@ -310,8 +310,8 @@ foreach kind $row {
 # Sized for the code-15 peak at fast_hot (11 mA) by the SG13G2 Process
 # Specification, section 2.15: 2 mA/um on metal 2 to 5, 15 and 16 mA/um
 # on the top metals, 0.4 mA a via. An 8 um bus carries 16 mA on one
-# thin metal alone, and every column lands on it through a 7 x 1 um via
-# array (about 20 cuts, 0.7 mA).
+# thin metal alone, and every leg lands on it through a 7 x 0.8 um Via3
+# array of 34 cuts (13.6 mA against the leg's 0.73 mA).
 lassign $drain_bus db0 db1
 set drain_x0 [expr {$array_x + 3.0}]
 set drain_x1 [expr {$array_right - 0.5}]
@@ -423,14 +423,14 @@ proc well {x0 x1} {
 # device type, size, drain, gate, source; the size is a key of the size
 # table, or the line's pass or pull-down width
 set line_devices {
-    nmos inv_n  enb  bit  nx
-    nmos inv_n  nx   pdn  vssa
+    nmos nand_n enb  bit  nx
+    nmos nand_n nx   pdn  vssa
     nmos inv_n  en   enb  vssa
     nmos pass   vcas en   line
     nmos pull   line enb  vssa
     nmos pass   cpk  en   line
-    pmos gate   enb  bit  vdda
-    pmos gate   enb  pdn  vdda
+    pmos nand_p enb  bit  vdda
+    pmos nand_p enb  pdn  vdda
     pmos inv_p  en   enb  vdda
     pmos pass   vcas enb  line
     pmos pull   cpk  en   vdda
