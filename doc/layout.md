@@ -59,7 +59,8 @@ The PMOS mirror is common-centroid: Xpout is split into two halves of five finge
 of Xpdi's two fingers, with a dummy finger at each end. The reference diode Xdio and its copy Xcpy
 (single fingers, 2.5/8 um) stand side by side between two dummies of the same size; a single
 finger each leaves no room to interdigitate them. R_ref (Xref) is six series rppd segments of
-0.5/18 um, drawn with 'bar 0'. Every dummy has all its terminals on one supply, so LVS drops it.
+0.5/18 um, drawn with 'bar 0'. The mirror's and the diodes' dummies have all their terminals on
+one supply, so LVS drops them.
 
 ## 3. Buses
 
@@ -79,7 +80,7 @@ of 34 cuts (13.6 mA at 0.4 mA a cut, against 0.73 mA) and its five Metal2 drain 
 
 The worst drop between the replica's source and any leg's switch source at the code-15 peak is
 1.22 mV, against 3 mV (design review R11). The script computes it on every build from the drawn
-straps and prints it as ground_drop_mv. The figures below are from `make layout` at commit 3f5f1c4.
+straps and prints it as ground_drop_mv. The figures below are from `make layout` at commit 109b7c0.
 
 | Quantity | Value |
 |---|---|
@@ -100,7 +101,7 @@ cuts inside each device are part of the device and are not counted.
 ## 5. Checks
 
 The layout is signed off by `signoff run signoff/pa_core.toml -j 2` (kind analog, corners tt,
-slow_cold and fast_hot). Its results at commit 3f5f1c4 (verdict SIGNOFF PASS) are listed below.
+slow_cold and fast_hot). Its results at commit 109b7c0 (verdict SIGNOFF PASS) are listed below.
 
 | Check | Result |
 |---|---|
