@@ -2,7 +2,7 @@
 
 serpa_pa, the output array with its cascode switches, group-line switches, line decoupling and
 bias mirror, is drawn by layout/serpa_pa.tcl from the IHP SG13G2 device generators of Magic. The
-script places every device, draws the straps and buses, labels the ports and writes the GDS;
+script places every device, draws the straps and buses, labels the ports and writes the GDS.
 layout/extblock.py then adds the EXTBlock layer over the rppd bodies, which Magic leaves out.
 `make layout` builds build/layout/serpa_pa.gds (never committed), and `make layout-png` draws
 doc/serpa_pa_layout.png from it. The device sizes sit in one table at the top of the script and
@@ -47,7 +47,7 @@ The ports are labelled in the top cell as follows.
 Every group's legs are placed symmetrically about the row's centre: the centroid of A, B and C is
 exactly the centre (column 8.5), and E and R stand on either side of it, E at column 8 and R at
 column 9. A linear gradient along the row therefore cancels in every code. The dummies give the
-end legs the same neighbours as the inner ones; their devices are wired as in the schematic, every
+end legs the same neighbours as the inner ones. Their devices are wired as in the schematic, every
 terminal at VSSA but the inner mid and src nets.
 
 The replica (Xrpr, Xrcas, Xrsw: 4/0.13 um in 2 fingers, 4/0.2 um in 3 fingers, 2/0.13 um in 2
@@ -57,8 +57,8 @@ the centre, beside the vssa port.
 
 The PMOS mirror is common-centroid: Xpout is split into two halves of five fingers on either side
 of Xpdi's two fingers, with a dummy finger at each end. The reference diode Xdio and its copy Xcpy
-(single fingers, 2.5/8 um) stand side by side between two dummies of the same size; a single
-finger each leaves no room to interdigitate them. R_ref (Xref) is six series rppd segments of
+(single fingers, 2.5/8 um) stand side by side between two dummies of the same size. With a single
+finger each, they cannot be interdigitated. R_ref (Xref) is six series rppd segments of
 0.5/18 um, drawn with 'bar 0'. The mirror's and the diodes' dummies have all their terminals on
 one supply, so LVS drops them.
 
@@ -91,11 +91,11 @@ straps and prints it as ground_drop_mv. The figures below are from `make layout`
 
 Each layer's sheet resistance is the target of the Process Specification, section 2.13 (88
 mohm/sq for Metal2 to Metal5). The current of every leg enters the bus at its column and leaves at
-the vssa port at the array's centre; the drop at a leg is the sum, over the bus between it and
+the vssa port at the array's centre. The drop at a leg is the sum, over the bus between it and
 the centre, of the bus resistance times the current of the legs beyond. The leg's own straps add
-its current times 0.158 ohm. Metal4, which is cut at each column margin, is left out, and the via
-arrays between the layers (thousands of cuts) are taken as ideal, so the figure is high rather
-than low. At the maximum sheet resistance (103 mohm/sq) the drop is 1.43 mV. The contacts and Via1
+its current times 0.158 ohm. Metal4, which is cut at each column margin, is left out, which makes
+the figure high. The via arrays that tie the layers together (thousands of cuts) are taken as
+ideal. At the maximum sheet resistance (103 mohm/sq) the drop is 1.43 mV. The contacts and Via1
 cuts inside each device are part of the device and are not counted.
 
 ## 5. Checks
@@ -112,7 +112,7 @@ slow_cold and fast_hot). Its results at commit 109b7c0 (verdict SIGNOFF PASS) ar
 | Fault layout_line_swap | caught by LVS |
 
 The planted fault tests/faults/layout_line_swap.patch ties the cascode gate of the first A leg
-right of the replica to line2, so that the groups draw 7 and 5 legs; LVS reports line3 and line2
+right of the replica to line2, so that the groups draw 7 and 5 legs, and LVS reports line3 and line2
 unmatched. serpa_pa's cell in signoff/serpa.toml names the same GDS, so every bench there simulates
 the extracted array (`--schematic` runs the schematic for comparison).
 
@@ -130,7 +130,7 @@ its new size and the mirror unchanged (both at commit 3f5f1c4).
 The weights figures are from `signoff sim signoff/serpa.toml weights --corner tt` (with
 `--schematic` for the right column). The pulse bench probes each leg's mid and src through
 serpa_tx (xtx.xpa.xu0.mid), a path that signoff does not rename to the extracted netlist's xu0_mid,
-so its extracted run used a copy of benches/pulse.sp with those names written flat; the schematic
+so its extracted run used a copy of benches/pulse.sp with those names written flat. The schematic
 column is `signoff sim signoff/serpa.toml pulse --corner tt --schematic`. The code-15 power is low
 in both because the replica now draws a quarter of a unit's width from the same 50 uA, so each
 leg runs at about a third of its former current until the mirror is rescaled.
