@@ -69,9 +69,10 @@ set track_pitch  0.7
 set device_top   -25.0
 
 # ---- kit rules used here ---------------------------------------------------
-# sheet resistance (ohm/sq), targets of the SG13G2 Process
-# Specification, section 2.13
+# sheet resistance (ohm/sq) and resistance of a Via2 to Via4 cut (ohm),
+# targets of the SG13G2 Process Specification, sections 2.13 and 2.14
 array set sheet {m2 0.088 m3 0.088 m5 0.088}
+set via_ohm      9.0
 
 # ---- drawing helpers -----------------------------------------------------
 proc snap {value} {
@@ -614,8 +615,9 @@ label_port vssa  m5 [expr {$array_centre + 0.2}] [expr {$sb1 - 0.3}]
 # Every leg's switch returns its share of the code-15 peak into the
 # source bus, which leaves for VSSA at the array's centre (the port).
 # The bus is metal 2, 3 and 5 in parallel (metal 4 is cut at each margin
-# and left out); the via arrays between them hold thousands of cuts and
-# are taken as ideal. A leg's own source straps are in series with it.
+# and left out). A leg's own source straps are in series with it, and so
+# are the via arrays of its column, through which the whole leg current
+# is taken to climb from metal 2 to metal 5.
 set bus_height [expr {$sb1 - $sb0}]
 set bus_sheet [expr {1.0 / (1.0 / $sheet(m2) + 1.0 / $sheet(m3) + 1.0 / $sheet(m5))}]
 set ohm_per_um [expr {$bus_sheet / $bus_height}]
@@ -623,6 +625,14 @@ lassign $size(sw) sw_w sw_l sw_nf
 set strap_len [expr {$sw_y + 0.18 - ($sb1 - 0.5)}]
 set strap_ohm [expr {$sheet(m2) * $strap_len / 0.2 / ($sw_nf / 2)}]
 set leg_ma [expr {$peak_ma / $unit_count}]
+
+# cuts in a via region, at the kit's 0.19 um cut and 0.22 um space
+proc cuts {w h} {
+    return [expr {int(($w - 0.19) / 0.41 + 1) * int(($h - 0.19) / 0.41 + 1)}]
+}
+set via2_cuts [cuts $column_width [expr {$sb1 - $sb0 - 1.4}]]
+set via34_cuts [cuts [expr {$column_width - 3.7}] [expr {$sb1 - $sb0 - 0.4}]]
+set strap_ohm [expr {$strap_ohm + $via_ohm / $via2_cuts + 2 * $via_ohm / $via34_cuts}]
 
 set legs {}
 set tap {}
@@ -647,8 +657,8 @@ foreach leg $legs {
     set drop [expr {abs([bus_volts $leg] + $leg_ma * 1e-3 * $strap_ohm - $tap_volts)}]
     set worst [expr {max($worst, $drop)}]
 }
-puts [format "ground return: bus %.4f ohm/um, strap %.3f ohm, %.3f mA a leg" \
-    $ohm_per_um $strap_ohm $leg_ma]
+puts [format "ground return: bus %.4f ohm/um, leg %.3f ohm (%d and %d cuts), %.3f mA a leg" \
+    $ohm_per_um $strap_ohm $via2_cuts $via34_cuts $leg_ma]
 puts [format "ground_drop_mv = %.3f" [expr {$worst * 1e3}]]
 if {$worst > 3e-3} {
     puts stderr "ground return drop over 3 mV"
