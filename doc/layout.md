@@ -79,29 +79,31 @@ of 34 cuts (13.6 mA at 0.4 mA a cut, against 0.73 mA) and its five Metal2 drain 
 ## 4. Ground return
 
 The worst drop between the replica's source and any leg's switch source at the code-15 peak is
-1.22 mV, against 3 mV (design review R11). The script computes it on every build from the drawn
-straps and prints it as ground_drop_mv. The figures below are from `make layout` at commit 109b7c0.
+1.30 mV, against 3 mV (design review R11). The script computes it on every build from the drawn
+straps and prints it as ground_drop_mv. The figures below are from `make layout` at commit eee186d.
 
 | Quantity | Value |
 |---|---|
 | Peak current, code 15 | 11 mA, 0.733 mA a leg |
 | Source bus | Metal2, Metal3 and Metal5 in parallel, 6 um: 0.0049 ohm/um |
 | A leg's source straps | three Metal2 straps of 0.2 um by 1.08 um in parallel: 0.158 ohm |
-| Worst drop, replica to leg | 1.22 mV (an end leg) |
+| A leg's via arrays | Via2 (297 cuts), Via3 and Via4 (252 cuts each) of its column: 0.102 ohm |
+| Worst drop, replica to leg | 1.30 mV (an end leg) |
 
-Each layer's sheet resistance is the target of the Process Specification, section 2.13 (88
-mohm/sq for Metal2 to Metal5). The current of every leg enters the bus at its column and leaves at
-the vssa port at the array's centre. The drop at a leg is the sum, over the bus between it and
-the centre, of the bus resistance times the current of the legs beyond. The leg's own straps add
-its current times 0.158 ohm. Metal4, which is cut at each column margin, is left out, which makes
-the figure high. The via arrays that tie the layers together (thousands of cuts) are taken as
-ideal. At the maximum sheet resistance (103 mohm/sq) the drop is 1.43 mV. The contacts and Via1
-cuts inside each device are part of the device and are not counted.
+Each layer's sheet resistance and each cut's resistance are the targets of the Process
+Specification, sections 2.13 and 2.14 (88 mohm/sq for Metal2 to Metal5, 9 ohm a Via2 to Via4 cut).
+The current of every leg enters the bus at its column and leaves at the vssa port at the array's
+centre. The drop at a leg is the sum, over the bus between it and the centre, of the bus resistance
+times the current of the legs beyond. The leg's own straps and the via arrays of its column,
+through which its whole current is taken to climb from Metal2 to Metal5, add its current times
+0.260 ohm. Metal4, which is cut at each column margin, is left out, which makes the figure high. At
+the maximum sheet and cut resistances (103 mohm/sq, 20 ohm) the drop is 1.59 mV. The contacts and
+Via1 cuts inside each device are part of the device and are not counted.
 
 ## 5. Checks
 
 The layout is signed off by `signoff run signoff/pa_core.toml -j 2` (kind analog, corners tt,
-slow_cold and fast_hot). Its results at commit 109b7c0 (verdict SIGNOFF PASS) are listed below.
+slow_cold and fast_hot). Its results at commit eee186d (verdict SIGNOFF PASS) are listed below.
 
 | Check | Result |
 |---|---|
