@@ -12,10 +12,10 @@ JOBS     ?= 2
 # whole circuit at typical is the main job
 all: tx
 
-tx: cosim
+tx: cosim layout
 	$(SIGNOFF) sim signoff/serpa.toml tx --corner tt
 
-sim: cosim
+sim: cosim layout
 	$(SIGNOFF) sim signoff/serpa.toml $(BENCH) --corner $(CORNER)
 
 include mk/logic.mk
@@ -34,7 +34,7 @@ signoff: cosim layout
 	done
 
 # block benches at the crossings, outside CI; the table is committed
-crossings: cosim
+crossings: cosim layout
 	tclsh crossings/run.tcl doc/crossings.md $(JOBS)
 
 lock-copy:
