@@ -7,7 +7,7 @@ CORNER   ?= tt
 BENCH    ?= tx
 JOBS     ?= 2
 
-.PHONY: all tx sim test test-meas lock-copy signoff crossings clean
+.PHONY: all tx sim test test-meas test-layout lock-copy signoff crossings clean
 
 # whole circuit at typical is the main job
 all: tx
@@ -22,10 +22,13 @@ include mk/logic.mk
 include mk/layout.mk
 
 # ---- tests --------------------------------------------------------------
-test: test-meas logic-test signoff
+test: test-meas test-layout logic-test signoff
 
 test-meas:
 	tclsh tests/meas/run.tcl
+
+test-layout:
+	tclsh tests/layout/run.tcl
 
 signoff: cosim layout
 	@for config in $(CONFIGS); do \

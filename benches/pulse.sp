@@ -1,8 +1,24 @@
 * pulse.sp  one code-15 pulse, power, efficiency, device stress
 * ------------------------------------------------------------------
+* The blocks are placed here rather than through serpa_tx, so that
+* the array's inner nodes keep their probe names once it is extracted.
 .param t_rf_on = 0
-.include benches/fixture.inc
-.include spice/serpa_tx.spice
+
+* supplies
+Vdda  vdda   0     {vdd}
+Vddd  vddd   0     {vddd}
+
+* carrier, -10 dBm available from 50 ohm
+Vrf   rf_src 0     dc 0 sin(0 0.2 922e6 {t_rf_on * 1n})
+Rrf   rf_src rfin  50
+Xrf   rfin   0     cparasitic c=50f                      ; pad and route
+
+* transmitter, as wired in serpa_tx, and antenna load
+Xbuf  rfin   clk   pd    vdda  0                          serpa_buf
+Xdrv  clk    en    pd    g     vdda  0                    serpa_predrv
+Xpa   drain  g     b3    b2    b1    b0    pd  vdda  0    serpa_pa
+Xm    drain  rfout vdda  0                                serpa_match
+Rl    rfout  0     50
 
 * pins through kit buffers: one 166.67 ns enable, code 15
 Ven   en_a  0     pwl(0 0 150n 0 150.1n {vddd} 316.67n {vddd} 316.77n 0)
@@ -15,16 +31,16 @@ Xb2   b2    cd_a  vddd 0 sg13g2_buf_2
 Xb1   b1    cd_a  vddd 0 sg13g2_buf_2
 Xb0   b0    cd_a  vddd 0 sg13g2_buf_2
 
-.save v(rfout) i(vdda) l.xtx.xmatch.l1#branch v(vdda) v(xtx.drain) v(xtx.g)
-+ v(xtx.xpa.line3) v(xtx.xpa.line2) v(xtx.xpa.line1) v(xtx.xpa.line0)
-+ v(xtx.xpa.xu0.mid)  v(xtx.xpa.xu1.mid)  v(xtx.xpa.xu2.mid)  v(xtx.xpa.xu3.mid)
-+ v(xtx.xpa.xu4.mid)  v(xtx.xpa.xu5.mid)  v(xtx.xpa.xu6.mid)  v(xtx.xpa.xu7.mid)
-+ v(xtx.xpa.xu8.mid)  v(xtx.xpa.xu9.mid)  v(xtx.xpa.xu10.mid) v(xtx.xpa.xu11.mid)
-+ v(xtx.xpa.xu12.mid) v(xtx.xpa.xu13.mid) v(xtx.xpa.xu14.mid)
-+ v(xtx.xpa.xu0.src)  v(xtx.xpa.xu1.src)  v(xtx.xpa.xu2.src)  v(xtx.xpa.xu3.src)
-+ v(xtx.xpa.xu4.src)  v(xtx.xpa.xu5.src)  v(xtx.xpa.xu6.src)  v(xtx.xpa.xu7.src)
-+ v(xtx.xpa.xu8.src)  v(xtx.xpa.xu9.src)  v(xtx.xpa.xu10.src) v(xtx.xpa.xu11.src)
-+ v(xtx.xpa.xu12.src) v(xtx.xpa.xu13.src) v(xtx.xpa.xu14.src)
+.save v(rfout) i(vdda) l.xm.l1#branch v(vdda) v(drain) v(g)
++ v(xpa.line3) v(xpa.line2) v(xpa.line1) v(xpa.line0)
++ v(xpa.xu0.mid)  v(xpa.xu1.mid)  v(xpa.xu2.mid)  v(xpa.xu3.mid)
++ v(xpa.xu4.mid)  v(xpa.xu5.mid)  v(xpa.xu6.mid)  v(xpa.xu7.mid)
++ v(xpa.xu8.mid)  v(xpa.xu9.mid)  v(xpa.xu10.mid) v(xpa.xu11.mid)
++ v(xpa.xu12.mid) v(xpa.xu13.mid) v(xpa.xu14.mid)
++ v(xpa.xu0.src)  v(xpa.xu1.src)  v(xpa.xu2.src)  v(xpa.xu3.src)
++ v(xpa.xu4.src)  v(xpa.xu5.src)  v(xpa.xu6.src)  v(xpa.xu7.src)
++ v(xpa.xu8.src)  v(xpa.xu9.src)  v(xpa.xu10.src) v(xpa.xu11.src)
++ v(xpa.xu12.src) v(xpa.xu13.src) v(xpa.xu14.src)
 
 .control
 tran 5p 450n 0 20p
@@ -32,7 +48,7 @@ tran 5p 450n 0 20p
 * waveforms for meas/pulse.tcl
 set wr_singlescale
 set wr_vecnames
-let i_coil   = l.xtx.xmatch.l1#branch
+let i_coil   = l.xm.l1#branch
 let i_supply = -i(vdda)
 wrdata pulse.txt v(rfout) i_coil i_supply
 
@@ -45,27 +61,60 @@ let i_pa_pulse   = 1e3 * i_pa
 echo "pout_ngspice_dbm = $&pout_ngspice"
 echo "i_pa_pulse_ma = $&i_pa_pulse"
 
-* peak voltage across any two terminals of a unit device, bulks at vssa;
-* stress_gds_v leaves the bulk out (gate oxide and channel only)
+* peak voltage across any two terminals of a unit device; the protection
+* device's bulk is its own p-well at mid, the others' bulks are at vssa;
+* stress_gds_v leaves the bulks out (gate oxide and channel only)
 define vmax(x1, x2) 0.5 * (x1 + x2 + abs(x1 - x2))
-let vd = v(xtx.drain)
-let vg = v(xtx.g)
+let vd = v(drain)
+let vg = v(g)
 let va = v(vdda)
 let stress     = 0
 let stress_gds = 0
+* unit nodes by literal name, which signoff maps onto the extraction
+let mid0  = v(xpa.xu0.mid)
+let mid1  = v(xpa.xu1.mid)
+let mid2  = v(xpa.xu2.mid)
+let mid3  = v(xpa.xu3.mid)
+let mid4  = v(xpa.xu4.mid)
+let mid5  = v(xpa.xu5.mid)
+let mid6  = v(xpa.xu6.mid)
+let mid7  = v(xpa.xu7.mid)
+let mid8  = v(xpa.xu8.mid)
+let mid9  = v(xpa.xu9.mid)
+let mid10 = v(xpa.xu10.mid)
+let mid11 = v(xpa.xu11.mid)
+let mid12 = v(xpa.xu12.mid)
+let mid13 = v(xpa.xu13.mid)
+let mid14 = v(xpa.xu14.mid)
+let src0  = v(xpa.xu0.src)
+let src1  = v(xpa.xu1.src)
+let src2  = v(xpa.xu2.src)
+let src3  = v(xpa.xu3.src)
+let src4  = v(xpa.xu4.src)
+let src5  = v(xpa.xu5.src)
+let src6  = v(xpa.xu6.src)
+let src7  = v(xpa.xu7.src)
+let src8  = v(xpa.xu8.src)
+let src9  = v(xpa.xu9.src)
+let src10 = v(xpa.xu10.src)
+let src11 = v(xpa.xu11.src)
+let src12 = v(xpa.xu12.src)
+let src13 = v(xpa.xu13.src)
+let src14 = v(xpa.xu14.src)
+
 foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let vl = v(xtx.xpa.line0)
+  let vl = v(xpa.line0)
   if $unit lt 14
-    let vl = v(xtx.xpa.line1)
+    let vl = v(xpa.line1)
   end
   if $unit lt 12
-    let vl = v(xtx.xpa.line2)
+    let vl = v(xpa.line2)
   end
   if $unit lt 8
-    let vl = v(xtx.xpa.line3)
+    let vl = v(xpa.line3)
   end
-  let vm = v(xtx.xpa.xu{$unit}.mid)
-  let vs = v(xtx.xpa.xu{$unit}.src)
+  let vm = mid{$unit}
+  let vs = src{$unit}
 
   * protection (drain, VDDA, mid), code cascode (mid, line, src), switch (src, g, vssa)
   let q = vmax(abs(vd - va), abs(vd - vm))
@@ -77,9 +126,8 @@ foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let q = vmax(q, abs(vs))
   let q = vmax(q, abs(vg))
 
-  * to the bulk
-  let p = vmax(q, abs(vd))
-  let p = vmax(p, abs(va))
+  * to the bulks, and the p-well's n-well at VDDA
+  let p = vmax(q, abs(va))
   let p = vmax(p, abs(vm))
   let p = vmax(p, abs(vl))
 
