@@ -58,10 +58,10 @@ set sw_y         17.0
 set src_bar      {19.3 19.9}
 set cas_y        20.3
 set mid_bar      {22.6 23.2}
-set pr_y         23.6
-set top_bar      {26.6 28.6}
-set dummy_bar    {26.6 27.2}
-set drain_bus    {27.6 35.6}
+set pr_y         24.8
+set top_bar      {27.8 29.8}
+set dummy_bar    {27.8 28.4}
+set drain_bus    {28.8 36.8}
 
 # periphery: tracks below the gate buses, devices below the tracks
 set track_top    -1.0
@@ -73,6 +73,18 @@ set device_top   -25.0
 # targets of the SG13G2 Process Specification, sections 2.13 and 2.14
 array set sheet {m2 0.088 m3 0.088 m5 0.088}
 set via_ohm      9.0
+
+# isolated p-well, SG13G2 Layout Rules Rev. 0.4, sections 5.3 (nBuLay)
+# and 6.5 (nmosi): nBuLay encloses the well's Activ by 1.24 um (here
+# 1.27), NWell keeps 0.39 um from it (0.62) and the NWell-nBuLay ring
+# is 0.62 um wide (0.65). The ring is the kit's isolbox section: 1.05 um
+# of NWell, nBuLay 0.4 um in from its outer edge. nBuLay keeps 1.0 um
+# from unrelated N+ Activ (NBL.e), which sets pr_y above the cascode.
+set ring_width   1.05
+set ring_inset   0.4
+set ring_clear   0.62
+set ptap_gap     0.45
+set ptap_height  0.4
 
 # ---- drawing helpers -----------------------------------------------------
 proc snap {value} {
@@ -153,6 +165,52 @@ proc gate_out {dev x to} {
     stack $x $y 1 $to
 }
 
+# Isolated p-well of one device: a p-tap strip under it, joined to its
+# sources (odd contacts) through Via1 under their metal-2 straps, an
+# NWell ring over nBuLay, and the ring's n-tap up its left side, where
+# the device's gate line crosses it, so the ring sits at the gate's net.
+proc isolated_well {dev} {
+    global ring_width ring_inset ring_clear ptap_gap ptap_height
+    lassign [dict get $dev box] x0 y0 x1 y1
+
+    # p-tap
+    set tap_y1 [expr {[dict get $dev diff_bottom] - $ptap_gap}]
+    set tap_y0 [expr {$tap_y1 - $ptap_height}]
+    set tap_y  [expr {($tap_y0 + $tap_y1) / 2.0}]
+    rect psd $x0 $tap_y0 $x1 $tap_y1
+    rect psc [expr {$x0 + 0.1}] [expr {$tap_y - 0.1}] [expr {$x1 - 0.1}] [expr {$tap_y + 0.1}]
+    rect m1 $x0 [expr {$tap_y - 0.15}] $x1 [expr {$tap_y + 0.15}]
+    set k 0
+    foreach x [dict get $dev contacts] {
+        if {$k % 2 == 1} {
+            rect via1 [expr {$x - 0.1}] [expr {$tap_y - 0.1}] [expr {$x + 0.1}] [expr {$tap_y + 0.1}]
+        }
+        incr k
+    }
+
+    # NWell ring over nBuLay
+    set in_x0 [expr {$x0 - $ring_clear}]
+    set in_x1 [expr {$x1 + $ring_clear}]
+    set in_y0 [expr {$tap_y0 - $ring_clear}]
+    set in_y1 [expr {[dict get $dev diff_top] + $ring_clear}]
+    set out_x0 [expr {$in_x0 - $ring_width}]
+    set out_x1 [expr {$in_x1 + $ring_width}]
+    set out_y0 [expr {$in_y0 - $ring_width}]
+    set out_y1 [expr {$in_y1 + $ring_width}]
+    rect nwell $out_x0 $out_y0 $out_x1 $in_y0
+    rect nwell $out_x0 $in_y1 $out_x1 $out_y1
+    rect nwell $out_x0 $in_y0 $in_x0 $in_y1
+    rect nwell $in_x1 $in_y0 $out_x1 $in_y1
+    rect dnwell [expr {$out_x0 + $ring_inset}] [expr {$out_y0 + $ring_inset}] \
+        [expr {$out_x1 - $ring_inset}] [expr {$out_y1 - $ring_inset}]
+
+    # n-tap
+    set x [expr {($out_x0 + $in_x0) / 2.0}]
+    rect nsd [expr {$x - 0.225}] $in_y0 [expr {$x + 0.225}] $in_y1
+    rect nsc [expr {$x - 0.1}] [expr {$in_y0 + 0.1}] [expr {$x + 0.1}] [expr {$in_y1 - 0.1}]
+    rect m1 [expr {$x - 0.15}] [expr {$in_y0 + 0.05}] [expr {$x + 0.15}] [expr {$in_y1 - 0.05}]
+}
+
 # ---- start ---------------------------------------------------------------
 drc off
 load serpa_pa -force
@@ -194,7 +252,8 @@ rect via2 [expr {$bus_left + 0.2}] [expr {$sb0 + 1.2}] \
 
 # ---- columns ---------------------------------------------------------------
 # Each column: margin of four metal-4 drops (x + 0.5 .. 2.6), then the
-# switch, cascode and protection device stacked on one centre line.
+# switch, cascode and protection device stacked on one centre line, the
+# protection device in its own isolated p-well.
 set unit_count 0
 set column 0
 # first schematic leg of each group, less one
@@ -219,6 +278,7 @@ foreach kind $row {
         lappend placed [device sg13_lv_nmos $w $l $nf [expr {$centre - $half}] $y]
     }
     lassign $placed upper middle lower
+    isolated_well $upper
 
     # channel bars on metal 2 and 3
     set bar_x0 [expr {$centre - 3.6}]

@@ -6,7 +6,9 @@
 * unit leg
 * ------------------------------------------------------------------
 .subckt serpa_pa_unit drain g line vdda vssa
-Xpr   drain vdda  mid  vssa sg13_lv_nmos w=16u   l=0.13u ng=8   ; gate at VDDA, holds mid near 0.65 V
+* Xpr sits in an isolated p-well of its own, tied to its source, so its
+* drain junction sees the drain less mid rather than the whole drain swing.
+Xpr   drain vdda  mid  mid  sg13_lv_nmos w=16u   l=0.13u ng=8   ; gate at VDDA, holds mid near 0.65 V
 Xcas  mid   line  src  vssa sg13_lv_nmos w=16u   l=0.2u  ng=12  ; 0.6 mA peak, 1.33 um fingers as replica
 Xsw   src   g     vssa vssa sg13_lv_nmos w=8u    l=0.13u ng=6   ; triode, about 50 mV at 0.6 mA
 .ends serpa_pa_unit
@@ -66,7 +68,7 @@ Xpgu  pg    pdn   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; mirror off in
 
 * replica of one unit, about 1/4 of its fingers, protection device included
 * so that its cascode sees about the unit's mid voltage at every corner
-Xrpr  vcas  vdda  rmid vssa sg13_lv_nmos w=4u    l=0.13u ng=2   ; 1/4 of the protection device
+Xrpr  vcas  vdda  rmid rmid sg13_lv_nmos w=4u    l=0.13u ng=2   ; 1/4 of the protection device
 Xrcas rmid  vcas  rsrc vssa sg13_lv_nmos w=4u    l=0.2u  ng=3   ; three cascode fingers
 Xrsw  rsrc  vdda  vssa vssa sg13_lv_nmos w=2u    l=0.13u ng=2   ; switch on, as g high
 Xvoff vcas  pd    vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; vcas to 0 in PD
