@@ -12,11 +12,11 @@ equal those of spice/serpa_pa.spice.
 
 ## 1. Floorplan
 
-The cell is 253.5 um by 131.6 um (33,365 um2). It is built in three bands, from the top:
+The cell is 253.5 um by 132.8 um (33,669 um2). It is built in three bands, from the top:
 
 | Band | Contents | Height |
 |---|---|---|
-| Array | drain bus, 18 columns of 11 um (15 legs, the replica, 2 dummies), source bus, 7 gate buses | 36 um |
+| Array | drain bus, 18 columns of 11 um (15 legs, the replica, 2 dummies), source bus, 7 gate buses | 37 um |
 | Switches and bias | one row of devices under a channel of 32 metal-3 tracks, one a net | 48 um |
 | Decoupling | the eight line MIMs, each line's pair under its own switch | 48 um |
 
@@ -31,6 +31,27 @@ with A the 8-leg group (line3), B the 4-leg group (line2), C the 2-leg group (li
 leg (line0), R the replica and D a dummy. The inner nets of each leg carry its schematic name
 (xu0_mid, xu0_src and so on) as a label, so that the benches' probes find them in the extracted
 netlist.
+
+Every protection device (Xpr in the legs and dummies, Xrpr in the replica) stands in an isolated
+p-well of its own. nBuLay lies under the device, an NWell ring over the edge of the nBuLay closes
+the well, and a p-tap strip under the device is joined to its sources through Via1 under their
+metal-2 straps. The well therefore sits at mid (rmid in the replica), and the drain junction sees
+the drain less mid. The n-tap of the ring runs up its left side, where the gate line of the device
+crosses it, which puts the ring at VDDA in the legs and the replica. The wells fit the 11 um pitch, so the row keeps its
+width. The protection device and everything above it were moved up 1.2 um to keep the nBuLay
+clear of the cascode below.
+
+The well follows the kit's isolbox section (an NWell ring of 1.05 um with the nBuLay edge 0.4 um
+inside its outer edge) and the rules below, from the SG13G2 Layout Rules Rev. 0.4, sections 5.3
+and 6.5.
+
+| Rule | Minimum | Drawn |
+|---|---|---|
+| nmosi.b, nBuLay enclosure of the well's Activ | 1.24 um | 1.27 um |
+| nmosi.c, NWell space to the well's Activ | 0.39 um | 0.62 um |
+| nmosi.d, NWell-nBuLay ring width | 0.62 um | 0.65 um |
+| NBL.e, nBuLay space to unrelated N+ Activ (the cascode) | 1.00 um | 1.05 um |
+| NBL.c, PWell between nBuLay regions of different nets | 3.20 um | 4.08 um |
 
 The ports are labelled in the top cell as follows.
 
@@ -47,8 +68,9 @@ The ports are labelled in the top cell as follows.
 Every group's legs are placed symmetrically about the row's centre: the centroid of A, B and C is
 exactly the centre (column 8.5), and E and R stand on either side of it, E at column 8 and R at
 column 9. A linear gradient along the row therefore cancels in every code. The dummies give the
-end legs the same neighbours as the inner ones. Their devices are wired as in the schematic, every
-terminal at VSSA but the inner mid and src nets.
+end legs the same neighbours as the inner ones, isolated wells included. Their devices are wired
+as in the schematic, every terminal at VSSA but the inner mid and src nets, and their wells follow
+those terminals, with the p-well at the dummy's mid and the ring at VSSA with the gate.
 
 The replica (Xrpr, Xrcas, Xrsw: 4/0.13 um in 2 fingers, 4/0.2 um in 3 fingers, 2/0.13 um in 2
 fingers) is drawn in a column of its own beside E, with the unit's finger widths (1.33 um for the
@@ -80,7 +102,8 @@ of 34 cuts (13.6 mA at 0.4 mA a cut, against 0.73 mA) and its five Metal2 drain 
 
 The worst drop between the replica's source and any leg's switch source at the code-15 peak is
 1.30 mV, against 3 mV (design review R11). The script computes it on every build from the drawn
-straps and prints it as ground_drop_mv. The figures below are from `make layout` at commit eee186d.
+straps and prints it as ground_drop_mv. The figures below are from `make layout` at commit c9fa81e.
+The isolated wells changed neither the source bus nor the switch straps, so the drop is as before.
 
 | Quantity | Value |
 |---|---|
@@ -103,14 +126,14 @@ Via1 cuts inside each device are part of the device and are not counted.
 ## 5. Checks
 
 The layout is signed off by `signoff run signoff/pa_core.toml -j 2` (kind analog, corners tt,
-slow_cold and fast_hot). Its results at commit eee186d (verdict SIGNOFF PASS) are listed below.
+slow_cold and fast_hot). Its results at commit c9fa81e (verdict SIGNOFF PASS) are listed below.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout decks | no violation |
-| LVS, Magic and netgen | match: 129 devices, 70 nets, sizes within 1% |
+| LVS, Magic and netgen | match: 129 devices, 70 nets, sizes within 1%, each protection device's bulk on its mid (rmid) |
 | Extraction | capacitance, build/extracted/serpa_pa.spice |
-| group_weights_extracted (max 2%) | 0.0068% at tt, 0.00004% at slow_cold, 0.35% at fast_hot |
+| group_weights_extracted (max 2%) | 0.0072% at tt, 0.00004% at slow_cold, 0.37% at fast_hot |
 | Fault layout_line_swap | caught by LVS |
 
 The planted fault tests/faults/layout_line_swap.patch ties the cascode gate of the first A leg
@@ -118,8 +141,20 @@ right of the replica to line2, so that the groups draw 7 and 5 legs, and LVS rep
 unmatched. serpa_pa's cell in signoff/serpa.toml names the same GDS, so every bench there simulates
 the extracted array (`--schematic` runs the schematic for comparison).
 
-The extracted array was resimulated in the macro at tt against its schematic, with the replica at
-its new size and the mirror unchanged (both at commit 3f5f1c4).
+The weights bench was rerun in the macro at tt on the extracted array and on its schematic, both
+at commit c9fa81e, with the protection devices in their isolated wells.
+
+| Run | Extracted | Schematic |
+|---|---|---|
+| weights: i_leg_ma | 0.2205 mA | 0.2224 mA |
+| weights: weight_err_pct | 0.0072% | 0.0072% |
+
+These are from `signoff sim signoff/serpa.toml weights --corner tt -j 2` (with `--schematic` for
+the right column). Both columns draw 1.8% more than before the wells (0.2166 and 0.2185 mA), the
+effect of the protection devices' bulks at their sources.
+
+The pulse bench was last run on both at commit 3f5f1c4, before the isolated wells, with the
+replica at its new size and the mirror unchanged.
 
 | Run | Extracted | Schematic |
 |---|---|---|
@@ -127,12 +162,11 @@ its new size and the mirror unchanged (both at commit 3f5f1c4).
 | pulse: drain_eff_pct | 11.40% | 11.47% |
 | pulse: p_vdda_mw | 2.475 mW | 2.325 mW |
 | pulse: stress_v | 1.410 V | 1.416 V |
-| weights: i_leg_ma, weight_err_pct | 0.2166 mA, 0.0068% | 0.2185 mA, 0.0068% |
 
-The weights figures are from `signoff sim signoff/serpa.toml weights --corner tt` (with
-`--schematic` for the right column). The pulse bench probes each leg's mid and src through
-serpa_tx (xtx.xpa.xu0.mid), a path that signoff does not rename to the extracted netlist's xu0_mid,
-so its extracted run used a copy of benches/pulse.sp with those names written flat. The schematic
-column is `signoff sim signoff/serpa.toml pulse --corner tt --schematic`. The code-15 power is low
-in both because the replica now draws a quarter of a unit's width from the same 50 uA, so each
-leg runs at about a third of its former current until the mirror is rescaled.
+The pulse bench probes each leg's mid and src through serpa_tx (xtx.xpa.xu0.mid), a path that
+signoff does not rename to the extracted netlist's xu0_mid, so its extracted run used a copy of
+benches/pulse.sp with those names written flat. The schematic column is
+`signoff sim signoff/serpa.toml pulse --corner tt --schematic`. The code-15 power is low in both
+because the replica now draws a quarter of a unit's width from the same 50 uA, so each leg runs at
+about a third of its former current until the mirror is rescaled. The bench's stress_v takes every
+bulk at VSSA, which no longer holds for the protection devices.
