@@ -141,6 +141,11 @@ right of the replica to line2, so that the groups draw 7 and 5 legs, and LVS rep
 unmatched. serpa_pa's cell in signoff/serpa.toml names the same GDS, so every bench there simulates
 the extracted array (`--schematic` runs the schematic for comparison).
 
+Magic extracts neither a device nor a capacitance for the junctions of the isolated wells. The
+junction between a leg's p-well and its nBuLay and ring is therefore in no simulated netlist. By
+the kit's isolbox diode model (0.97 fF/um2 over the 23 um2 inside the ring, 0.44 fF/um along its
+edge) it adds about 25 fF from mid to VDDA at the 0.55 V across it.
+
 The weights bench was rerun in the macro at tt on the extracted array and on its schematic, both
 at commit c9fa81e, with the protection devices in their isolated wells.
 
