@@ -1,5 +1,204 @@
+=====================
 Serpa design review
-===================
+=====================
 
-The review table, with every failing case, its fix and the test or run that covers it, is kept in
-one place: ``docs/review.md``.
+1. Scope
+========
+
+The plan was reviewed against the specification before design work began, by reviewers who had
+no part in it, each working concrete cases through it. Findings R1 to R9 came from that round.
+S1 to S4 came from a second reading of the plan alone. R10 to R15 came from a review of the
+landed circuit at commit 43ce164, checked by runs on a clean clone, the pulse bench at the
+crossings with ten fixed-seed mismatch samples among them. Each finding has its failing case,
+the fix taken, and the test or run that covers it. The status column gives what the latest run
+named there showed, and a run that has not been made is marked so.
+
+2. First review
+===============
+
+Findings R1 to R8 are serious and R9 is minor. The table lists each with the check that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 20 20 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The bias tracked VDDA - V_GS, so code 15 fell to -3 to -4.6 dBm at slow_cold and clipped
+       at fast_hot
+     - serious
+     - I_ref = (VDDA - V_D) / R_ref with a still V_D, R_D of 120 to 150 ohm, a swing window per
+       corner
+     - bench bias (rows swing_window_slow_cold, swing_window_fast_hot), rows pout_code15 and
+       code_steps at slow_cold and fast_hot
+     - Code 15 -1.02 dBm at slow_cold and +4.15 dBm at fast_hot, swing 0.493 V at slow_cold and 0.845 V at fast_hot, a ratio of 1.71 (sign-off run of commit 9f036e5, schematic)
+   * - R2
+     - Match, R_D and unit current disagreed, so code 14 sat at the knee at tt
+     - serious
+     - One exact match solution for R_D of 120 to 150 ohm
+     - bench match (rows match_load, match_resonance), row code_steps at tt
+     - R_D 123.6 ohm with the coil (134.9 ohm load only), resonance 925 MHz, coil loss 0.38 dB
+       at tt (sign-off run of commit 9f036e5)
+   * - R3
+     - The drain peaks near 2.2 V at fast_hot and over-stresses an off leg's cascode
+     - serious
+     - Three-device unit stack with a protection device whose gate is at VDDA
+     - bench pulse, figures stress_v (row pa_stress) and stress_gds_v (row pa_stress_oxide)
+     - Unmet: 2.16 V at fast_hot, all of it across the protection device's drain-to-bulk junction. Gate, drain and source pairs reach 1.34 V (sign-off run of commit 9f036e5, schematic)
+   * - R4
+     - The cascode gates had no RF ground, and a 0.39 V ripple compressed the top steps
+     - serious
+     - MIM decoupling on each group line, about 10 pF split 8:4:2:1
+     - bench steps, figure ripple_mv, row code_steps
+     - Line ripple 23 to 41 mV, least step 0.50 dB or more at every corner (sign-off run of commit 9f036e5, schematic)
+   * - R5
+     - The first pulse after power-down was a runt, and at M = 20 the wake-up took 3.4 us
+     - serious
+     - Two-flop release and a three-period hold-off in serpa_rz
+     - bench wake at M = 20 at both REF phases (row wake_time), Icarus test
+       tests/logic/tb_release.sv
+     - t_wake 0.83 us at every corner, first pulse within 1 dB (sign-off run of commit 9f036e5, schematic). The Icarus release tests pass
+   * - R6
+     - The bit reader sampled where the RZ pulse ends and passed an NRZ stream
+     - serious
+     - A one is read at bit start + 83 ns and again at + 250 ns, and a zero stays below 10% over
+       its slot
+     - known-answer tests in tests/meas/run.tcl (good, NRZ-stretched and 160 ns streams)
+     - The tests pass in every CI run. A good stream and 160 ns pulses read clean, and an
+       NRZ-stretched one fails every one
+   * - R7
+     - BCLK was high through power-down, so the first bit went out twice
+     - serious
+     - Registered BCLK, low in power-down, reset and hold-off. The source presents bit 0 before
+       release
+     - Icarus test tests/logic/tb_release.sv, rows tx_function_tt and tx_function
+     - The Icarus release tests pass, and the tx bench reads 0 bit errors at every corner (sign-off run of commit 9f036e5, schematic)
+   * - R8
+     - CODE was not retimed, which gave a 1.16 dB step inside a pulse
+     - serious
+     - CODE is registered and applied only where rz is low
+     - Icarus test tests/logic/tb_code.sv, tx bench with a code change between pulses
+     - The Icarus code test passes (code_q never moves while rz is high), and the tx bench
+       changes code between pulses with 0 errors
+   * - R9
+     - The efficiency line ignored the coil loss
+     - minor
+     - The budget counts the coil loss, and g's duty is near 40 to 45%
+     - bench pulse, figure drain_eff_pct (stretch row drain_eff)
+     - 35.1% at tt (sign-off run of commit 9f036e5, schematic)
+
+3. Second reading
+=================
+
+Four further cases came from reading the plan and the specification alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 20 20 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - M = 2, all ones, CODE 7 to 8: the 8-leg line charges with the pulse, which comes out
+       short or weak
+     - serious
+     - CODE is loaded during hold-off and at count 1 of every bit (as rz falls), and the group
+       lines must settle within 150 ns
+     - rows group_line_settle (bench bias), code_change_power and code_change_width (bench
+       codechg), Icarus test tests/logic/tb_code.sv
+     - Lines settle in 64 to 107 ns, the first pulse after 7 to 8, 8 to 7 and 7 to 15 is within 0.061 dB of the next and 167.4 to 167.9 ns wide (sign-off run of commit 9f036e5, schematic)
+   * - S2
+     - The wake bench's worst REF phase can hide a first pulse that comes before the analog has
+       settled
+     - serious
+     - The wake bench releases power-down just before and just after a REF edge and reports the
+       longer
+     - bench wake (figures t_wake_first_us, t_wake_second_us, row wake_time), tests/meas/run.tcl
+     - 0.83 and 0.67 us at every corner (sign-off run of commit 9f036e5, schematic)
+   * - S3
+     - No configuration holds the extracted array to the pulse and step rows
+     - serious
+     - The array is drawn, and serpa_pa's cell in signoff/serpa.toml has its layout, so the
+       pulse, steps and mismatch steps benches simulate the extracted array. signoff/pa_core.toml
+       (kind analog) holds its DRC, LVS, extraction and a row on the array alone
+     - signoff run of signoff/serpa.toml and signoff/pa_core.toml
+     - @S3@
+   * - S4
+     - CODE and M have no timing rule, so a change near a REF edge can be sampled as a wrong word
+     - serious
+     - CODE and M change only on a BCLK rise or before release, like DATA
+     - rule in rtl/serpa_rz.sv, datasheet and flow constraints
+     - The rule is in the logic and its Icarus tests keep it. The datasheet and the flow's
+       constraints are not written yet (signoff/pending, input_timing)
+
+4. Review of the landed circuit
+===============================
+
+The landed circuit (commit 43ce164) was read again with its changed bias, and checked by runs on
+a clean clone. R15 is moderate and the others are serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 20 20 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R10
+     - One replica finger (1.33 x 0.2 um) set every leg's current. At slow-hot code 15 gave
+       -1.59 dBm nominal and -0.93 to -2.21 dBm over ten samples, four below -2 dBm. At
+       fast-cold it reached +5.51 dBm with mismatch
+     - serious
+     - @R10fix@
+     - rows pout_code15_slow_mismatch (ten samples at slow_cold and at slow-hot) and
+       swing_fast_hot_mismatch (ten samples at fast_hot)
+     - @R10@
+   * - R11
+     - The array's current depends on its ground return: 1 mV between the replica's source and
+       a leg's switch source moves every leg by 0.7%, and a 2.3 ohm strap costs the whole margin
+     - serious
+     - The replica at the row's centre with its source tapped to the switch-source bus there,
+       and wide stacked source and drain buses
+     - worst drop from the drawn straps, printed by layout/serpa_pa.tcl (at most 3 mV),
+       doc/layout.md
+     - @R11@
+   * - R12
+     - The worst code changes were not tested: 1 to 14, 3 to 12 and 0 to 15 turn on nearly all
+       the line capacitance at once
+     - serious
+     - @R12fix@
+     - @R12test@
+     - @R12@
+   * - R13
+     - The wake bench's reference macro took its code from the logic, whose clear in power-down
+       emptied its lines too, so its settled pulse was as young as the one under test
+     - serious
+     - The reference macro has static code pins of its own and its pulse comes 1.5 us or more
+       after its lines load
+     - bench wake (row wake_time)
+     - @R13@
+   * - R14
+     - The pre-driver was tuned on a stand-in load of 15 small switches with grounded drains
+     - serious
+     - buf_start and buf_loop load g with serpa_pa itself (code 15, drain on the match)
+     - benches buf_start and buf_loop
+     - @R14@
+   * - R15
+     - Power-down current was read 1 to 1.5 us into a transient started from the fallback
+       operating point, so a floating node or a decay current could be read as leakage
+     - moderate
+     - pdown enters power-down from a running macro and reads the current once it has settled
+     - bench pdown (row pd_current)
+     - @R15@
