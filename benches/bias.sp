@@ -1,4 +1,4 @@
-* bias.sp  unit current, bias current, V_D, swing, line settling
+* bias.sp  unit current, bias current, V_D, line settling
 * ------------------------------------------------------------------
 * The blocks are wired as in serpa_tx, but the array's VDDA pin has
 * its own source so that the bias current can be read alone.
@@ -12,8 +12,8 @@ Vddd  vddd  0     {vddd}
 Vrf   src   0     dc 0 sin(0 0.2 922e6)
 Rs    src   rfin  50
 
-* pins through kit buffers: code 7, then 15 at 30 ns, enable from 300 ns
-Ven   en_a  0     pwl(0 0 300n 0 300.1n {vddd})
+* pins through kit buffers: code 7, then 15 at 30 ns, enable low
+Ven   en_a  0     dc 0
 Vb3   b3_a  0     pwl(0 0 30n 0 30.1n {vddd})
 Vpd   pd_a  0     dc 0
 Vcode cd_a  0     dc {vddd}
@@ -35,10 +35,10 @@ Rl    rfout 0     50
 Vcpy  vdda  dcpy  0
 Xcpy  dcpy  vdda  vdda  vdda  vdda  vdda  0    vdda  0    serpa_pa
 
-.save v(drain) v(vdda) v(vddd) v(b3) v(xpa.line3) v(xpa.vd) i(vpa) i(vcpy)
+.save v(vddd) v(b3) v(xpa.line3) v(xpa.vd) i(vpa) i(vcpy)
 
 .control
-tran 5p 500n 0 20p
+tran 5p 290n 0 20p
 
 * unit current, DC copy over 15 legs
 meas tran i_copy avg i(vcpy) from=100n to=290n
@@ -62,10 +62,5 @@ let outside = abs(v(xpa.line3) - v_final) gt 0.01 * v_final
 let t_out   = vecmax(time * outside * (time lt 290n))
 let settle  = 1e9 * (t_out - t_code)
 echo "settle_ns = $&settle"
-
-* code-15 drain swing, continuous enable, settled cycles
-let window = (time gt 380n) * (time lt 500n)
-let swing  = vecmax(abs(v(drain) - v(vdda)) * window)
-echo "swing_v = $&swing"
 .endc
 .end

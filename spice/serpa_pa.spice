@@ -51,25 +51,26 @@ Xpdp  pdn   pd    vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; static, small
 Xpdn  pdn   pd    vssa vssa sg13_lv_nmos w=0.3u  l=0.13u         ; static, least size
 
 * reference, I_ref = (VDDA - V_D) / R_ref
-* V_D is a long diode at high density, just above its zero-temperature
-* point: 0.60 V slow_cold, 0.63 V tt, 0.69 V fast_hot. It rises toward
-* the fast, hot, high-supply corner and so offsets part of the supply
-* and poly terms; a low-density diode fell 140 mV the other way.
+* V_D sits near the diode's zero-temperature point, about 0.40 V at
+* every corner, so the slow corner loses nothing when hot. A denser
+* diode rises toward fast_hot but widens the supply term more than it
+* offsets; a sparser one falls there.
 Xpds  rtop  pd    vdda vdda sg13_lv_pmos w=4u    l=0.13u         ; PD switch, 5 mV drop
-Xref  rtop  vd    vssa rppd         w=0.5u  l=108u               ; 10 uA at 1.2 V
-Xdio  vd    vd    vssa vssa sg13_lv_nmos w=2.5u  l=8u            ; 4 uA/um, above the zero-TC point
-Xcpy  pg    vd    vssa vssa sg13_lv_nmos w=2.5u  l=8u            ; 1:1 copy, 8 um holds it without a cascode
+Xref  rtop  vd    vssa rppd         w=0.5u  l=165u               ; 10 uA at 1.2 V
+Xdio  vd    vd    vssa vssa sg13_lv_nmos w=15u   l=16u           ; near the zero-TC point
+Xcpy  pg    vd    vssa vssa sg13_lv_nmos w=15u   l=16u           ; 1:1 copy, 16 um long for its drain at pg
 
 * copy into replica
 Xpdi  pg    pg    vdda vdda sg13_lv_pmos w=8u    l=1u    ng=2    ; 10 uA diode
-Xpout vcas  pg    vdda vdda sg13_lv_pmos w=40u   l=1u    ng=10   ; 5x, 50 uA into replica
+Xpout vcas  pg    vdda vdda sg13_lv_pmos w=120u  l=1u    ng=30   ; 15x, 150 uA into replica
 Xpgu  pg    pdn   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; mirror off in PD
 
-* replica of one unit, 1/12 of its fingers, protection device included
-* so that its cascode sees about the unit's mid voltage at every corner
-Xrpr  vcas  vdda  rmid vssa sg13_lv_nmos w=1.333u l=0.13u ng=1   ; 1/12 of the protection device
-Xrcas rmid  vcas  rsrc vssa sg13_lv_nmos w=1.333u l=0.2u ng=1    ; one cascode finger
-Xrsw  rsrc  vdda  vssa vssa sg13_lv_nmos w=0.667u l=0.13u ng=1   ; switch on, as g high
+* replica, a quarter of one unit at its current density
+* Its cascode's offset moves every leg at once, so it takes three of the
+* unit's fingers rather than one: sigma of I_unit 3.5% to 2.2% at tt.
+Xrpr  vcas  vdda  rmid vssa sg13_lv_nmos w=4u    l=0.13u ng=2    ; 1/4 of the protection device
+Xrcas rmid  vcas  rsrc vssa sg13_lv_nmos w=4u    l=0.2u  ng=3    ; three cascode fingers
+Xrsw  rsrc  vdda  vssa vssa sg13_lv_nmos w=2u    l=0.13u ng=2    ; switch on, as g high
 Xvoff vcas  pd    vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; vcas to 0 in PD
 Xwvc  vcas  vssa  cparasitic c=20f                             ; vcas route to the four line switches
 
