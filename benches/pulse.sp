@@ -45,8 +45,10 @@ let i_pa_pulse   = 1e3 * i_pa
 echo "pout_ngspice_dbm = $&pout_ngspice"
 echo "i_pa_pulse_ma = $&i_pa_pulse"
 
-* peak voltage across any two terminals of a unit device, bulks at vssa;
-* stress_gds_v leaves the bulk out (gate oxide and channel only)
+* peak voltage across any two terminals of a unit device
+* The protection device's bulk is its own p-well at mid, and the other
+* bulks are at vssa. stress_gds_v leaves the bulks out (gate oxide and
+* channel only).
 define vmax(x1, x2) 0.5 * (x1 + x2 + abs(x1 - x2))
 let vd = v(xtx.drain)
 let vg = v(xtx.g)
@@ -77,9 +79,8 @@ foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let q = vmax(q, abs(vs))
   let q = vmax(q, abs(vg))
 
-  * to the bulk
-  let p = vmax(q, abs(vd))
-  let p = vmax(p, abs(va))
+  * to the bulks, and the p-well's n-well at VDDA
+  let p = vmax(q, abs(va))
   let p = vmax(p, abs(vm))
   let p = vmax(p, abs(vl))
 

@@ -6,7 +6,15 @@
 * unit leg
 * ------------------------------------------------------------------
 .subckt serpa_pa_unit drain g line vdda vssa
-Xpr   drain vdda  mid  vssa sg13_lv_nmos w=16u   l=0.13u ng=8   ; gate at VDDA, holds mid near 0.65 V
+
+* The protection device sits in an isolated p-well (nBuLay under an
+* n-well ring at VDDA) tied to its source, so its drain junction sees
+* drain - mid instead of the whole drain peak. The well's capacitance
+* to its ring is a wire load here, because the kit's isolbox model (an
+* initial one, for reverse bias) drove the operating point to a false
+* state in one mismatch sample.
+Xpr   drain vdda  mid  mid  sg13_lv_nmos w=16u   l=0.13u ng=8   ; gate at VDDA, holds mid near 0.65 V
+Xwiso mid   vdda  cparasitic c=20f                             ; p-well to ring, about 20 um2
 Xcas  mid   line  src  vssa sg13_lv_nmos w=16u   l=0.2u  ng=12  ; 0.6 mA peak, 1.33 um fingers as replica
 Xsw   src   g     vssa vssa sg13_lv_nmos w=8u    l=0.13u ng=6   ; triode, about 50 mV at 0.6 mA
 Xwmid mid   vssa  cparasitic c=2f                             ; stack link inside the unit
@@ -52,23 +60,23 @@ Xpdn  pdn   pd    vssa vssa sg13_lv_nmos w=0.3u  l=0.13u         ; static, least
 
 * reference, I_ref = (VDDA - V_D) / R_ref
 * V_D sits near the diode's zero-temperature point, about 0.40 V at
-* every corner, so the slow corner loses nothing when hot. A denser
-* diode rises toward fast_hot but widens the supply term more than it
-* offsets; a sparser one falls there.
+* every corner, so the slow corner loses nothing when hot. Denser and
+* sparser diodes both widened the spread from slow to fast_hot.
 Xpds  rtop  pd    vdda vdda sg13_lv_pmos w=4u    l=0.13u         ; PD switch, 5 mV drop
-Xref  rtop  vd    vssa rppd         w=0.5u  l=165u               ; 10 uA at 1.2 V
+Xref  rtop  vd    vssa rppd         w=0.5u  l=163u               ; 9.4 uA at tt
 Xdio  vd    vd    vssa vssa sg13_lv_nmos w=15u   l=16u           ; near the zero-TC point
 Xcpy  pg    vd    vssa vssa sg13_lv_nmos w=15u   l=16u           ; 1:1 copy, 16 um long for its drain at pg
 
 * copy into replica
-Xpdi  pg    pg    vdda vdda sg13_lv_pmos w=8u    l=1u    ng=2    ; 10 uA diode
-Xpout vcas  pg    vdda vdda sg13_lv_pmos w=120u  l=1u    ng=30   ; 15x, 150 uA into replica
+Xpdi  pg    pg    vdda vdda sg13_lv_pmos w=8u    l=1u    ng=2    ; I_ref diode
+Xpout vcas  pg    vdda vdda sg13_lv_pmos w=120u  l=1u    ng=30   ; 15x, about 150 uA into replica at tt
 Xpgu  pg    pdn   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; mirror off in PD
 
 * replica, a quarter of one unit at its current density
 * Its cascode's offset moves every leg at once, so it takes three of the
-* unit's fingers rather than one: sigma of I_unit 3.5% to 2.2% at tt.
-Xrpr  vcas  vdda  rmid vssa sg13_lv_nmos w=4u    l=0.13u ng=2    ; 1/4 of the protection device
+* unit's fingers rather than one.
+Xrpr  vcas  vdda  rmid rmid sg13_lv_nmos w=4u    l=0.13u ng=2    ; 1/4 of the protection device
+Xwriso rmid vdda  cparasitic c=8f                              ; own p-well, as in the unit
 Xrcas rmid  vcas  rsrc vssa sg13_lv_nmos w=4u    l=0.2u  ng=3    ; three cascode fingers
 Xrsw  rsrc  vdda  vssa vssa sg13_lv_nmos w=2u    l=0.13u ng=2    ; switch on, as g high
 Xvoff vcas  pd    vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; vcas to 0 in PD

@@ -2,7 +2,8 @@
 
 Each entry is a failure met while designing, with its cause and its fix. Figures in this record
 come from design runs on the schematic, `signoff sim signoff/serpa.toml BENCH --corner C` with the
-bench and corner named in the entry (2026-12-22); the signed figures are in README.md, section 2.
+bench and corner named in the entry (2026-12-22, section 4 2026-12-23); the signed figures are in
+README.md, section 2.
 
 ## 1. Carrier buffer and pre-driver
 
@@ -40,14 +41,31 @@ bench and corner named in the entry (2026-12-22); the signed figures are in READ
 | A2 | The weak-inversion copy of I_ref ran 1.3 to 1.5x high, more at fast_hot | Its drain sat near 0.64 V while the diode's was at 0.23 V; a longer L did not help | A cascode on the copy, whose gate comes from a stacked-diode branch that holds the copy's drain at V_D (within 3%) |
 | A3 | A cascode gate taken from a tap on R_ref did not track over corners | The tap follows the resistor, not the diode | Dropped for the stacked-diode branch of A2 |
 | A4 | The 8-leg group line settled in 190 ns at tt | The 50 uA replica had to slew 3.5 pC into 5.33 pF | 0.62 of each line's decoupling waits at VDDA while its group is off and is shared onto the line as the group turns on; settling is now 40 to 83 ns |
-| A5 | pa_stress reads 1.82 V at tt and 2.16 V at fast_hot | The drain peaks at VDDA plus the swing and the protection device's bulk is at VSSA, so its drain-to-bulk junction exceeds 1.5 V; gate, drain and source pairs stay at 1.35 V or less | Open: an isolated p-well for the protection devices (signoff/pending) |
+| A5 | pa_stress reads 1.82 V at tt and 2.16 V at fast_hot | The drain peaks at VDDA plus the swing and the protection device's bulk is at VSSA, so its drain-to-bulk junction exceeds 1.5 V; gate, drain and source pairs stay at 1.35 V or less | Each protection device sits in an isolated p-well (nBuLay under an n-well ring at VDDA) tied to its own source at mid, as does the replica's (section 4, A14) |
 | A6 | ngspice control scripts misread | `>` inside `let` is output redirection; `meas avg` takes no expression; a `define` with parameters named like vectors clashes; a vector is lost at the next analysis | `gt` and `lt`; vectors built with `let` first; other parameter names; values carried in `set` variables |
 | A8 | The copy chain added 1.17x to the unit current's spread | The replica's cascode drain sat at vcas while each unit's sat below its protection device, 0.34 V at slow_cold | A 1/12 protection device, gate at VDDA, in the replica; the chain now adds 1.06x |
 | A9 | The copy cascode of A2 had no headroom once V_D was 0.6 V | It must hold its node above the PMOS mirror's gate | Removed; the copy is 8 um long instead (found by hand before simulation) |
 | A10 | Two design runs of one bench stopped with "another run is using" its folder | Runs of one configuration share a folder per bench | Each design run gets its own --out folder |
 | A7 | A design run of the steps bench started ten mismatch samples at once | `signoff sim` runs a row's samples too | `--samples 0` while designing |
 
-## 4. Benches and measurement
+## 4. Bias over corners and mismatch
+
+One cascode finger of the replica set every leg's current, so its offset moved code 15 by a sigma
+of about 0.4 dB, the same samples high or low at every corner. At slow-hot (slow_cold at 85 C) the
+pulse bench gave -1.59 dBm nominal and -0.93 to -2.21 dBm over ten samples, and the fast_hot
+swing sat at 0.845 V against 0.87 V, so the level could not simply be raised. The attempts below
+were run with `signoff sim signoff/serpa.toml BENCH --corner C [--at temp=T] -j 3`, with
+`--samples 0` for the nominal runs. Slow-hot is slow_cold at 85 C, fast-cold is fast_hot at -20 C.
+
+| # | Change | Runs and figures | Outcome |
+|---|---|---|---|
+| A11 | Replica at a quarter of a unit (Xrpr 4u ng=2, Xrcas 4u ng=3, Xrsw 2u ng=2), Xpout 15x (120u, ng=30) for 150 uA | pulse at slow-hot -1.70 dBm, at fast-cold +4.92 dBm; bias at fast_hot swing 0.838 V. An operating-point deck of the array alone (not kept) gave a unit-current sigma of 2.2% over ten seeds at tt, against 3.5% before | Missed: the offset fell, but slow-hot lost 0.11 dB and the fast_hot over slow-hot unit current stayed at 1.82, leaving no room for mismatch at either end |
+| A12 | Reference diode from 2.5/8 um to 15/16 um, near its zero-temperature point (V_D about 0.40 V at every corner), R_ref 108 to 162 um | pulse at slow_cold -1.29 dBm, at slow-hot -1.19 dBm; swing at fast_hot 0.840 V | Current ratio fast_hot over the weaker slow corner 1.82 to 1.72. The high-density diode's V_D rose 33 mV from cold to hot at ss, which cost slow-hot 0.6 dB; the longer copy also cuts its drain-voltage error. Slow corners gained 0.4 to 0.5 dB, but fast_hot kept too little room for a high sample |
+| A13 | R_ref 162 to 165 um, the rows over ten samples added | pulse at slow_cold -1.42 dBm, over ten samples -1.92 to -0.90 dBm (sigma 0.37 dB); at slow-hot -1.31 dBm, over ten samples -1.69 to -0.85 dBm; swing at fast_hot over ten samples 0.809 to 0.860 V | Met, with 0.08 dB and 10 mV to spare. The pulse power's sigma is nearly twice what the replica alone gives, so other devices in the pulse path share it |
+| A14 | Protection devices into isolated p-wells tied to mid (A5), with the kit's isolbox model for the wells | pulse over ten samples at slow_cold: one sample started from a false operating point (group lines at -0.5 V, 2.7 A from VDDA) and gave -2.82 dBm | The isolbox model, which the kit marks as an initial model for reverse bias, upset the operating point. Without it the same deck found the right one. Each well's capacitance to its ring is now a wire load (20 fF a unit, 8 fF for the replica) |
+| A15 | R_ref 165 to 163 um, for the 1.5% that the source-tied wells took from the unit current | pulse at tt +1.74 dBm, slow_cold -1.41 dBm, fast_hot +4.05 dBm, fast-cold +4.30 dBm; over ten samples -1.92 to -0.88 dBm at slow_cold, -1.71 to -0.87 dBm at slow-hot, +4.00 to +4.72 dBm at fast-cold; swing 0.472 V at slow_cold, 0.826 V at fast_hot, 0.801 to 0.859 V over ten samples there; stress 1.34 V at fast_hot and 1.35 V at fast-cold over ten samples | Met, with 0.08 dB and 11 mV to spare. Code 15 now spans 5.7 dB from slow_cold to fast-cold, against 6.5 dB before, so the 3 dB aim is not reached. A tighter spread needs an R_ref that moves against the supply term (the plan's switched-capacitor fallback) |
+
+## 5. Benches and measurement
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|

@@ -13,9 +13,9 @@ Findings R1 to R8 are serious and R9 is minor. Each is listed with the test or r
 
 | # | Failing case | Severity | Fix | Test or run | Status |
 |---|---|---|---|---|---|
-| R1 | Bias tracked VDDA - V_GS, so code 15 fell to -3 to -4.6 dBm at slow_cold and clipped at fast_hot | serious | I_ref = (VDDA - V_D)/R_ref with a still V_D, R_D of 120 to 150 ohm, a swing window per corner | bench bias (rows swing_window_slow_cold, swing_window_fast_hot); rows pout_code15 and code_steps at slow_cold and fast_hot | Code 15 is -1.02 dBm at slow_cold and +4.15 dBm at fast_hot; the swing is 0.493 V at slow_cold (window 0.41 to 0.66 V) and 0.845 V at fast_hot (window 0.87 V), a ratio of 1.71 against the 1.7 budget line. V_D is 0.60 to 0.69 V, not the plan's 0.3 V (section 4) |
+| R1 | Bias tracked VDDA - V_GS, so code 15 fell to -3 to -4.6 dBm at slow_cold and clipped at fast_hot | serious | I_ref = (VDDA - V_D)/R_ref with a still V_D, R_D of 120 to 150 ohm, a swing window per corner | bench bias (rows swing_window_slow_cold, swing_window_fast_hot); rows pout_code15 and code_steps at slow_cold and fast_hot | Code 15 is -1.41 dBm at slow_cold and +4.05 dBm at fast_hot; the swing (bench swing) is 0.472 V at slow_cold (window 0.41 to 0.66 V) and 0.826 V at fast_hot (window 0.87 V), a ratio of 1.75 against the 1.7 budget line. V_D is about 0.40 V at every corner (section 4) |
 | R2 | Match, R_D and unit current disagreed: code 14 at the knee at tt | serious | One exact match solution for R_D 120 to 150 ohm | bench match (rows match_load, match_resonance); row code_steps at tt | R_D 123.6 ohm with the coil (134.9 ohm load only), resonance 925 MHz, coil loss 0.38 dB at tt; least code step 0.56 dB at tt |
-| R3 | Drain peaks near 2.2 V at fast_hot, over-stressing an off leg's cascode | serious | Three-device unit stack with a protection device at VDDA | bench pulse, figure stress_v (row pa_stress, 1.5 V) | Unmet: 1.82 V at tt and 2.16 V at fast_hot, all of it across the protection device's drain-to-bulk junction; gate, drain and source pairs reach 1.34 V (stress_gds_v). Pending |
+| R3 | Drain peaks near 2.2 V at fast_hot, over-stressing an off leg's cascode | serious | Three-device unit stack with a protection device at VDDA | bench pulse, figure stress_v (row pa_stress, 1.5 V) | Met: 1.34 V at fast_hot, 1.22 V at tt, 1.12 V at slow_cold, with each protection device in an isolated p-well tied to its source (section 4). Before that the drain-to-bulk junction reached 2.16 V at fast_hot |
 | R4 | Cascode gates had no RF ground, 0.39 V ripple compressed the top steps | serious | MIM decoupling on each group line, about 10 pF split 8:4:2:1 | bench steps, figure ripple_mv; row code_steps | Line ripple 30 mV at tt, 23 mV at slow_cold and 41 mV at fast_hot; least step 0.50 dB or more at every corner |
 | R5 | First pulse after power-down was a runt; at M = 20 the wake-up took 3.4 us | serious | Two-flop release and a three-period hold-off in serpa_rz | bench wake at M = 20, both REF phases; Icarus test tests/logic/tb_release.sv | t_wake 0.83 us at tt, slow_cold and fast_hot, M = 20, first pulse within 1 dB; Icarus release tests pass |
 | R6 | Bit reader sampled where the RZ pulse ends and passed an NRZ stream | serious | Read a one at bit start + 83 ns and again at + 250 ns; a zero below 10% over its slot | known-answer tests in tests/meas/run.tcl (good, NRZ-stretched and 160 ns streams) | Known-answer tests pass: a good stream and 160 ns pulses read clean, an NRZ-stretched one fails every one |
@@ -38,11 +38,27 @@ Four further cases came from reading the plan and the specification alone.
 
 The output array's reference diode moved away from the plan. A low-density diode at V_D of about
 0.3 V fell 140 mV from slow_cold to fast_hot and spread the unit current 2.1x, which missed
-pout_code15 at slow_cold. The diode is now a long device at high density whose V_D rises from
-0.60 V at slow_cold to 0.69 V at fast_hot, so it works against the supply and poly terms instead of
-with them. This leaves 0.48 V across R_ref at slow_cold, so the unit current there leans more on
-the supply than the plan assumed. The bias bench's rows (swing windows, line settling) and the
-pulse and steps rows at every corner are the checks that cover the change.
+pout_code15 at slow_cold. A long diode at high density (V_D 0.60 to 0.69 V) came next and met the
+corners, but its V_D rose 33 mV from cold to hot at the slow corner, so slow-hot fell 0.6 dB below
+slow_cold and missed -2 dBm over mismatch (R10). The diode is now 15/16 um, near its
+zero-temperature point, with V_D about 0.40 V at every corner, and the unit current moves 1.72x
+from the weaker slow corner to fast_hot. The replica is a quarter of a unit at the unit's density,
+fed 15x from the PMOS mirror.
 
-The figures above come from the sign-off run of commit 9f036e5 on a clean clone (README.md,
-section 2), on the schematic.
+The protection device of each unit, and the replica's, sits in an isolated p-well (nBuLay under an
+n-well ring at VDDA) tied to its own source. The kit carries the device: its process specification
+lists an isolated NMOS for the 1.2 V module (SG13G2 Process Specification, section 2.3, iNMOS), the
+KLayout LVS deck takes an n-MOS bulk from an isolated p-well as a net of its own, and Magic's
+extraction keeps wells over nBuLay off the substrate.
+
+The pulse, swing and stress figures above come from design runs of 2026-12-23 (`signoff sim
+signoff/serpa.toml pulse swing -j 3`, schematic); the others from the sign-off run of commit 9f036e5
+on a clean clone (README.md, section 2), on the schematic.
+
+## 5. Second review
+
+The landed circuit was read again against the specification. Finding R10 concerns the bias.
+
+| # | Failing case | Severity | Fix | Test or run | Status |
+|---|---|---|---|---|---|
+| R10 | One replica finger set every leg's current: code 15 at slow-hot gave -0.93 to -2.21 dBm over ten mismatch samples | serious | A replica of a quarter unit at the unit's density, a reference diode near its zero-temperature point | rows pout_code15_mismatch_slow (bench pulse, slow_cold at -20 and 85 C, ten samples) and swing_mismatch_fast_hot (bench swing, ten samples) | Met: -1.92 dBm worst at slow_cold and -1.71 dBm at 85 C; swing 0.859 V worst at fast_hot. Records in doc/failures.md, section 4 |
