@@ -34,11 +34,11 @@ The figures below are the worst over the corners tt, slow_cold (ss, 1.08 V, -20 
 (ff, 1.32 V, 85 C), from the sign-off run `signoff run signoff/serpa.toml` of commit 9f036e5 on a
 clean clone (2026-12-22, verdict SIGNOFF OPEN), repeated by .ci/run on commit 98ab3eb with the same
 figures. Rows marked (b) were run again after the bias rework of 2026-12-23, by `signoff sim
-signoff/serpa.toml pulse swing -j 3` and `signoff sim signoff/serpa.toml steps bias pdown weights
-avgpwr --samples 0 -j 3` on the schematic at the rows' own corners; the other rows still hold the
-figures of commit 9f036e5, except that the wake-up bench was run again at slow_cold (0.83 us).
-Every analog figure is from the schematic with the kit's junction areas
-and estimated wire loads: serpa_pa is not drawn yet.
+signoff/serpa.toml pulse swing -j 3`, `signoff sim signoff/serpa.toml steps bias pdown weights
+--samples 0 -j 3` and `signoff sim signoff/serpa.toml avgpwr --corner tt` on the schematic at the
+rows' own corners. The other rows still hold the figures of commit 9f036e5, except that the
+wake-up bench was run again at slow_cold (0.83 us). Every analog figure is from the schematic with
+the kit's junction areas and estimated wire loads: serpa_pa is not drawn yet.
 
 | Row | Limit | Worst (corner) | Range over corners | Status |
 |---|---|---|---|---|
