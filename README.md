@@ -36,8 +36,8 @@ clean clone (2026-12-22, verdict SIGNOFF OPEN), repeated by .ci/run on commit 98
 figures. Rows marked (b) were run again after the bias rework of 2026-12-23, by `signoff sim
 signoff/serpa.toml pulse swing -j 3`, `signoff sim signoff/serpa.toml steps bias pdown weights
 --samples 0 -j 3` and `signoff sim signoff/serpa.toml avgpwr --corner tt` on the schematic at the
-rows' own corners. The other rows still hold the figures of commit 9f036e5, except that the
-wake-up bench was run again at slow_cold (0.83 us). Every analog figure is from the schematic with
+rows' own corners, and the code-change bench at slow_cold alone. The other rows still hold the
+figures of commit 9f036e5, except that the wake-up bench was run again at slow_cold (0.83 us). Every analog figure is from the schematic with
 the kit's junction areas and estimated wire loads: serpa_pa is not drawn yet.
 
 | Row | Limit | Worst (corner) | Range over corners | Status |
@@ -70,8 +70,8 @@ The project's own rows guard the plan's budgets and the design review's findings
 | Code-15 drain swing, ten mismatch samples, fast_hot (b) | <= 0.87 V | 0.859 V | met |
 | 8-leg group line settling, code 7 to 15 (b) | <= 150 ns | 50 ns (tt) | met |
 | Group currents against 8:4:2:1 (b) | <= 2% | 0.14% (fast_hot) | met |
-| First pulse after a code change against the next | <= 0.1 dB | 0.061 dB (slow_cold) | met |
-| Width of the first pulse after a code change | 158.3 to 175.0 ns | 167.9 ns (tt) | met |
+| First pulse after a code change against the next (b, slow_cold only) | <= 0.1 dB | 0.004 dB (slow_cold) | met |
+| Width of the first pulse after a code change (b, slow_cold only) | 158.3 to 175.0 ns | 167.8 ns (slow_cold) | met |
 | Drain load at 922 MHz, tt | 120 to 150 ohm | 123.6 ohm | met |
 | Match resonance, tt | 903.6 to 940.4 MHz | 925.0 MHz | met |
 

@@ -48,8 +48,9 @@ fed 15x from the PMOS mirror.
 The protection device of each unit, and the replica's, sits in an isolated p-well (nBuLay under an
 n-well ring at VDDA) tied to its own source. The kit carries the device: its process specification
 lists an isolated NMOS for the 1.2 V module (SG13G2 Process Specification, section 2.3, iNMOS), the
-KLayout LVS deck takes an n-MOS bulk from an isolated p-well as a net of its own, and Magic's
-extraction keeps wells over nBuLay off the substrate.
+layout rules give its ring and enclosures (SG13G2 Layout Rules, section 6.5, nmosi), the KLayout
+LVS deck takes an n-MOS bulk from an isolated p-well as a net of its own, and Magic's extraction
+keeps wells over nBuLay off the substrate.
 
 The pulse, swing and stress figures above come from design runs of 2026-12-23 (`signoff sim
 signoff/serpa.toml pulse swing -j 3`, schematic); the others from the sign-off run of commit 9f036e5
