@@ -55,11 +55,11 @@ of about 0.4 dB, the same samples high or low at every corner. At slow-hot (slow
 pulse bench gave -1.59 dBm nominal and -0.93 to -2.21 dBm over ten samples, and the fast_hot
 swing sat at 0.845 V against 0.87 V, so the level could not simply be raised. The attempts below
 were run with `signoff sim signoff/serpa.toml BENCH --corner C [--at temp=T] -j 3`, with
-`--samples 0` for the nominal runs. Slow-hot is slow_cold at 85 C, fast-cold is fast_hot at -20 C.
+`--samples 0` for the nominal runs. Fast-cold is fast_hot at -20 C.
 
 | # | Change | Runs and figures | Outcome |
 |---|---|---|---|
-| A11 | Replica at a quarter of a unit (Xrpr 4u ng=2, Xrcas 4u ng=3, Xrsw 2u ng=2), Xpout 15x (120u, ng=30) for 150 uA | pulse at slow-hot -1.70 dBm, at fast-cold +4.92 dBm; bias at fast_hot swing 0.838 V. An operating-point deck of the array alone (not kept) gave a unit-current sigma of 2.2% over ten seeds at tt, against 3.5% before | Missed: the offset fell, but slow-hot lost 0.11 dB and the fast_hot over slow-hot unit current stayed at 1.82, leaving no room for mismatch at either end |
+| A11 | Replica at a quarter of a unit (Xrpr 4u ng=2, Xrcas 4u ng=3, Xrsw 2u ng=2), Xpout 15x (120u, ng=30) for 150 uA | pulse at slow-hot -1.70 dBm, at fast-cold +4.92 dBm; bias at fast_hot swing 0.838 V. An operating-point deck of the array alone (not kept) gave a unit-current sigma of 2.2% over ten seeds at tt, against 3.5% before | Short: the offset fell, but slow-hot lost 0.11 dB and the unit current at fast_hot stayed 1.82 times that at slow-hot (operating-point deck), leaving no room for mismatch at either end |
 | A12 | Reference diode from 2.5/8 um to 15/16 um, near its zero-temperature point (V_D about 0.40 V at every corner), R_ref 108 to 162 um | pulse at slow_cold -1.29 dBm, at slow-hot -1.19 dBm; swing at fast_hot 0.840 V | Current ratio fast_hot over the weaker slow corner 1.82 to 1.72. The high-density diode's V_D rose 33 mV from cold to hot at ss, which cost slow-hot 0.6 dB; the longer copy also cuts its drain-voltage error. Slow corners gained 0.4 to 0.5 dB, but fast_hot kept too little room for a high sample |
 | A13 | R_ref 162 to 165 um, the rows over ten samples added | pulse at slow_cold -1.42 dBm, over ten samples -1.92 to -0.90 dBm (sigma 0.37 dB); at slow-hot -1.31 dBm, over ten samples -1.69 to -0.85 dBm; swing at fast_hot over ten samples 0.809 to 0.860 V | Met, with 0.08 dB and 10 mV to spare. The pulse power's sigma is nearly twice what the replica alone gives, so other devices in the pulse path share it |
 | A14 | Protection devices into isolated p-wells tied to mid (A5), with the kit's isolbox model for the wells | pulse over ten samples at slow_cold: one sample started from a false operating point (group lines at -0.5 V, 2.7 A from VDDA) and gave -2.82 dBm | The isolbox model, which the kit marks as an initial model for reverse bias, upset the operating point. Without it the same deck found the right one. Each well's capacitance to its ring is now a wire load (20 fF a unit, 8 fF for the replica) |
