@@ -61,9 +61,10 @@ let i_pa_pulse   = 1e3 * i_pa
 echo "pout_ngspice_dbm = $&pout_ngspice"
 echo "i_pa_pulse_ma = $&i_pa_pulse"
 
-* peak voltage across any two terminals of a unit device; the protection
-* device's bulk is its own p-well at mid, the others' bulks are at vssa;
-* stress_gds_v leaves the bulks out (gate oxide and channel only)
+* peak voltage across any two terminals of a unit device
+* The protection device's bulk is its own p-well at mid, and the other
+* bulks are at vssa. stress_gds_v leaves the bulks out (gate oxide and
+* channel only).
 define vmax(x1, x2) 0.5 * (x1 + x2 + abs(x1 - x2))
 let vd = v(drain)
 let vg = v(g)
