@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 BENCH    ?= tx
 
-.PHONY: all tx sim test test-meas lock-copy signoff clean
+.PHONY: all tx sim test test-meas lock-copy signoff long clean
 
 # whole circuit at typical is the main job
 all: tx
@@ -30,6 +30,10 @@ signoff: cosim
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# project rows too long for CI, at every corner
+long: cosim
+	$(SIGNOFF) run long/serpa_long.toml --only spec
 
 lock-copy:
 	rsync -rl --exclude pending ../shared/lock/ .

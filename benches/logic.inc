@@ -1,29 +1,29 @@
 * ------------------------------------------------------------------
 * logic.inc  RZ logic and data source in a transient, d_cosim
 * ------------------------------------------------------------------
-* Set before this include: m_div (M, 2..20), code (0..15), pattern
-* (0 all ones, 1 1010 repeating, 2 lead-in one, 1011 0010, zeros,
-* 3 1011 0010 repeating), t_pd_release (ns, PD falls); the deck
-* feeds node vddd at {vddd}. Optional, set after this include (the
-* last .param wins): t_rst_release (ns, RST_N rises), t_pd_again and
-* t_pd_release2 (ns, PD rises again and falls again), code_b, code_c
-* and code_d with t_code_b, t_code_c and t_code_d (ns, CODE changes in
-* that order; CODE is taken only where rz is low, but its input rule
-* asks for a bclk rise).
-* Gives the macro pins en pd b3 b2 b1 b0, and bclk_pin, each driven by
-* a kit sg13g2_buf_2 on vddd. REF rises through vddd/2 at
-* 0.5 ns + k * 166.67 ns. Libraries: make cosim (build/cosim/).
+* The including deck sets m_div, code, pattern and t_pd_release before
+* this file and feeds node vddd; it may override the optional ones
+* below after it, because the last .param wins. The macro's pins en pd
+* b3 b2 b1 b0 and bclk_pin each come from a kit buffer on vddd. REF
+* rises through vddd/2 at 0.5 ns + k * 166.67 ns. The libraries come
+* from make cosim.
 
+* optional timing, ns
 .param lg_tref       = {1 / 6e6}
-.param t_rst_release = 5
-.param t_pd_again    = 1e6
-.param t_pd_release2 = 2e6
-.param code_b        = {code}
-.param t_code_b      = 1e6
-.param code_c        = {code_b}
-.param t_code_c      = 2e6
-.param code_d        = {code_c}
-.param t_code_d      = 3e6
+.param t_rst_release = 5                              ; RST_N rises
+.param t_pd_again    = 1e6                            ; PD rises again
+.param t_pd_release2 = 2e6                            ; and falls again
+
+* CODE changes, in order, each at its time in ns
+* CODE is taken only where rz is low; its input rule asks for a bclk rise.
+.param code_b = {code}    t_code_b = 1e6
+.param code_c = {code_b}  t_code_c = 2e6
+.param code_d = {code_c}  t_code_d = 3e6
+.param code_e = {code_d}  t_code_e = 4e6
+.param code_f = {code_e}  t_code_f = 5e6
+.param code_g = {code_f}  t_code_g = 6e6
+.param code_h = {code_g}  t_code_h = 7e6
+.param code_i = {code_h}  t_code_i = 8e6
 
 * REF, 6 MHz, 1 ns edges
 Vlg_ref  lg_ref_s 0 pulse(0 {vddd} 0 1n 1n {lg_tref / 2 - 1n} {lg_tref})
@@ -50,38 +50,44 @@ Rlg_m3   lg_m3_s lg_m3 50
 Rlg_m2   lg_m2_s lg_m2 50
 Rlg_m1   lg_m1_s lg_m1 50
 Rlg_m0   lg_m0_s lg_m0 50
-.param lg_c3a = {floor(code / 8) - 2 * floor(code / 16)}
-+      lg_c3b = {floor(code_b / 8) - 2 * floor(code_b / 16)}
-+      lg_c3c = {floor(code_c / 8) - 2 * floor(code_c / 16)}
-+      lg_c3d = {floor(code_d / 8) - 2 * floor(code_d / 16)}
-.param lg_c2a = {floor(code / 4) - 2 * floor(code / 8)}
-+      lg_c2b = {floor(code_b / 4) - 2 * floor(code_b / 8)}
-+      lg_c2c = {floor(code_c / 4) - 2 * floor(code_c / 8)}
-+      lg_c2d = {floor(code_d / 4) - 2 * floor(code_d / 8)}
-.param lg_c1a = {floor(code / 2) - 2 * floor(code / 4)}
-+      lg_c1b = {floor(code_b / 2) - 2 * floor(code_b / 4)}
-+      lg_c1c = {floor(code_c / 2) - 2 * floor(code_c / 4)}
-+      lg_c1d = {floor(code_d / 2) - 2 * floor(code_d / 4)}
-.param lg_c0a = {floor(code / 1) - 2 * floor(code / 2)}
-+      lg_c0b = {floor(code_b / 1) - 2 * floor(code_b / 2)}
-+      lg_c0c = {floor(code_c / 1) - 2 * floor(code_c / 2)}
-+      lg_c0d = {floor(code_d / 1) - 2 * floor(code_d / 2)}
-Vlg_c3   lg_c3_s 0 pwl(0 {vddd * lg_c3a} {t_code_b * 1n} {vddd * lg_c3a}
-+   {t_code_b * 1n + 100p} {vddd * lg_c3b} {t_code_c * 1n} {vddd * lg_c3b}
-+   {t_code_c * 1n + 100p} {vddd * lg_c3c} {t_code_d * 1n} {vddd * lg_c3c}
-+   {t_code_d * 1n + 100p} {vddd * lg_c3d})
-Vlg_c2   lg_c2_s 0 pwl(0 {vddd * lg_c2a} {t_code_b * 1n} {vddd * lg_c2a}
-+   {t_code_b * 1n + 100p} {vddd * lg_c2b} {t_code_c * 1n} {vddd * lg_c2b}
-+   {t_code_c * 1n + 100p} {vddd * lg_c2c} {t_code_d * 1n} {vddd * lg_c2c}
-+   {t_code_d * 1n + 100p} {vddd * lg_c2d})
-Vlg_c1   lg_c1_s 0 pwl(0 {vddd * lg_c1a} {t_code_b * 1n} {vddd * lg_c1a}
-+   {t_code_b * 1n + 100p} {vddd * lg_c1b} {t_code_c * 1n} {vddd * lg_c1b}
-+   {t_code_c * 1n + 100p} {vddd * lg_c1c} {t_code_d * 1n} {vddd * lg_c1c}
-+   {t_code_d * 1n + 100p} {vddd * lg_c1d})
-Vlg_c0   lg_c0_s 0 pwl(0 {vddd * lg_c0a} {t_code_b * 1n} {vddd * lg_c0a}
-+   {t_code_b * 1n + 100p} {vddd * lg_c0b} {t_code_c * 1n} {vddd * lg_c0b}
-+   {t_code_c * 1n + 100p} {vddd * lg_c0c} {t_code_d * 1n} {vddd * lg_c0c}
-+   {t_code_d * 1n + 100p} {vddd * lg_c0d})
+* bit of a code, weight w
+.func lg_bit(c, w) {floor(c / w) - 2 * floor(c / (2 * w))}
+Vlg_c3   lg_c3_s 0 pwl(0 {vddd * lg_bit(code, 8)}
++   {t_code_b * 1n} {vddd * lg_bit(code, 8)} {t_code_b * 1n + 100p} {vddd * lg_bit(code_b, 8)}
++   {t_code_c * 1n} {vddd * lg_bit(code_b, 8)} {t_code_c * 1n + 100p} {vddd * lg_bit(code_c, 8)}
++   {t_code_d * 1n} {vddd * lg_bit(code_c, 8)} {t_code_d * 1n + 100p} {vddd * lg_bit(code_d, 8)}
++   {t_code_e * 1n} {vddd * lg_bit(code_d, 8)} {t_code_e * 1n + 100p} {vddd * lg_bit(code_e, 8)}
++   {t_code_f * 1n} {vddd * lg_bit(code_e, 8)} {t_code_f * 1n + 100p} {vddd * lg_bit(code_f, 8)}
++   {t_code_g * 1n} {vddd * lg_bit(code_f, 8)} {t_code_g * 1n + 100p} {vddd * lg_bit(code_g, 8)}
++   {t_code_h * 1n} {vddd * lg_bit(code_g, 8)} {t_code_h * 1n + 100p} {vddd * lg_bit(code_h, 8)}
++   {t_code_i * 1n} {vddd * lg_bit(code_h, 8)} {t_code_i * 1n + 100p} {vddd * lg_bit(code_i, 8)})
+Vlg_c2   lg_c2_s 0 pwl(0 {vddd * lg_bit(code, 4)}
++   {t_code_b * 1n} {vddd * lg_bit(code, 4)} {t_code_b * 1n + 100p} {vddd * lg_bit(code_b, 4)}
++   {t_code_c * 1n} {vddd * lg_bit(code_b, 4)} {t_code_c * 1n + 100p} {vddd * lg_bit(code_c, 4)}
++   {t_code_d * 1n} {vddd * lg_bit(code_c, 4)} {t_code_d * 1n + 100p} {vddd * lg_bit(code_d, 4)}
++   {t_code_e * 1n} {vddd * lg_bit(code_d, 4)} {t_code_e * 1n + 100p} {vddd * lg_bit(code_e, 4)}
++   {t_code_f * 1n} {vddd * lg_bit(code_e, 4)} {t_code_f * 1n + 100p} {vddd * lg_bit(code_f, 4)}
++   {t_code_g * 1n} {vddd * lg_bit(code_f, 4)} {t_code_g * 1n + 100p} {vddd * lg_bit(code_g, 4)}
++   {t_code_h * 1n} {vddd * lg_bit(code_g, 4)} {t_code_h * 1n + 100p} {vddd * lg_bit(code_h, 4)}
++   {t_code_i * 1n} {vddd * lg_bit(code_h, 4)} {t_code_i * 1n + 100p} {vddd * lg_bit(code_i, 4)})
+Vlg_c1   lg_c1_s 0 pwl(0 {vddd * lg_bit(code, 2)}
++   {t_code_b * 1n} {vddd * lg_bit(code, 2)} {t_code_b * 1n + 100p} {vddd * lg_bit(code_b, 2)}
++   {t_code_c * 1n} {vddd * lg_bit(code_b, 2)} {t_code_c * 1n + 100p} {vddd * lg_bit(code_c, 2)}
++   {t_code_d * 1n} {vddd * lg_bit(code_c, 2)} {t_code_d * 1n + 100p} {vddd * lg_bit(code_d, 2)}
++   {t_code_e * 1n} {vddd * lg_bit(code_d, 2)} {t_code_e * 1n + 100p} {vddd * lg_bit(code_e, 2)}
++   {t_code_f * 1n} {vddd * lg_bit(code_e, 2)} {t_code_f * 1n + 100p} {vddd * lg_bit(code_f, 2)}
++   {t_code_g * 1n} {vddd * lg_bit(code_f, 2)} {t_code_g * 1n + 100p} {vddd * lg_bit(code_g, 2)}
++   {t_code_h * 1n} {vddd * lg_bit(code_g, 2)} {t_code_h * 1n + 100p} {vddd * lg_bit(code_h, 2)}
++   {t_code_i * 1n} {vddd * lg_bit(code_h, 2)} {t_code_i * 1n + 100p} {vddd * lg_bit(code_i, 2)})
+Vlg_c0   lg_c0_s 0 pwl(0 {vddd * lg_bit(code, 1)}
++   {t_code_b * 1n} {vddd * lg_bit(code, 1)} {t_code_b * 1n + 100p} {vddd * lg_bit(code_b, 1)}
++   {t_code_c * 1n} {vddd * lg_bit(code_b, 1)} {t_code_c * 1n + 100p} {vddd * lg_bit(code_c, 1)}
++   {t_code_d * 1n} {vddd * lg_bit(code_c, 1)} {t_code_d * 1n + 100p} {vddd * lg_bit(code_d, 1)}
++   {t_code_e * 1n} {vddd * lg_bit(code_d, 1)} {t_code_e * 1n + 100p} {vddd * lg_bit(code_e, 1)}
++   {t_code_f * 1n} {vddd * lg_bit(code_e, 1)} {t_code_f * 1n + 100p} {vddd * lg_bit(code_f, 1)}
++   {t_code_g * 1n} {vddd * lg_bit(code_f, 1)} {t_code_g * 1n + 100p} {vddd * lg_bit(code_g, 1)}
++   {t_code_h * 1n} {vddd * lg_bit(code_g, 1)} {t_code_h * 1n + 100p} {vddd * lg_bit(code_h, 1)}
++   {t_code_i * 1n} {vddd * lg_bit(code_h, 1)} {t_code_i * 1n + 100p} {vddd * lg_bit(code_i, 1)})
 Rlg_c3   lg_c3_s lg_c3 50
 Rlg_c2   lg_c2_s lg_c2 50
 Rlg_c1   lg_c1_s lg_c1 50

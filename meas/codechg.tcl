@@ -3,38 +3,50 @@
 # ----------------------------------------------------------------------
 source [file join [file dirname [info script]] wave.tcl]
 
-# Pulse power of each whole pulse in dBm, with its width in ns
+# Whole pulses of the record. They are found at a tenth of the strongest,
+# so that code 1 beside code 15 counts, and each is measured at half its own
+# amplitude.
 proc codechg_pulses {time rfout} {
-    set envelope  [wave::envelope $time $rfout]
+    set envelope [wave::envelope $time $rfout]
     set peak [wave::envelope_max $envelope [lindex $time 0] [lindex $time end]]
-
-    # found at 20% of the strongest, so that code 7 beside code 15 counts
-    set result {}
-    foreach pulse [wave::pulses $envelope [expr {0.4 * $peak}]] {
-        lassign $pulse t_rise t_fall
-        lassign [wave::settled_window $t_rise $t_fall] t0 t1
-        lappend result [list [wave::dbm [wave::mean_power $time $rfout $t0 $t1]] \
-            [expr {1e9 * ($t_fall - $t_rise)}]]
-    }
-    return $result
+    return [wave::pulses $envelope [expr {0.1 * $peak}]]
 }
 
-# Each change is named by the pulse that first carries the new code
-# (counted from 0); the pulse after it is the settled reference.
-proc codechg_figures {path firsts} {
-    lassign [wave::read $path 2] time rfout
+# Pulse power in dBm and width in ns of the one pulse that rises in a bit;
+# the last bit runs to the end of the record
+proc codechg_bit {time rfout pulses strobes bit} {
+    if {$bit >= [llength $strobes]} {
+        error "codechg: [llength $strobes] bit strobes, bit $bit has no strobe"
+    }
+    set t0 [lindex $strobes $bit]
+    set t1 [lindex [concat $strobes [lindex $time end]] [expr {$bit + 1}]]
+    set found {}
+    foreach pulse $pulses {
+        if {[lindex $pulse 0] >= $t0 && [lindex $pulse 0] < $t1} { lappend found $pulse }
+    }
+    if {[llength $found] != 1} {
+        error "codechg: bit $bit holds [llength $found] pulses, expected one"
+    }
+    lassign [lindex $found 0] t_rise t_fall
+    lassign [wave::settled_window $t_rise $t_fall] w0 w1
+    return [list [wave::dbm [wave::mean_power $time $rfout $w0 $w1]] [expr {1e9 * ($t_fall - $t_rise)}]]
+}
+
+# Each change is named with the bit that first carries the new code
+# (counted from the first strobe); the bit after it is the settled reference.
+proc codechg_figures {path vddd changes} {
+    lassign [wave::read $path 3] time rfout bclk
+    set strobes [wave::edges $time $bclk [expr {0.5 * $vddd}] rise]
     set pulses [codechg_pulses $time $rfout]
     set figures [dict create]
     set errors {}
     set widths {}
-    foreach {name first} $firsts {
-        if {$first + 1 >= [llength $pulses]} {
-            error "codechg: [llength $pulses] pulses, the change $name needs pulse [expr {$first + 1}]"
-        }
-        lassign [lindex $pulses $first] p_first w_first
-        lassign [lindex $pulses [expr {$first + 1}]] p_next
+    foreach {name bit} $changes {
+        lassign [codechg_bit $time $rfout $pulses $strobes $bit] p_first w_first
+        lassign [codechg_bit $time $rfout $pulses $strobes [expr {$bit + 1}]] p_next
         set error [expr {$p_first - $p_next}]
         dict set figures err_${name}_db $error
+        dict set figures width_${name}_ns $w_first
         lappend errors [expr {abs($error)}]
         lappend widths $w_first
     }
@@ -45,8 +57,13 @@ proc codechg_figures {path firsts} {
 
 if {[info exists argv0] && [file tail $argv0] eq "codechg.tcl"} {
     if {[llength $argv] % 2 != 0 || [llength $argv] == 0} {
-        error "codechg: give pairs of change name and first pulse"
+        error "codechg: give pairs of change name and first bit"
     }
-    set figures [codechg_figures [wave::run_file codechg.txt] $argv]
+    foreach {name bit} $argv {
+        if {![string is integer -strict $bit] || $bit < 0} {
+            error "codechg: bit '$bit' of the change $name is not a bit number"
+        }
+    }
+    set figures [codechg_figures [wave::run_file codechg.txt] [wave::env_number SIGNOFF_VDDD] $argv]
     dict for {name value} $figures { wave::print $name $value }
 }
