@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 set meas [file join $here .. .. meas]
-foreach script {pulse steps width avgpwr buf_start tx wake codechg} {
+foreach script {pulse steps width avgpwr buf_start tx wake codechg lines} {
     source [file join $meas $script.tcl]
 }
 source [file join $here synth.tcl]
@@ -231,14 +231,23 @@ set path [synth::write $work/wake_once.txt $names 2.5e-6 25e-12 wake_one_release
 refuses "wake: one release only" "*two releases*" { wake_figures $path 1.2 20 }
 
 # ---- first pulse after a code change ---------------------------------------
-# Seven pulses every 333.33 ns; pulse k has amplitude a_k and width w_k.
+# Bits of 333.33 ns from 50 ns, the strobe high for the first 100 ns of
+# each; bit k carries a burst of amplitude a_k and width w_k 2 ns after its
+# strobe, or none where a_k is 0.
 proc codechg_row {amplitudes widths t} {
     set bursts {}
-    foreach a $amplitudes w $widths k {0 1 2 3 4 5 6} {
+    set starts {}
+    foreach a $amplitudes w $widths k [lsearch -all $amplitudes *] {
         set start [expr {50e-9 + $k * 333.333e-9}]
-        lappend bursts [list $a $start [expr {$start + $w}]]
+        lappend starts $start
+        if {$a > 0} { lappend bursts [list $a [expr {$start + 2e-9}] [expr {$start + 2e-9 + $w}]] }
     }
-    list [synth::bursts $t $bursts]
+    lappend starts [expr {50e-9 + [llength $amplitudes] * 333.333e-9}]
+    list [synth::bursts $t $bursts] [synth::strobe $t 1.2 $starts 100e-9]
+}
+proc codechg_case {name amplitudes widths} {
+    set t_end [expr {150e-9 + [llength $amplitudes] * 333.333e-9}]
+    synth::write $::work/$name.txt {time v(rfout) v(bclk)} $t_end 25e-12 [list codechg_row $amplitudes $widths]
 }
 proc db_gain {a db} { expr {$a * pow(10, $db / 20.0)} }
 set a0 0.4
@@ -248,19 +257,99 @@ foreach {label first third fifth worst w1 w5 wworst} {
 } {
     set amplitudes [list $a0 [db_gain $a0 $first] $a0 [db_gain $a0 $third] $a0 [db_gain $a0 $fifth] $a0]
     set widths [list 166.67e-9 $w1 166.67e-9 166.67e-9 166.67e-9 $w5 166.67e-9]
-    set path [synth::write $work/codechg.txt {time v(rfout)} 2.4e-6 25e-12 [list codechg_row $amplitudes $widths]]
-    set figures [codechg_figures $path {7to8 1 8to7 3 7to15 5}]
+    set figures [codechg_figures [codechg_case codechg $amplitudes $widths] 1.2 {7to8 1 8to7 3 7to15 5}]
     test "codechg: $label, worst error" { near [dict get $figures err_db] $worst 0.03 }
     test "codechg: $label, signed first error" { near [dict get $figures err_7to8_db] $first 0.03 }
     test "codechg: $label, widest miss" { near [dict get $figures width_ns] $wworst 2.2 }
 }
-set amplitudes {0.18 0.2 0.2 0.18 0.18 0.4 0.4}
-set widths [lrepeat 7 166.67e-9]
-set path [synth::write $work/codechg_weak.txt {time v(rfout)} 2.4e-6 25e-12 [list codechg_row $amplitudes $widths]]
-test "codechg: code 7 pulses beside code 15 ones are found" {
-    near [dict get [codechg_figures $path {7to8 1 8to7 3 7to15 5}] err_db] 0.0 0.03
+
+# codes 15, 0, 15, 15, 1, 14, 14, 1, 1 as amplitudes: code 1 is 23 dB under
+# code 15, and the bit at code 0 has no pulse
+set a15 0.4
+set a14 [db_gain $a15 -0.6]
+set a1  [db_gain $a15 -23.5]
+set widths [lrepeat 9 166.67e-9]
+set path [codechg_case codechg_wide [list $a15 0 $a15 $a15 $a1 $a14 $a14 $a1 $a1] $widths]
+set figures [codechg_figures $path 1.2 {0to15 2 1to14 5 14to1 7}]
+test "codechg: code 1 beside code 15 is found, 1 to 14" { near [dict get $figures err_1to14_db] 0.0 0.03 }
+test "codechg: code 1 beside code 15 is found, 14 to 1" { near [dict get $figures err_14to1_db] 0.0 0.03 }
+test "codechg: a bit with no pulse is skipped, 0 to 15" { near [dict get $figures err_0to15_db] 0.0 0.03 }
+foreach {label early late} {"larger error last" -0.3 0.8 "larger error first" 0.8 -0.3} {
+    set weak [list $a15 0 [db_gain $a15 $early] $a15 $a1 $a14 $a14 [db_gain $a1 $late] $a1]
+    set figures [codechg_figures [codechg_case codechg_weak $weak $widths] 1.2 {0to15 2 1to14 5 14to1 7}]
+    test "codechg: $label, first pulse after 0 to 15" { near [dict get $figures err_0to15_db] $early 0.03 }
+    test "codechg: $label, first pulse of code 1" { near [dict get $figures err_14to1_db] $late 0.03 }
+    test "codechg: $label, worst of the two" { near [dict get $figures err_db] 0.8 0.03 }
 }
-refuses "codechg: too few pulses" "*needs pulse*" { codechg_figures $path {late 6} }
+refuses "codechg: a change that needs the bit with no pulse" "*bit 1 holds 0 pulses*" {
+    codechg_figures $path 1.2 {15to0 1}
+}
+refuses "codechg: a bit past the last strobe" "*bit 10 has no strobe*" { codechg_figures $path 1.2 {late 10} }
+refuses "codechg: missing file" "*no waveform file*" { codechg_figures $work/none.txt 1.2 {7to8 1} }
+set fh [open $work/codechg_garbled.txt w]
+puts $fh "time v(rfout) v(bclk)\n0 0 0\n1e-12 0.1 1.2.0\n2e-12 0 0"
+close $fh
+refuses "codechg: garbled number" "*not a number*" { codechg_figures $work/codechg_garbled.txt 1.2 {7to8 1} }
+refuses "codechg: no strobe column" "*columns*" { codechg_figures $work/width.txt 1.2 {7to8 1} }
+
+# ---- group line settling ---------------------------------------------------
+# Codes 1, 14, 1, 0, 15 held 300 ns each from 0; a line that turns on rises
+# as 0.5 V (1 - exp(-t/tau)) from its pin's edge, and one that turns off
+# falls to 0 with a 5 ns constant. The changes that turn a line on are 1 to
+# 14 (bits 3, 2, 1), 14 to 1 (bit 0) and 0 to 15 (all four).
+proc lines_row {taus t} {
+    set codes {1 14 1 0 15}
+    set k [expr {min(4, int(floor($t / 300e-9)))}]
+    set code [lindex $codes $k]
+    set row {}
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        lappend row [expr {($code >> $bit) & 1 ? 1.2 : 0.0}]
+    }
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        # state and start of this bit's last change
+        set j $k
+        while {$j > 0 && ((([lindex $codes $j] ^ [lindex $codes [expr {$j - 1}]]) >> $bit) & 1) == 0} {
+            incr j -1
+        }
+        set since [expr {$t - $j * 300e-9}]
+        if {([lindex $codes $j] >> $bit) & 1} {
+            set tau [dict get $taus $j]
+            lappend row [expr {0.5 * (1 - exp(-$since / $tau))}]
+        } else {
+            lappend row [expr {$j == 0 ? 0.0 : 0.5 * exp(-$since / 5e-9)}]
+        }
+    }
+    return $row
+}
+set names {time v(b3) v(b2) v(b1) v(b0) v(line3) v(line2) v(line1) v(line0)}
+# settling to 1% takes tau ln 100, 4.605 tau
+foreach {label taus worst} {
+    "slow change first" {0 5e-9 1 20e-9 2 10e-9 4 12e-9} 92.10
+    "slow change last"  {0 5e-9 1 12e-9 2 10e-9 4 20e-9} 92.10
+} {
+    set path [synth::write $work/lines.txt $names 1500e-9 100e-12 [list lines_row $taus]]
+    set figures [lines_figures $path 1.2]
+    test "lines: $label, worst settling" { near [dict get $figures settle_ns] $worst 0.5 }
+    test "lines: $label, 1 to 14" { near [dict get $figures settle_1to14_ns] [expr {4.6052 * [dict get $taus 1] * 1e9}] 0.5 }
+    test "lines: $label, 14 to 1" { near [dict get $figures settle_14to1_ns] 46.05 0.5 }
+    test "lines: $label, 0 to 15" { near [dict get $figures settle_0to15_ns] [expr {4.6052 * [dict get $taus 4] * 1e9}] 0.5 }
+    test "lines: $label, three changes" { expr {[dict size $figures] == 4} }
+}
+proc lines_dead_row {t} {
+    set row [lines_row {0 5e-9 1 20e-9 2 10e-9 4 12e-9} $t]
+    lset row 5 0.0
+    return $row
+}
+set path [synth::write $work/lines_dead.txt $names 1500e-9 100e-12 lines_dead_row]
+refuses "lines: a line that never turns on" "*never turned on*" { lines_figures $path 1.2 }
+refuses "lines: missing file" "*no waveform file*" { lines_figures $work/none.txt 1.2 }
+set fh [open $work/lines_garbled.txt w]
+puts $fh "[join $names " "]\n0 0 0 0 1.2 0 0 0 0.5\n1e-10 0 0 0 1.2 0 0 0 0.5V\n2e-10 0 0 0 1.2 0 0 0 0.5"
+close $fh
+refuses "lines: garbled number" "*not a number*" { lines_figures $work/lines_garbled.txt 1.2 }
+proc lines_still_row {t} { list 0.0 0.0 0.0 1.2 0.0 0.0 0.0 0.5 }
+set path [synth::write $work/lines_still.txt $names 600e-9 1e-9 lines_still_row]
+refuses "lines: no change" "*no code change*" { lines_figures $path 1.2 }
 
 # ---- environment -----------------------------------------------------------
 refuses "env: a missing variable" "*not set*" { wave::env_number SERPA_NO_SUCH_VARIABLE }
