@@ -1,9 +1,10 @@
 * wake.sp  power-down release to a full pulse, M = 20, all ones
 * ------------------------------------------------------------------
 * PD is released just after a REF edge (172 ns), set again at 1.3 us,
-* and released just before one (1995 ns). A second macro on the same
-* pins, out of power-down from 10 ns, gives the settled amplitude with
-* its pulse 2.67 us after its own release.
+* and released just before one (1995 ns). A second macro, with static
+* code pins of its own at code 15, leaves power-down at 10 ns, loads its
+* lines within 150 ns and sends one pulse at 1.8 us, which gives the
+* settled amplitude.
 .param m_div        = 20
 .param code         = 15
 .param pattern      = 0
@@ -15,13 +16,20 @@
 .include benches/fixture.inc
 .include spice/serpa_tx.spice
 
-* reference macro
+* reference macro and its pins, through kit buffers
 Vpdr  pdr_a   0      pwl(0 {vddd} 10n {vddd} 10.1n 0)
+Venr  enr_a   0      pwl(0 0 1800n 0 1800.1n {vddd} 1966.67n {vddd} 1966.77n 0)
+Vcdr  cdr_a   0      dc {vddd}
 Xbpdr pdr     pdr_a  vddd 0 sg13g2_buf_2
+Xbenr enr     enr_a  vddd 0 sg13g2_buf_2
+Xb3r  b3r     cdr_a  vddd 0 sg13g2_buf_2
+Xb2r  b2r     cdr_a  vddd 0 sg13g2_buf_2
+Xb1r  b1r     cdr_a  vddd 0 sg13g2_buf_2
+Xb0r  b0r     cdr_a  vddd 0 sg13g2_buf_2
 Vrfr  rfr_src 0      dc 0 sin(0 0.2 922e6)
 Rrfr  rfr_src rfinr  50
 Xrfr  rfinr   0      cparasitic c=50f
-Xtxr  rfinr   rfoutr en pdr b3 b2 b1 b0 vdda 0 serpa_tx
+Xtxr  rfinr   rfoutr enr pdr b3r b2r b1r b0r vdda 0 serpa_tx
 Rlr   rfoutr  0      50
 
 .save v(rfout) v(pd) v(rfoutr) v(pdr)
