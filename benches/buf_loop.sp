@@ -30,24 +30,13 @@ Xwref  clkref 0      cparasitic c=5f
 Vi     fb     in1    dc 0  ac 1
 Ii     0      fb     dc 0  ac 0
 
-* next stage: pre-driver into 15 switch gates
+* next stage: pre-driver into the array, code 15, drain on the match and 50 ohm
 Xpre   clk    enpin  pdpin g     vdda  0     serpa_predrv
-Xsw1   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw2   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw3   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw4   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw5   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw6   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw7   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw8   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw9   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw10  0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw11  0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw12  0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw13  0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw14  0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw15  0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xwg    g      0      cparasitic c=20f
+Vcode  cdin   0      {vddd}
+Xbcd   code   cdin   vddd  0     sg13g2_buf_2
+Xpa    drain  g      code  code  code  code  pdpin vdda  0     serpa_pa
+Xm     drain  rfout  vdda  0     serpa_match
+Rl     rfout  0      50
 
 .control
 * bias of the opened loop against the closed cell

@@ -23,23 +23,13 @@ Xben   enpin  enin   vddd  0     sg13g2_buf_2
 Xbuf   rfin   clk    pdpin vdda  0     serpa_buf
 Xpre   clk    enpin  pdpin g     vddp  0     serpa_predrv
 
-* 15 switch gates and their wire
-Xsw1   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw2   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw3   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw4   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw5   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw6   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw7   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw8   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw9   0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw10  0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw11  0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw12  0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw13  0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw14  0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xsw15  0      g      0     0     sg13_lv_nmos w=6u l=0.13u ng=2
-Xwg    g      0      cparasitic c=20f
+* the array as its load: code 15, drain on the match and 50 ohm, own supply
+Vdpa   vdpa   0      {vdd}
+Vcode  cdin   0      {vddd}
+Xbcd   code   cdin   vddd  0     sg13g2_buf_2
+Xpa    drain  g      code  code  code  code  pdpin vdpa  0     serpa_pa
+Xm     drain  rfout  vdpa  0     serpa_match
+Rl     rfout  0      50
 
 .control
 save v(pdpin) v(clk) v(g) v(vdda) i(vdda) i(vddp)

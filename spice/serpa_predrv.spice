@@ -20,9 +20,9 @@ Xpc    nd    pdb   vdda  vdda  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds nd hi
 * tapered inverters, about 4x a stage
 Xn1    d1    nd    vssa  vssa  sg13_lv_nmos w=1.5u  l=0.13u ng=1   ; drives 12u of gate
 Xp1    d1    nd    vdda  vdda  sg13_lv_pmos w=1.5u  l=0.13u ng=1   ; weak on purpose, duty trim
-Xn2    d2    d1    vssa  vssa  sg13_lv_nmos w=4u    l=0.13u ng=2   ; drives 46u of gate
+Xn2    d2    d1    vssa  vssa  sg13_lv_nmos w=4u    l=0.13u ng=2   ; drives 60u of gate
 Xp2    d2    d1    vdda  vdda  sg13_lv_pmos w=8u    l=0.13u ng=4   ; balanced edges at d2
-Xn3    g     d2    vssa  vssa  sg13_lv_nmos w=14u   l=0.13u ng=7   ; g fall 54 ps at tt, 15 switches
-Xp3    g     d2    vdda  vdda  sg13_lv_pmos w=32u   l=0.13u ng=16  ; g rise 61 ps at tt, 15 switches
+Xn3    g     d2    vssa  vssa  sg13_lv_nmos w=18u   l=0.13u ng=9   ; g fall 63 ps at tt into the array
+Xp3    g     d2    vdda  vdda  sg13_lv_pmos w=42u   l=0.13u ng=21  ; g rise 73 ps at tt into the array
 Xwg    g     vssa  cparasitic   c=5f                                ; local output wire
 .ends serpa_predrv
