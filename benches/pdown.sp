@@ -1,16 +1,21 @@
-* pdown.sp  power-down supply current, carrier running
+* pdown.sp  power-down supply current, entered from a running macro
 * ------------------------------------------------------------------
+* The macro sends one code-15 pulse, then PD rises at 250 ns with en
+* low, as the logic holds it. Nodes behind the headers decay on leakage
+* time constants of microseconds, so the current is read over two
+* successive windows of 300 whole carrier cycles from 2 us in
+* power-down on. The later window is the figure, and it is printed
+* only if the two agree within 1 nA or 10%.
 .param t_rf_on = 0
 .include benches/fixture.inc
 .include spice/serpa_tx.spice
 
-* pins through kit buffers: pd high, en low as the logic holds it in
-* power-down, code 15
-Vpd   pd_a 0    dc {vddd}
-Ven   en_a 0    dc 0
+* pins through kit buffers: one 166.67 ns enable, then PD; code 15
+Ven   en_a 0    pwl(0 0 30n 0 30.1n {vddd} 196.67n {vddd} 196.77n 0)
+Vpd   pd_a 0    pwl(0 0 250n 0 250.1n {vddd})
 Vcode cd_a 0    dc {vddd}
-Xbpd  pd   pd_a vddd 0 sg13g2_buf_2
 Xben  en   en_a vddd 0 sg13g2_buf_2
+Xbpd  pd   pd_a vddd 0 sg13g2_buf_2
 Xb3   b3   cd_a vddd 0 sg13g2_buf_2
 Xb2   b2   cd_a vddd 0 sg13g2_buf_2
 Xb1   b1   cd_a vddd 0 sg13g2_buf_2
@@ -20,11 +25,29 @@ Xb0   b0   cd_a vddd 0 sg13g2_buf_2
 * device capacitances: tight tolerances keep the mean's error below 1 nA
 .options reltol=1e-5 abstol=1e-14
 
-.save i(vdda)
+.save i(vdda) v(rfout)
 .control
-tran 50p 1.5u 0 50p
-meas tran i_vdda avg i(vdda) from=1u to=1.5u
-let i_pd = -1e6 * i_vdda
-echo "i_pd_ua = $&i_pd"
+tran 50p 2.91u 0 50p
+
+* the pulse before power-down
+meas tran rf_peak max v(rfout) from=30n to=250n
+echo "pulse_peak_v = $&rf_peak"
+
+* two windows from 2 us in power-down
+let t0 = 2.25u
+let t1 = t0 + 300 / 922e6
+let t2 = t1 + 300 / 922e6
+meas tran i_early avg i(vdda) from=$&t0 to=$&t1
+meas tran i_late  avg i(vdda) from=$&t1 to=$&t2
+let i_pd       = -1e6 * i_late
+let i_pd_early = -1e6 * i_early
+let drift_na   = 1e3 * (i_pd - i_pd_early)
+echo "i_pd_early_ua = $&i_pd_early"
+echo "i_pd_drift_na = $&drift_na"
+if abs(drift_na) le 1 or abs(drift_na) le 100 * abs(i_pd)
+  echo "i_pd_ua = $&i_pd"
+else
+  echo "pdown: the two windows disagree, the current has not settled"
+end
 .endc
 .end
