@@ -15,7 +15,7 @@
 
 .save v(rfout) v(bclk_pin)
 .control
-tran 20p 3.86u 0 20p
+tran 20p 3.86u 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata tx.txt v(rfout) v(bclk_pin)

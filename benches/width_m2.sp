@@ -11,7 +11,7 @@
 
 .save v(rfout)
 .control
-tran 20p 1.9u 0 20p
+tran 20p 1.9u 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata width.txt v(rfout)
