@@ -7,7 +7,6 @@ CORNER   ?= tt
 BENCH    ?= tx
 JOBS     ?= 2
 
-.PHONY: all tx sim test test-meas test-layout lock-copy signoff crossings clean
 
 # whole circuit at typical is the main job
 all: tx
@@ -39,6 +38,10 @@ signoff: cosim layout
 # block benches at the crossings, outside CI; the table is committed
 crossings: cosim layout
 	tclsh crossings/run.tcl doc/crossings.md $(JOBS)
+
+# project rows too long for CI, at every corner
+long: cosim layout
+	$(SIGNOFF) run long/serpa_long.toml --only spec
 
 lock-copy:
 	rsync -rl --exclude pending ../shared/lock/ .
