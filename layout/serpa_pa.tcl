@@ -5,7 +5,8 @@
 # coordinates are in um.
 
 # ---- device sizes ------------------------------------------------------
-# total width, length, fingers, as in spice/serpa_pa.spice
+# total width, length, fingers, as in spice/serpa_pa.spice; dio sizes the
+# reference diode and its copy alike
 array set size {
     pr      {16     0.13  8}
     cas     {16     0.2   12}
@@ -16,10 +17,9 @@ array set size {
     pdp     {0.5    0.13  1}
     pdn     {0.3    0.13  1}
     pds     {4      0.13  1}
-    dio     {2.5    8     1}
-    cpy     {2.5    8     1}
+    dio     {15     16    1}
     pdi     {8      1     2}
-    pout    {40     1     10}
+    pout    {120    1     30}
     pgu     {0.5    0.13  1}
     voff    {0.5    0.13  1}
     nand_p  {0.5    0.13  1}
@@ -28,7 +28,7 @@ array set size {
     inv_n   {0.5    0.13  1}
 }
 set ref_w        0.5
-set ref_l        108
+set ref_l        163
 set ref_segments 6
 
 # line switch: pass width, pull-down width, fixed and precharged MIM sides
@@ -523,18 +523,21 @@ proc line_switch {k} {
 
 # ---- bias, NMOS ----------------------------------------------------------------
 proc bias_nmos {} {
-    global cursor device_top ref_l ref_w ref_segments
+    global cursor device_top ref_l ref_w ref_segments size
     tap vssa
     place sg13_lv_nmos pdn  pdn  pd   vssa
     place sg13_lv_nmos voff vcas pd   vssa
 
-    # reference diode and its copy between dummies
+    # reference diode and its copy, each in two halves as A B B A between
+    # dummies; a tap between long devices keeps every diffusion within the
+    # latch-up distance of one (LU.b)
     set cursor [expr {$cursor + 0.5}]
-    place sg13_lv_nmos dio  vssa vssa vssa
-    place sg13_lv_nmos dio  vd   vd   vssa
-    place sg13_lv_nmos cpy  pg   vd   vssa
-    place sg13_lv_nmos dio  vssa vssa vssa
-    tap vssa
+    lassign $size(dio) dio_w dio_l
+    set half [list [expr {$dio_w / 2.0}] $dio_l 1]
+    foreach {drain gate} {vssa vssa vd vd pg vd pg vd vd vd vssa vssa} {
+        place sg13_lv_nmos $half $drain $gate vssa
+        tap vssa
+    }
 
     # R_ref in series segments, both ends at the top
     set cursor [expr {$cursor + 0.8}]
@@ -578,7 +581,9 @@ proc bias_pmos {} {
     set mirror_dummy [list [expr {$pout_w / $pout_nf}] $pout_l 1]
     place sg13_lv_pmos $mirror_dummy vdda vdda vdda
     place sg13_lv_pmos $half_out     vcas pg   vdda
+    tap vdda
     place sg13_lv_pmos pdi           pg   pg   vdda
+    tap vdda
     place sg13_lv_pmos $half_out     vcas pg   vdda
     place sg13_lv_pmos $mirror_dummy vdda vdda vdda
     tap vdda
