@@ -161,9 +161,12 @@ a clean clone. R15 is moderate and the others are serious.
        -1.59 dBm nominal and -0.93 to -2.21 dBm over ten samples, four below -2 dBm. At
        fast-cold it reached +5.51 dBm with mismatch
      - serious
-     - @R10fix@
-     - rows pout_code15_slow_mismatch (ten samples at slow_cold and at slow-hot) and
-       swing_fast_hot_mismatch (ten samples at fast_hot)
+     - The replica is a quarter of a unit at the unit's current density (Xrpr, Xrcas and Xrsw
+       in 2, 3 and 2 fingers), fed 15x from the PMOS mirror. The reference diode is 15/16 um,
+       near its zero-temperature point, so V_D stays near 0.40 V at every corner and slow-hot
+       loses nothing against slow_cold
+     - rows pout_code15_mismatch_slow (bench pulse, ten samples at slow_cold at -20 and at
+       85 C) and swing_mismatch_fast_hot (bench swing, ten samples at fast_hot)
      - @R10@
    * - R11
      - The array's current depends on its ground return: 1 mV between the replica's source and
@@ -178,8 +181,11 @@ a clean clone. R15 is moderate and the others are serious.
      - The worst code changes were not tested: 1 to 14, 3 to 12 and 0 to 15 turn on nearly all
        the line capacitance at once
      - serious
-     - @R12fix@
-     - @R12test@
+     - The replica's current rose from 50 to about 150 uA with R10, which refills the lines
+       three times faster. Each line's precharged share of its decoupling is kept
+     - bench lines at every corner (row line_settle_wide_changes: 0 to 15, 1 to 14, 14 to 1
+       and 7 to 15), bench codechg at every corner with 0 to 15, 1 to 14 and 14 to 1 added
+       (rows code_change_power and code_change_width in long/serpa_long.toml, make long)
      - @R12@
    * - R13
      - The wake bench's reference macro took its code from the logic, whose clear in power-down
@@ -202,3 +208,26 @@ a clean clone. R15 is moderate and the others are serious.
      - pdown enters power-down from a running macro and reads the current once it has settled
      - bench pdown (row pd_current)
      - @R15@
+
+5. Changes to the plan since the reviews
+========================================
+
+The output array's reference diode moved away from the plan. A low-density diode at a V_D of
+about 0.3 V fell 140 mV from slow_cold to fast_hot and spread the unit current 2.1 times, which
+missed pout_code15 at slow_cold. A long diode at high density (V_D 0.60 to 0.69 V) came next and
+met the corners, but its V_D rose 33 mV from cold to hot at the slow corner, so slow-hot fell
+0.6 dB below slow_cold and missed -2 dBm over mismatch (R10). The diode is now 15/16 um, near its
+zero-temperature point, with V_D about 0.41 V at every corner. The replica is a quarter of a unit
+at the unit's current density, fed 15 times I_ref from the PMOS mirror.
+
+The protection device of each unit, and the replica's, sits in an isolated p-well (nBuLay under an
+NWell ring at VDDA) tied to its own source. The kit carries the device: its process specification
+lists an isolated NMOS for the 1.2 V module (SG13G2 Process Specification, section 2.3, iNMOS),
+the layout rules give its ring and enclosures (SG13G2 Layout Rules, section 6.5, nmosi), the
+KLayout LVS deck takes an NMOS bulk in an isolated p-well as a net of its own, and Magic's
+extraction keeps wells over nBuLay off the substrate. The drain-to-bulk junction then sees the
+drain less the unit's mid node, and pa_stress is met.
+
+The extracted array is simulated with its devices in the order of their nets (layout/merge_fingers.tcl),
+so that the fixed-seed mismatch samples give each device the same draw after any change of the
+drawing that keeps the circuit.

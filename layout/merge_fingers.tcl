@@ -93,6 +93,44 @@ proc merge::lines {lines} {
         dict for {key text_value} $extra { append text " $key=$text_value" }
         lappend result $text
     }
+    return [in_order $result]
+}
+
+# a device's place in the order: its line without its name, and with
+# the nets that Magic names by their coordinates made alike
+proc merge::order_key {line} {
+    set words [regexp -all -inline {\S+} $line]
+    regsub -all {\m(net|well)_[0-9_]+\M} [join [lrange $words 1 end]] {\1_} key
+    return [list $key [join [lrange $words 1 end]]]
+}
+
+proc merge::compare {left right} {
+    foreach a [order_key $left] b [order_key $right] {
+        set sign [string compare $a $b]
+        if {$sign != 0} { return $sign }
+    }
+    return 0
+}
+
+# devices of each subcircuit sorted into the slots they held
+proc merge::in_order {lines} {
+    set result {}
+    set slots {}
+    set devices {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            set sorted [lsort -command merge::compare $devices]
+            foreach slot $slots device $sorted { lset result $slot $device }
+            set slots {}
+            set devices {}
+        }
+        if {[string match -nocase x* $line]} {
+            lappend slots [llength $result]
+            lappend devices $line
+        }
+        lappend result $line
+    }
+    if {[llength $devices] > 0} { error "merge: a subcircuit has no .ends" }
     return $result
 }
 
