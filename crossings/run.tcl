@@ -69,7 +69,7 @@ proc applies {rows row corner} {
 # ---- one crossing: figures, and each row's value, limit and status -------
 proc run_crossing {name jobs names rows} {
     set out build/crossings/$name
-    set command [list signoff sim crossings/corners.toml {*}$names --corner $name -j $jobs --out $out]
+    set command [list signoff sim crossings/corners.toml {*}$names --corner $name --samples 0 -j $jobs --out $out]
     # signoff sim exits 1 where a row misses; anything else, or a run
     # that did not reach its closing line, is a failure
     if {[catch {exec {*}$command 2>@1} log options]} {
@@ -181,7 +181,8 @@ puts $out ""
 puts $out "## 3. Figures"
 puts $out ""
 puts $out "Every figure that each bench printed is listed below, from"
-puts $out "`signoff sim crossings/corners.toml BENCH ... --corner CROSSING`, one run a crossing."
+puts $out "`signoff sim crossings/corners.toml BENCH ... --corner CROSSING --samples 0`, one run a crossing
+without mismatch."
 puts $out ""
 puts $out "| Crossing | Block | Bench | Figures |"
 puts $out "|---|---|---|---|"

@@ -46,7 +46,7 @@ set row          {D A B A C A B A E R A B A C A B A D}
 array set group_line {A line3 B line2 C line1 E line0}
 set column_width 11.0
 set array_x      24.0
-set peak_ma      11.0
+set peak_ma      11.7   ;# code 15 at fast_hot, 15 legs of 0.78 mA (bias bench)
 
 # gate buses below the source bus, nearest first
 set buses        {vdda line3 line2 line1 line0 vcas g}

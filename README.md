@@ -86,12 +86,23 @@ make          # builds the cosimulation libraries and runs the whole transmitter
 make test     # measurement and logic tests, then signoff run on every configuration in signoff/
 ```
 
+Three more run outside CI:
+
+```
+make layout      # draws serpa_pa in Magic; GDS and extraction under build/layout
+make crossings   # block benches at the crossings, table in doc/crossings.md
+make long        # project rows whose benches are too long for CI (long/serpa_long.toml)
+```
+
 `make sim BENCH=pulse CORNER=slow_cold` runs one bench at one corner while designing.
 
 ## 4. Tools
 
 The project needs, on PATH: `signoff` (the sign-off command), ngspice 45 with its XSPICE code
-models and `vlnggen`, Verilator, Icarus Verilog, Tcl 8.6 and GNU make, and the IHP SG13G2 kit under
-$PDK_ROOT. `signoff run` judges every row of signoff/serpa.toml at the three corners; only its last
-line SIGNOFF PASS means signed off. Rows and parts not met or not built yet stand in
-signoff/pending, with their reasons, and keep the verdict at SIGNOFF OPEN.
+models and `vlnggen`, Verilator, Icarus Verilog, Magic with the kit's tech files, Tcl 8.6, GNU make
+and g++, a Python with the klayout module ($PYTHON_EXE), and the IHP SG13G2 kit under $PDK_ROOT.
+`signoff run` judges every row of signoff/serpa.toml at the three corners, and the drawn array's
+DRC, LVS and extraction in signoff/pa_core.toml. Only its last line SIGNOFF PASS means signed off.
+Rows and parts not met or not built yet stand in signoff/pending, with their reasons, and keep the
+verdict at SIGNOFF OPEN. .ci/run installs the system packages, checks the other tools and runs
+`make test`.

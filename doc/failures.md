@@ -1,9 +1,9 @@
 # Serpa design failures
 
 Each entry is a failure met while designing, with its cause and its fix. Figures in this record
-come from design runs on the schematic, `signoff sim signoff/serpa.toml BENCH --corner C` with the
-bench and corner named in the entry (2026-12-22, section 4 2026-12-23); the signed figures are in
-README.md, section 2.
+come from design runs, `signoff sim signoff/serpa.toml BENCH --corner C` with the bench and corner
+named in the entry, on the schematic (2026-12-22, and section 4 to A15 on 2026-12-23) or on the
+extracted array (A16 to A18, 2026-12-23); the signed figures are in README.md, section 2.
 
 ## 1. Carrier buffer and pre-driver
 
@@ -64,6 +64,16 @@ were run with `signoff sim signoff/serpa.toml BENCH --corner C [--at temp=T] -j 
 | A13 | R_ref 162 to 165 um, the rows over ten samples added | pulse at slow_cold -1.42 dBm, over ten samples -1.92 to -0.90 dBm (sigma 0.37 dB); at slow-hot -1.31 dBm, over ten samples -1.69 to -0.85 dBm; swing at fast_hot over ten samples 0.809 to 0.860 V | Met, with 0.08 dB and 10 mV to spare. The pulse power's sigma is nearly twice what the replica alone gives, so other devices in the pulse path share it |
 | A14 | Protection devices into isolated p-wells tied to mid (A5), with the kit's isolbox model for the wells | pulse over ten samples at slow_cold: one sample started from a false operating point (group lines at -0.5 V, 2.7 A from VDDA) and gave -2.82 dBm | The isolbox model, which the kit marks as an initial model for reverse bias, upset the operating point. Without it the same deck found the right one. Each well's capacitance to its ring is now a wire load (20 fF a unit, 8 fF for the replica) |
 | A15 | R_ref 165 to 163 um, for the 1.5% that the source-tied wells took from the unit current | pulse at tt +1.74 dBm, slow_cold -1.41 dBm, fast_hot +4.05 dBm, fast-cold +4.30 dBm; over ten samples -1.92 to -0.88 dBm at slow_cold, -1.71 to -0.87 dBm at slow-hot, +4.00 to +4.72 dBm at fast-cold; swing 0.472 V at slow_cold, 0.826 V at fast_hot, 0.801 to 0.859 V over ten samples there; stress 1.34 V at fast_hot and 1.35 V at fast-cold over ten samples | Met, with 0.08 dB and 11 mV to spare. Code 15 now spans 5.7 dB from slow_cold to fast-cold, against 6.5 dB before, so the 3 dB aim is not reached. A tighter spread needs an R_ref that moves against the supply term (the plan's switched-capacitor fallback) |
+| A16 | The array drawn and extracted, R_ref 163 um | pulse over ten samples at slow_cold -1.54 dBm worst; swing at fast_hot 0.860 V nominal and 0.827 to 0.872 V over ten samples (`signoff sim signoff/serpa.toml pulse swing lines bias weights -j 7`, extracted array) | Missed by 2 mV: the extracted array swings 21 mV more than its schematic at fast_hot (0.838 V), and gives 0.3 dB more at slow_cold |
+| A17 | R_ref 163 to 165 um, drawn and extracted again | swing at fast_hot 0.854 V nominal, over ten samples 0.829 to 0.873 V; pulse over ten samples -1.76 dBm worst at slow_cold | Missed by 3 mV. The samples were dealt out afresh, since Magic numbered the devices in a new order and the kit draws mismatch in netlist order |
+| A18 | The extracted devices written in the order of their nets (layout/merge_fingers.tcl), R_ref 165 um | swing at fast_hot over ten samples 0.834 to 0.866 V; pulse over ten samples -1.57 dBm worst at slow_cold and -1.40 dBm at slow-hot; pulse at tt +1.90 dBm, drain efficiency 35.0% (`signoff sim signoff/serpa.toml pulse swing -j 5`, commit d9f16ff) | Met, with 4 mV and 0.43 dB to spare. A redrawing that keeps the circuit now keeps every device's draw |
+
+The swing's spread over the ten samples at fast_hot was split by switching the kit's mismatch off
+(mm_ok=0) in all devices but one group, in copies of the sample decks of A17 run by hand (not
+kept). The replica alone spread the swing by a sigma of about 9.5 mV, the PMOS mirror and the
+reference diode pair by 5.5 mV, the fifteen legs by 2 mV, and the buffer and pre-driver by less
+than 1 mV. A replica of half a unit would cut its share by 1.4 times, for 0.18 mW more in the
+idle floor.
 
 ## 5. Benches and measurement
 
@@ -73,3 +83,14 @@ were run with `signoff sim signoff/serpa.toml BENCH --corner C [--at temp=T] -j 
 | M2 | The code-change bench found four of seven pulses | Pulses were found at half the strongest pulse, and code 7 is under half of code 15 | They are found at 20% of the strongest and each is then measured at half its own amplitude |
 | M3 | Two design runs of one bench at two corners wiped each other's folder | `signoff sim` empties a bench's folder when it starts | Each design run gets its own --out folder |
 | M4 | A transient of the whole macro took 7.4 minutes for 1.2 us | reltol=1e-4 and a carrier running from time 0 | Default reltol with Gear integration (the M = 20 pulse width moved from 166.91 to 166.88 ns), and a carrier that starts 184 ns before the first sample in benches that do not measure start-up |
+
+## 6. Layout
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| D1 | The line MIMs could not be drawn at their sizes | The kit's cap_cmim generator stops at 30 um a side, while the layout rules allow 5625 um2 a MIM | The generator is called with lmax and wmax of 50 um |
+| D2 | Metal-1 area errors (M1.d) on fingers narrower than 0.5 um | A contact on such a finger holds too little metal 1 | A 0.2 by 0.5 um metal-1 pad on each such contact |
+| D3 | Latch-up distance errors (LU.b) once the reference diode and its copy were 15/16 um | Long diffusions put parts of the devices beyond the distance to a substrate tap | Each device in two halves as A B B A with a tap between every pair, and taps beside the mirror's diode |
+| D4 | The pulse bench found no mid or src node in the extracted array | Magic names the inner nets by their coordinates | Each leg's inner nets carry the schematic's names as labels (xu0_mid, xu0_src) |
+| D5 | A transient of the extracted array ran nearly four times slower than the schematic | Magic writes each gate finger as a MOS of its own (542 of them) | layout/merge_fingers.tcl writes the fingers of one device as one instance (113), which signoff's LVS holds to the schematic |
+| D6 | Mismatch samples of the extracted array changed with every redrawing (A17) | Magic numbers devices in an order that follows the geometry | The merge writes the devices in the order of their nets and sizes (A18) |

@@ -12,13 +12,16 @@ equal those of spice/serpa_pa.spice.
 
 ## 1. Floorplan
 
-The cell is 253.5 um by 132.8 um (33,669 um2). It is built in three bands, from the top:
+The cell is 351.4 um by 141.8 um (49,823 um2). It is built in three bands, from the top:
 
 | Band | Contents | Height |
 |---|---|---|
 | Array | drain bus, 18 columns of 11 um (15 legs, the replica, 2 dummies), source bus, 7 gate buses | 37 um |
-| Switches and bias | one row of devices under a channel of 32 metal-3 tracks, one a net | 48 um |
+| Switches and bias | one row of devices under a channel of 32 metal-3 tracks, one a net, with R_ref's segments below the bias devices | 57 um |
 | Decoupling | the eight line MIMs, each line's pair under its own switch | 48 um |
+
+The bias row is wider than the array, since the reference diode and its copy are 15/16 um each and
+the mirror's output device has 30 fingers.
 
 Each array column stacks the switch, the code cascode and the protection device on one centre
 line. Sources run down and drains up on metal 2 into metal-2 and metal-3 bars between the devices
@@ -77,25 +80,28 @@ fingers) is drawn in a column of its own beside E, with the unit's finger widths
 cascode), so it runs at the unit's current density. Its switch sources drop into the source bus at
 the centre, beside the vssa port.
 
-The PMOS mirror is common-centroid: Xpout is split into two halves of five fingers on either side
-of Xpdi's two fingers, with a dummy finger at each end. The reference diode Xdio and its copy Xcpy
-(single fingers, 2.5/8 um) stand side by side between two dummies of the same size. With a single
-finger each, they cannot be interdigitated. R_ref (Xref) is six series rppd segments of
-0.5/18 um, drawn with 'bar 0'. The mirror's and the diodes' dummies have all their terminals on
-one supply, so LVS drops them.
+The PMOS mirror is common-centroid: Xpout (120/1 um, 30 fingers) is split into two halves of 15
+fingers on either side of Xpdi's two fingers, with a dummy finger at each end and n-taps between
+the halves and the diode. The reference diode Xdio and its copy Xcpy (15/16 um each) are each
+drawn as two halves of 7.5/16 um, placed A B B A between two dummies of the same size, with a
+substrate tap between every pair, which keeps each long diffusion within the latch-up distance of a
+tap (LU.b). R_ref (Xref, 0.5/165 um) is six series rppd segments of 0.5/27.5 um, drawn with
+'bar 0'. The mirror's and the diodes' dummies have all their terminals on one supply, so LVS drops
+them.
 
 ## 3. Buses
 
-The drain and source buses are sized for the code-15 peak at fast_hot, about 11 mA, by the current
+The drain and source buses are sized for the code-15 peak at fast_hot, 11.7 mA (15 legs of 0.78 mA
+in the bias bench), by the current
 densities of the SG13G2 Process Specification, section 2.15 (11 years at 105 C).
 
 | Bus | Layers | Width | Limit of one layer | Peak |
 |---|---|---|---|---|
-| drain | Metal4, Metal5, TopMetal1, TopMetal2 | 8 um | 16 mA (Metal4) | 11 mA |
-| source | Metal2, Metal3, Metal5, with Metal4 between the margins | 6 um | 12 mA (Metal2) | 11 mA |
+| drain | Metal4, Metal5, TopMetal1, TopMetal2 | 8 um | 16 mA (Metal4) | 11.7 mA |
+| source | Metal2, Metal3, Metal5, with Metal4 between the margins | 6 um | 12 mA (Metal2) | 11.7 mA |
 
 Each layer alone carries the peak. A leg reaches the drain bus through a 7 um by 0.8 um Via3 array
-of 34 cuts (13.6 mA at 0.4 mA a cut, against 0.73 mA) and its five Metal2 drain straps (0.6 mA each at
+of 34 cuts (13.6 mA at 0.4 mA a cut, against 0.78 mA) and its five Metal2 drain straps (0.6 mA each at
 0.2 um). The switch sources join the source bus on Metal2 itself, with no via in between.
 
 ## 4. Ground return
