@@ -127,7 +127,7 @@ if {$target eq ""} { error "usage: tclsh crossings/run.tcl OUT.md \[JOBS\]" }
 if {$jobs eq ""} { set jobs 2 }
 
 set rows   [read_rows {signoff/serpa.toml signoff/serpa.limits.toml}]
-set names  [lsort -unique [dict values $benches]]
+set names  [lsort -unique [lmap {block bench} $benches { set bench }]]
 set commit [string trim [exec git rev-parse --short HEAD]]
 set dirty  [expr {[string trim [exec git status --porcelain --untracked-files=no]] ne "" ? " with uncommitted changes" : ""}]
 set date   [clock format [clock seconds] -format %Y-%m-%d -gmt 1]

@@ -107,17 +107,17 @@ of 34 cuts (13.6 mA at 0.4 mA a cut, against 0.78 mA) and its five Metal2 drain 
 ## 4. Ground return
 
 The worst drop between the replica's source and any leg's switch source at the code-15 peak is
-1.30 mV, against 3 mV (design review R11). The script computes it on every build from the drawn
-straps and prints it as ground_drop_mv. The figures below are from `make layout` at commit c9fa81e.
-The isolated wells changed neither the source bus nor the switch straps, so the drop is as before.
+1.38 mV, against 3 mV (design review R11). The script computes it on every build from the drawn
+straps and prints it as ground_drop_mv. The figures below are from `make layout` at commit f96d441
+(ground_drop_mv = 1.377).
 
 | Quantity | Value |
 |---|---|
-| Peak current, code 15 | 11 mA, 0.733 mA a leg |
+| Peak current, code 15 at fast_hot | 11.7 mA, 0.78 mA a leg |
 | Source bus | Metal2, Metal3 and Metal5 in parallel, 6 um: 0.0049 ohm/um |
 | A leg's source straps | three Metal2 straps of 0.2 um by 1.08 um in parallel: 0.158 ohm |
 | A leg's via arrays | Via2 (297 cuts), Via3 and Via4 (252 cuts each) of its column: 0.102 ohm |
-| Worst drop, replica to leg | 1.30 mV (an end leg) |
+| Worst drop, replica to leg | 1.38 mV (an end leg) |
 
 Each layer's sheet resistance and each cut's resistance are the targets of the Process
 Specification, sections 2.13 and 2.14 (88 mohm/sq for Metal2 to Metal5, 9 ohm a Via2 to Via4 cut).
@@ -126,7 +126,7 @@ centre. The drop at a leg is the sum, over the bus between it and the centre, of
 times the current of the legs beyond. The leg's own straps and the via arrays of its column,
 through which its whole current is taken to climb from Metal2 to Metal5, add its current times
 0.260 ohm. Metal4, which is cut at each column margin, is left out, which makes the figure high. At
-the maximum sheet and cut resistances (103 mohm/sq, 20 ohm) the drop is 1.59 mV. The contacts and
+the maximum sheet and cut resistances (103 mohm/sq, 20 ohm) the drop is 1.69 mV. The contacts and
 Via1 cuts inside each device are part of the device and are not counted.
 
 ## 5. Checks
