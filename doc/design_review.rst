@@ -167,7 +167,10 @@ a clean clone. R15 is moderate and the others are serious.
        loses nothing against slow_cold
      - rows pout_code15_mismatch_slow (bench pulse, ten samples at slow_cold at -20 and at
        85 C) and swing_mismatch_fast_hot (bench swing, ten samples at fast_hot)
-     - @R10@
+     - Met on the extracted array: code 15 -1.57 dBm worst over ten samples at slow_cold and
+       -1.40 dBm at slow-hot, the fast_hot swing 0.834 to 0.866 V over ten samples (commit
+       d9f16ff, `signoff sim signoff/serpa.toml pulse swing -j 5`). Records A11 to A18 in
+       doc/failures.md
    * - R11
      - The array's current depends on its ground return: 1 mV between the replica's source and
        a leg's switch source moves every leg by 0.7%, and a 2.3 ohm strap costs the whole margin
@@ -176,7 +179,8 @@ a clean clone. R15 is moderate and the others are serious.
        and wide stacked source and drain buses
      - worst drop from the drawn straps, printed by layout/serpa_pa.tcl (at most 3 mV),
        doc/layout.md
-     - @R11@
+     - Met: 1.38 mV from the replica's source to the worst leg at the fast_hot peak of 11.7 mA
+       (`make layout` at commit f96d441, doc/layout.md section 4)
    * - R12
      - The worst code changes were not tested: 1 to 14, 3 to 12 and 0 to 15 turn on nearly all
        the line capacitance at once
