@@ -20,9 +20,12 @@ proc codechg_bit {time rfout pulses strobes bit} {
     }
     set t0 [lindex $strobes $bit]
     set t1 [lindex [concat $strobes [lindex $time end]] [expr {$bit + 1}]]
+    # the strobe reaches its pin through a buffer and can cross after the
+    # envelope has started to rise, so a pulse goes with the bit that holds its centre
     set found {}
     foreach pulse $pulses {
-        if {[lindex $pulse 0] >= $t0 && [lindex $pulse 0] < $t1} { lappend found $pulse }
+        set centre [expr {0.5 * ([lindex $pulse 0] + [lindex $pulse 1])}]
+        if {$centre >= $t0 && $centre < $t1} { lappend found $pulse }
     }
     if {[llength $found] != 1} {
         error "codechg: bit $bit holds [llength $found] pulses, expected one"

@@ -232,22 +232,22 @@ refuses "wake: one release only" "*two releases*" { wake_figures $path 1.2 20 }
 
 # ---- first pulse after a code change ---------------------------------------
 # Bits of 333.33 ns from 50 ns, the strobe high for the first 100 ns of
-# each; bit k carries a burst of amplitude a_k and width w_k 2 ns after its
-# strobe, or none where a_k is 0.
-proc codechg_row {amplitudes widths t} {
+# each; bit k carries a burst of amplitude a_k and width w_k, 2 ns after its
+# strobe (or lead before it), or none where a_k is 0.
+proc codechg_row {amplitudes widths lead t} {
     set bursts {}
     set starts {}
     foreach a $amplitudes w $widths k [lsearch -all $amplitudes *] {
         set start [expr {50e-9 + $k * 333.333e-9}]
         lappend starts $start
-        if {$a > 0} { lappend bursts [list $a [expr {$start + 2e-9}] [expr {$start + 2e-9 + $w}]] }
+        if {$a > 0} { lappend bursts [list $a [expr {$start - $lead}] [expr {$start - $lead + $w}]] }
     }
     lappend starts [expr {50e-9 + [llength $amplitudes] * 333.333e-9}]
     list [synth::bursts $t $bursts] [synth::strobe $t 1.2 $starts 100e-9]
 }
-proc codechg_case {name amplitudes widths} {
+proc codechg_case {name amplitudes widths {lead -2e-9}} {
     set t_end [expr {150e-9 + [llength $amplitudes] * 333.333e-9}]
-    synth::write $::work/$name.txt {time v(rfout) v(bclk)} $t_end 25e-12 [list codechg_row $amplitudes $widths]
+    synth::write $::work/$name.txt {time v(rfout) v(bclk)} $t_end 25e-12 [list codechg_row $amplitudes $widths $lead]
 }
 proc db_gain {a db} { expr {$a * pow(10, $db / 20.0)} }
 set a0 0.4
@@ -281,6 +281,12 @@ foreach {label early late} {"larger error last" -0.3 0.8 "larger error first" 0.
     test "codechg: $label, first pulse of code 1" { near [dict get $figures err_14to1_db] $late 0.03 }
     test "codechg: $label, worst of the two" { near [dict get $figures err_db] 0.8 0.03 }
 }
+# bursts that rise 1 ns before their strobe crosses, as at slow_cold
+set early_path [codechg_case codechg_early [list $a0 $a0 [db_gain $a0 -0.5] $a0 $a0] \
+    [list 166.67e-9 166.67e-9 166.67e-9 166.67e-9 166.67e-9] 1e-9]
+set figures [codechg_figures $early_path 1.2 {7to8 2}]
+test "codechg: a burst that leads its strobe stays in its bit" { near [dict get $figures err_7to8_db] -0.5 0.03 }
+
 refuses "codechg: a change that needs the bit with no pulse" "*bit 1 holds 0 pulses*" {
     codechg_figures $path 1.2 {15to0 1}
 }
