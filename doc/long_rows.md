@@ -1,6 +1,6 @@
 # Serpa: rows run outside CI
 
-The code-change rows need a 5.4 us transient of the whole macro at each corner, about 25
+The code-change rows need a 5.7 us transient of the whole macro at each corner, about 25
 CPU-minutes each, so they are held in long/serpa_long.toml and run by `make long`, not by CI. The
 bench sends code 15 data at M = 2 (3 Mb/s) and changes the code between pulses: 7 to 8, 8 to 7,
 7 to 15, 0 to 15, 1 to 14 and 14 to 1. The first pulse after each change is compared with the next
