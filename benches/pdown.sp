@@ -4,8 +4,10 @@
 * low, as the logic holds it. Nodes behind the headers decay on leakage
 * time constants of microseconds, so the current is read over two
 * successive windows of 300 whole carrier cycles from 2 us in
-* power-down on. The later window is the figure, and it is printed
-* only if the two agree within 1 nA or 10%.
+* power-down on. The later window is the figure. It is printed when
+* the two agree within 1 nA or 10%, or when the current still falls,
+* since the later window then bounds the settled current from above; a
+* current that still rises is refused.
 .param t_rf_on = 0
 .include benches/fixture.inc
 .include spice/serpa_tx.spice
@@ -44,10 +46,10 @@ let i_pd_early = -1e6 * i_early
 let drift_na   = 1e3 * (i_pd - i_pd_early)
 echo "i_pd_early_ua = $&i_pd_early"
 echo "i_pd_drift_na = $&drift_na"
-if abs(drift_na) le 1 or abs(drift_na) le 100 * abs(i_pd)
+if abs(drift_na) le 1 or abs(drift_na) le 100 * abs(i_pd) or drift_na lt 0
   echo "i_pd_ua = $&i_pd"
 else
-  echo "pdown: the two windows disagree, the current has not settled"
+  echo "pdown: the current still rises, it has not settled"
 end
 .endc
 .end

@@ -84,6 +84,7 @@ idle floor.
 | M3 | Two design runs of one bench at two corners wiped each other's folder | `signoff sim` empties a bench's folder when it starts | Each design run gets its own --out folder |
 | M4 | A transient of the whole macro took 7.4 minutes for 1.2 us | reltol=1e-4 and a carrier running from time 0 | Default reltol with Gear integration (the M = 20 pulse width moved from 166.91 to 166.88 ns), and a carrier that starts 184 ns before the first sample in benches that do not measure start-up |
 | M5 | The code-change bench at slow_cold stopped with "bit 3 holds 2 pulses" on the extracted array | The bit strobe reaches its pin through a kit buffer, and at slow_cold the next pulse's envelope crossed a tenth of the peak 0.4 ns before the strobe did, so it fell in the bit before | A pulse goes with the bit that holds its centre; a test with bursts that lead their strobe by 1 ns |
+| M6 | The power-down bench printed no current at tt on the extracted array | Its two windows read 42 and 36 nA: the current was still falling 2.9 us into power-down, by more than the bench's 10% | A current that still falls is printed from the later window, which bounds the settled current from above; one that rises is still refused |
 
 ## 6. Layout
 
