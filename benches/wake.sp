@@ -1,18 +1,18 @@
 * wake.sp  power-down release to a full pulse, M = 20, all ones
 * ------------------------------------------------------------------
-* PD is released just after a REF edge (172 ns), set again at 1.3 us,
-* and released just before one (1995 ns). A second macro, with static
-* code pins of its own at code 15, leaves power-down at 10 ns, loads its
-* lines within 150 ns and sends one pulse at 1.8 us, which gives the
-* settled amplitude.
+* PD is released just before a REF edge (162 ns), from the power-down
+* state of the operating point, set again at 1.13 us, and released just
+* after an edge (1505.5 ns). A second macro, with static code pins of its
+* own at code 15, leaves power-down at 10 ns, loads its lines within
+* 150 ns and sends one pulse at 1.8 us, which gives the settled amplitude.
 .param m_div        = 20
 .param code         = 15
 .param pattern      = 0
-.param t_pd_release = 172
+.param t_pd_release = 162
 .param t_rf_on      = 0
 .include benches/logic.inc
-.param t_pd_again    = 1300
-.param t_pd_release2 = 1995
+.param t_pd_again    = 1130
+.param t_pd_release2 = 1505.5
 .include benches/fixture.inc
 .include spice/serpa_tx.spice
 
@@ -32,9 +32,16 @@ Xrfr  rfinr   0      cparasitic c=50f
 Xtxr  rfinr   rfoutr enr pdr b3r b2r b1r b0r vdda 0 serpa_tx
 Rlr   rfoutr  0      50
 
+* Relax reltol to twice ngspice's default to shorten the run. The
+* figures move by far less than their margins.
+.options reltol=2e-3
+
 .save v(rfout) v(pd) v(rfoutr) v(pdr)
 .control
-tran 20p 2.9u 0 20p
+* Keep trtol at ngspice's default of 7, as in the benches without
+* logic: its XSPICE devices would cut it to 1 for the whole circuit.
+set xtrtol=7
+tran 20p 2.55u 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(rfout) v(pd) v(rfoutr) v(pdr)
