@@ -22,8 +22,9 @@ Xb1   b1   cd_a vddd 0 sg13g2_buf_2
 Xb0   b0   cd_a vddd 0 sg13g2_buf_2
 
 * leakage is nanoamperes under a carrier that moves microamperes through
-* device capacitances: tight tolerances keep the mean's error below 1 nA
-.options reltol=1e-5 abstol=1e-14
+* device capacitances: a tight abstol keeps the mean's error below 1 nA
+* (reltol 1e-5 reads the same currents within 0.1 nA)
+.options abstol=1e-14
 
 .save i(vdda) v(rfout)
 .control

@@ -21,7 +21,7 @@ Xm    drain  rfout vdda  0                                serpa_match
 Rl    rfout  0     50
 
 * pins through kit buffers: one 166.67 ns enable, code 15
-Ven   en_a  0     pwl(0 0 150n 0 150.1n {vddd} 316.67n {vddd} 316.77n 0)
+Ven   en_a  0     pwl(0 0 100n 0 100.1n {vddd} 266.67n {vddd} 266.77n 0)
 Vpd   pd_a  0     dc 0
 Vcode cd_a  0     dc {vddd}
 Xben  en    en_a  vddd 0 sg13g2_buf_2
@@ -43,7 +43,7 @@ Xb0   b0    cd_a  vddd 0 sg13g2_buf_2
 + v(xpa.xu12.src) v(xpa.xu13.src) v(xpa.xu14.src)
 
 .control
-tran 5p 450n 0 20p
+tran 5p 310n 0 20p
 
 * waveforms for meas/pulse.tcl
 set wr_singlescale
@@ -54,8 +54,8 @@ wrdata pulse.txt v(rfout) i_coil i_supply
 
 * settled part of the pulse, 93 whole cycles
 let p_inst = v(rfout) * v(rfout) / 50
-meas tran p_rf avg p_inst from=200n to=300.868n
-meas tran i_pa avg i_coil from=200n to=300.868n
+meas tran p_rf avg p_inst from=150n to=250.868n
+meas tran i_pa avg i_coil from=150n to=250.868n
 let pout_ngspice = 10 * log10(p_rf / 1m)
 let i_pa_pulse   = 1e3 * i_pa
 echo "pout_ngspice_dbm = $&pout_ngspice"
