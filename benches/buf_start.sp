@@ -13,10 +13,10 @@ Vrf    src    0      dc 0 sin(0 {vrf_pk} 922e6)
 Rs     src    rfin   50
 Xpad   rfin   0      cparasitic c=50f
 
-* pd released at 200 ns, en raised at 1.1 us, through kit buffers
+* pd released at 200 ns, en raised at 0.8 us, through kit buffers
 Vpd    pdin   0      pwl(0 {vddd} 200n {vddd} 200.1n 0)
 Xbpd   pdpin  pdin   vddd  0     sg13g2_buf_2
-Ven    enin   0      pwl(0 0 1100n 0 1100.1n {vddd})
+Ven    enin   0      pwl(0 0 800n 0 800.1n {vddd})
 Xben   enpin  enin   vddd  0     sg13g2_buf_2
 
 * buffer and pre-driver
@@ -31,9 +31,13 @@ Xpa    drain  g      code  code  code  code  pdpin vdpa  0     serpa_pa
 Xm     drain  rfout  vdpa  0     serpa_match
 Rl     rfout  0      50
 
+* Relax reltol to twice ngspice's default to shorten the run. The
+* figures move by far less than their margins.
+.options reltol=2e-3
+
 .control
 save v(pdpin) v(clk) v(g) v(vdda) i(vdda) i(vddp)
-tran 5p 1.5u 0 20p
+tran 5p 1.2u 0 20p
 
 set wr_singlescale
 set wr_vecnames
@@ -81,9 +85,9 @@ end
 * +-20 nA only, so below fast_hot it shows the resolution and not the leakage.
 let tp0 = 100n
 let tp1 = tp0 + 87*tcar
-let tr0 = 0.9u
+let tr0 = 0.6u
 let tr1 = tr0 + 175*tcar
-let tg0 = 1.2u
+let tg0 = 0.9u
 let tg1 = tg0 + 276*tcar
 meas tran ipd   avg i(vdda) from=$&tp0 to=$&tp1
 meas tran ipdp  avg i(vddp) from=$&tp0 to=$&tp1
@@ -112,9 +116,9 @@ echo "clk_swing_v = $&clk_swing_v"
 echo "clk_duty_pct = $&clk_duty_pct"
 
 * g edges and duty, en high
-meas tran gr1 when v(g)=$&vlo rise=1 td=1.3u
+meas tran gr1 when v(g)=$&vlo rise=1 td=1.0u
 meas tran gr2 when v(g)=$&vhi rise=1 td=$&gr1
-meas tran gf1 when v(g)=$&vhi fall=1 td=1.3u
+meas tran gf1 when v(g)=$&vhi fall=1 td=1.0u
 meas tran gf2 when v(g)=$&vlo fall=1 td=$&gf1
 let g_rise_ps   = (gr2 - gr1)/1e-12
 let g_fall_ps   = (gf2 - gf1)/1e-12
