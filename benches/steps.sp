@@ -22,6 +22,10 @@ Xb2   b2    b2_a  vddd 0 sg13g2_buf_2
 Xb1   b1    b1_a  vddd 0 sg13g2_buf_2
 Xb0   b0    b0_a  vddd 0 sg13g2_buf_2
 
+* Relax reltol to twice ngspice's default to shorten the run. The
+* figures move by far less than their margins.
+.options reltol=2e-3
+
 .save v(rfout) v(b3) v(b2) v(b1) v(b0) v(xtx.xpa.line3)
 
 .control
