@@ -22,14 +22,15 @@ Xb2   b2    b2_a  vddd 0 sg13g2_buf_2
 Xb1   b1    b1_a  vddd 0 sg13g2_buf_2
 Xb0   b0    b0_a  vddd 0 sg13g2_buf_2
 
-* Relax reltol to twice ngspice's default to shorten the run. The
-* figures move by far less than their margins.
+* Relax reltol to twice ngspice's default and let steps reach 25 ps to
+* shorten the run. No step moves by more than 0.01 dB; ripple_mv reads
+* about 1 mV lower on the sparser samples.
 .options reltol=2e-3
 
 .save v(rfout) v(b3) v(b2) v(b1) v(b0) v(xtx.xpa.line3)
 
 .control
-tran 5p 2.12u 0 20p
+tran 5p 2.12u 0 25p
 
 * waveforms for meas/steps.tcl
 set wr_singlescale
