@@ -36,33 +36,37 @@ Findings R1 to R8 are serious and R9 is minor. The table lists each with the che
        corner
      - bench bias (rows swing_window_slow_cold, swing_window_fast_hot), rows pout_code15 and
        code_steps at slow_cold and fast_hot
-     - Code 15 -1.02 dBm at slow_cold and +4.15 dBm at fast_hot, swing 0.493 V at slow_cold and 0.845 V at fast_hot, a ratio of 1.71 (sign-off run of commit 9f036e5, schematic)
+     - Code 15 -1.16 dBm at slow_cold and +4.21 dBm at fast_hot, swing 0.484 V at slow_cold
+       and 0.854 V at fast_hot, a ratio of 1.76 (CI run of commit afca4cc, extracted array)
    * - R2
      - Match, R_D and unit current disagreed, so code 14 sat at the knee at tt
      - serious
      - One exact match solution for R_D of 120 to 150 ohm
      - bench match (rows match_load, match_resonance), row code_steps at tt
-     - R_D 123.6 ohm with the coil (134.9 ohm load only), resonance 925 MHz, coil loss 0.38 dB
-       at tt (sign-off run of commit 9f036e5)
+     - R_D 123.5 ohm with the coil (134.9 ohm load only), resonance 912.4 MHz with the
+       extracted array's 0.224 pF at the drain, coil loss 0.38 dB at tt (CI run of commit afca4cc, extracted array)
    * - R3
      - The drain peaks near 2.2 V at fast_hot and over-stresses an off leg's cascode
      - serious
      - Three-device unit stack with a protection device whose gate is at VDDA
      - bench pulse, figures stress_v (row pa_stress) and stress_gds_v (row pa_stress_oxide)
-     - Unmet: 2.16 V at fast_hot, all of it across the protection device's drain-to-bulk junction. Gate, drain and source pairs reach 1.34 V (sign-off run of commit 9f036e5, schematic)
+     - Met: 1.34 V at fast_hot, 1.23 V at tt and 1.12 V at slow_cold, with each protection
+       device in an isolated p-well tied to its source (section 5). Before that, its
+       drain-to-bulk junction reached 2.16 V at fast_hot (CI run of commit afca4cc, extracted array)
    * - R4
      - The cascode gates had no RF ground, and a 0.39 V ripple compressed the top steps
      - serious
      - MIM decoupling on each group line, about 10 pF split 8:4:2:1
      - bench steps, figure ripple_mv, row code_steps
-     - Line ripple 23 to 41 mV, least step 0.50 dB or more at every corner (sign-off run of commit 9f036e5, schematic)
+     - Line ripple 13 to 22 mV, least step 0.50 dB or more at every corner (CI run of commit afca4cc, extracted array)
    * - R5
      - The first pulse after power-down was a runt, and at M = 20 the wake-up took 3.4 us
      - serious
      - Two-flop release and a three-period hold-off in serpa_rz
      - bench wake at M = 20 at both REF phases (row wake_time), Icarus test
        tests/logic/tb_release.sv
-     - t_wake 0.83 us at every corner, first pulse within 1 dB (sign-off run of commit 9f036e5, schematic). The Icarus release tests pass
+     - t_wake 0.83 us at every corner, first pulse within 1 dB (CI run of commit afca4cc, extracted array). The Icarus release
+       tests pass
    * - R6
      - The bit reader sampled where the RZ pulse ends and passed an NRZ stream
      - serious
@@ -77,7 +81,8 @@ Findings R1 to R8 are serious and R9 is minor. The table lists each with the che
      - Registered BCLK, low in power-down, reset and hold-off. The source presents bit 0 before
        release
      - Icarus test tests/logic/tb_release.sv, rows tx_function_tt and tx_function
-     - The Icarus release tests pass, and the tx bench reads 0 bit errors at every corner (sign-off run of commit 9f036e5, schematic)
+     - The Icarus release tests pass, and the tx bench reads 0 bit errors at every corner
+       (CI run of commit afca4cc, extracted array)
    * - R8
      - CODE was not retimed, which gave a 1.16 dB step inside a pulse
      - serious
@@ -90,7 +95,8 @@ Findings R1 to R8 are serious and R9 is minor. The table lists each with the che
      - minor
      - The budget counts the coil loss, and g's duty is near 40 to 45%
      - bench pulse, figure drain_eff_pct (stretch row drain_eff)
-     - 35.1% at tt (sign-off run of commit 9f036e5, schematic)
+     - Met: 35.0% at tt (CI run of commit afca4cc, extracted array), 33.9% on the schematic (`signoff sim signoff/serpa.toml pulse
+       --schematic`, commit afca4cc)
 
 3. Second reading
 =================
@@ -115,7 +121,8 @@ Four further cases came from reading the plan and the specification alone.
        lines must settle within 150 ns
      - rows group_line_settle (bench bias), code_change_power and code_change_width (bench
        codechg), Icarus test tests/logic/tb_code.sv
-     - Lines settle in 64 to 107 ns, the first pulse after 7 to 8, 8 to 7 and 7 to 15 is within 0.061 dB of the next and 167.4 to 167.9 ns wide (sign-off run of commit 9f036e5, schematic)
+     - Lines settle in 21 to 69 ns (CI run of commit afca4cc, extracted array). The first pulse after 7 to 8, 8 to 7 and 7 to 15
+       is within 0.006 dB of the next and 166.7 to 168.0 ns wide (make long at commit b7ae1bf)
    * - S2
      - The wake bench's worst REF phase can hide a first pulse that comes before the analog has
        settled
@@ -123,7 +130,7 @@ Four further cases came from reading the plan and the specification alone.
      - The wake bench releases power-down just before and just after a REF edge and reports the
        longer
      - bench wake (figures t_wake_first_us, t_wake_second_us, row wake_time), tests/meas/run.tcl
-     - 0.83 and 0.67 us at every corner (sign-off run of commit 9f036e5, schematic)
+     - 0.83 and 0.67 us at every corner (CI run of commit afca4cc, extracted array)
    * - S3
      - No configuration holds the extracted array to the pulse and step rows
      - serious
@@ -131,7 +138,10 @@ Four further cases came from reading the plan and the specification alone.
        pulse, steps and mismatch steps benches simulate the extracted array. signoff/pa_core.toml
        (kind analog) holds its DRC, LVS, extraction and a row on the array alone
      - signoff run of signoff/serpa.toml and signoff/pa_core.toml
-     - @S3@
+     - Met: serpa_pa is drawn and extracted, signoff/pa_core.toml ends SIGNOFF PASS (DRC
+       clean, LVS matched on 120 devices, group_weights_extracted 0.14%, both faults caught),
+       and pout_code15, code_steps and code_steps_mismatch are met on the extracted array at
+       every corner (CI run of commit afca4cc, extracted array)
    * - S4
      - CODE and M have no timing rule, so a change near a REF edge can be sampled as a wrong word
      - serious
@@ -190,7 +200,9 @@ a clean clone. R15 is moderate and the others are serious.
      - bench lines at every corner (row line_settle_wide_changes: 0 to 15, 1 to 14, 14 to 1
        and 7 to 15), bench codechg at every corner with 0 to 15, 1 to 14 and 14 to 1 added
        (rows code_change_power and code_change_width in long/serpa_long.toml, make long)
-     - @R12@
+     - Met: the lines settle in 87.3 ns at slow_cold (1 to 14), 67.7 ns at tt and 48.9 ns at
+       fast_hot (CI run of commit afca4cc, extracted array). The first pulse after each change is within 0.006 dB of the next and
+       166.7 to 168.0 ns wide at every corner (make long at commit b7ae1bf, doc/long_rows.md)
    * - R13
      - The wake bench's reference macro took its code from the logic, whose clear in power-down
        emptied its lines too, so its settled pulse was as young as the one under test
@@ -198,20 +210,26 @@ a clean clone. R15 is moderate and the others are serious.
      - The reference macro has static code pins of its own and its pulse comes 1.5 us or more
        after its lines load
      - bench wake (row wake_time)
-     - @R13@
+     - Met: t_wake 0.829 us at every corner, the first pulse within 1 dB of the reference
+       macro's settled pulse; the releases 5 ns before and after a REF edge give 0.672 and
+       0.829 us (CI run of commit afca4cc, extracted array)
    * - R14
      - The pre-driver was tuned on a stand-in load of 15 small switches with grounded drains
      - serious
      - buf_start and buf_loop load g with serpa_pa itself (code 15, drain on the match)
      - benches buf_start and buf_loop
-     - @R14@
+     - Met: start-up 0.020 to 0.046 us and phase margin 75.4 to 83.1 deg. With the array as its
+       load, the pre-driver's last stage was resized, and g's duty reads 41.5 to 45.9% with
+       edges of 64 to 102 ps (CI run of commit afca4cc, extracted array)
    * - R15
      - Power-down current was read 1 to 1.5 us into a transient started from the fallback
        operating point, so a floating node or a decay current could be read as leakage
      - moderate
      - pdown enters power-down from a running macro and reads the current once it has settled
      - bench pdown (row pd_current)
-     - @R15@
+     - Met: 0.024 uA at slow_cold, 0.036 uA at tt and 0.45 uA at fast_hot, read 2.25 to 2.9 us
+       into power-down after a pulse. The current still falls by 5 to 6 nA between the bench's
+       two windows, so the later one is taken as an upper bound (CI run of commit afca4cc, extracted array)
 
 5. Changes to the plan since the reviews
 ========================================

@@ -31,49 +31,57 @@ transients through ngspice's d_cosim with Verilator (benches/logic.inc).
 ## 2. Results
 
 The figures below are the worst over the corners tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot
-(ff, 1.32 V, 85 C), from the sign-off run `signoff run signoff/serpa.toml` of commit 9f036e5 on a
-clean clone (2026-12-22, verdict SIGNOFF OPEN), repeated by .ci/run on commit 98ab3eb with the same
-figures. Rows marked (b) were run again after the bias rework of 2026-12-23, by `signoff sim
-signoff/serpa.toml pulse swing -j 3`, `signoff sim signoff/serpa.toml steps bias pdown weights
---samples 0 -j 3` and `signoff sim signoff/serpa.toml avgpwr --corner tt` on the schematic at the
-rows' own corners, and the code-change bench at slow_cold alone. The other rows still hold the
-figures of commit 9f036e5, except that the wake-up bench was run again at slow_cold (0.83 us). Every analog figure is from the schematic with
-the kit's junction areas and estimated wire loads: serpa_pa is not drawn yet.
+(ff, 1.32 V, 85 C), from the clean-clone CI run of commit afca4cc (`.ci/run`, 2026-12-23, verdict
+SIGNOFF OPEN on signoff/serpa.toml and SIGNOFF PASS on signoff/pa_core.toml). Every bench there
+simulates serpa_pa from its drawn and extracted layout, and the carrier buffer, the pre-driver and
+the match from their schematics. signoff labels the rows "on the schematic", since three of the
+four blocks have no layout. The schematic column is the same benches with serpa_pa's schematic too,
+from `signoff sim signoff/serpa.toml pulse steps swing --schematic --samples 0 -j 2` at the same
+commit; it is left empty where that run was not made.
 
-| Row | Limit | Worst (corner) | Range over corners | Status |
-|---|---|---|---|---|
-| Pulse output power, code 15 (b) | >= -2 dBm | -1.41 dBm (slow_cold) | -1.41 to 4.05 dBm | met |
-| Least code step, codes 1 to 15 (b) | >= 0.2 dB | 0.52 dB (fast_hot) | 0.52 to 0.60 dB | met |
-| Least code step, ten mismatch samples at tt | >= 0.2 dB | 0.54 dB | 0.54 to 0.57 dB | met |
-| Pulse width, M = 2 | 158.3 to 175.0 ns | 167.9 ns (tt) | 167.4 to 167.9 ns | met |
-| Pulse width, M = 20 | 158.3 to 175.0 ns | 167.9 ns (tt) | 167.4 to 167.9 ns | met |
-| Average power, 3 Mb/s, 1010, code 15 (b) | <= 2.2 mW | 1.52 mW (tt) | | met |
-| Average power ratio, 0.3 over 3 Mb/s (model) | <= 0.45 | | | not built (pending) |
-| Power-down current (b) | <= 2 uA | 0.43 uA (fast_hot) | 0.0004 to 0.43 uA | met |
-| Wake-up, M = 20, both REF phases | <= 2 us | 0.83 us (tt) | 0.83 us | met |
-| Bit errors, whole circuit, 3 Mb/s | 0 | 0 | 0 at every corner | met |
-| Buffer loop phase margin | >= 45 deg | 75.4 deg (slow_cold) | 75.4 to 83.1 deg | met |
-| Buffer start-up | <= 1 us | 0.047 us (slow_cold) | 0.020 to 0.047 us | met |
-| Logic outputs unknown after reset (Icarus) | 0 | 0 | | met |
-| Model agreement at codes 1, 8, 15; logic bench; flow | | | | not built (pending) |
-| Drain efficiency, tt (stretch) (b) | >= 35% | 33.4% | | missed |
-| Code 1 to 15 span (stretch) (b) | >= 20 dB | 23.0 dB (fast_hot) | 23.0 to 23.4 dB | met |
+| Row | Limit | Extracted: worst (corner) | Range over corners | Schematic: worst | Status |
+|---|---|---|---|---|---|
+| Pulse output power, code 15 | >= -2 dBm | -1.16 dBm (slow_cold) | -1.16 to 4.21 dBm | -1.24 dBm | met |
+| Least code step, codes 1 to 15 | >= 0.2 dB | 0.50 dB (fast_hot) | 0.50 to 0.63 dB | 0.51 dB | met |
+| Least code step, ten mismatch samples at tt | >= 0.2 dB | 0.56 dB | 0.56 to 0.58 dB | | met |
+| Pulse width, M = 2 | 158.3 to 175.0 ns | 167.99 ns (tt) | 167.44 to 167.99 ns | | met |
+| Pulse width, M = 20 | 158.3 to 175.0 ns | 167.99 ns (tt) | 167.44 to 167.99 ns | | met |
+| Average power, 3 Mb/s, 1010, code 15 | <= 2.2 mW | 1.52 mW (tt) | | | met |
+| Average power ratio, 0.3 over 3 Mb/s (model) | <= 0.45 | | | | not built (pending) |
+| Power-down current | <= 2 uA | 0.45 uA (fast_hot) | 0.024 to 0.45 uA | | met |
+| Wake-up, M = 20, both REF phases | <= 2 us | 0.83 us (tt) | 0.83 us | | met |
+| Bit errors, whole circuit, 3 Mb/s | 0 | 0 | 0 at every corner | | met |
+| Buffer loop phase margin | >= 45 deg | 75.4 deg (slow_cold) | 75.4 to 83.1 deg | | met |
+| Buffer start-up | <= 1 us | 0.046 us (slow_cold) | 0.020 to 0.046 us | | met |
+| Logic outputs unknown after reset (Icarus) | 0 | 0 | | | met |
+| Model agreement at codes 1, 8, 15; logic bench; flow | | | | | not built (pending) |
+| Drain efficiency, tt (stretch) | >= 35% | 35.0% | | 33.9% | met |
+| Code 1 to 15 span (stretch) | >= 20 dB | 22.8 dB (fast_hot) | 22.8 to 23.1 dB | 23.05 dB | met |
 
 The project's own rows guard the plan's budgets and the design review's findings.
 
-| Row | Limit | Worst (corner) | Status |
-|---|---|---|---|
-| Peak voltage across any two terminals of an array device (b) | <= 1.5 V | 1.34 V (fast_hot) | met |
-| Code-15 drain swing, slow_cold (b) | 0.41 to 0.66 V | 0.472 V | met |
-| Code-15 drain swing, fast_hot (b) | <= 0.87 V | 0.826 V | met |
-| Code-15 pulse power, ten mismatch samples, slow_cold at -20 and 85 C (b) | >= -2 dBm | -1.92 dBm (-20 C) | met |
-| Code-15 drain swing, ten mismatch samples, fast_hot (b) | <= 0.87 V | 0.859 V | met |
-| 8-leg group line settling, code 7 to 15 (b) | <= 150 ns | 50 ns (tt) | met |
-| Group currents against 8:4:2:1 (b) | <= 2% | 0.14% (fast_hot) | met |
-| First pulse after a code change against the next (b, slow_cold only) | <= 0.1 dB | 0.004 dB (slow_cold) | met |
-| Width of the first pulse after a code change (b, slow_cold only) | 158.3 to 175.0 ns | 167.8 ns (slow_cold) | met |
-| Drain load at 922 MHz, tt | 120 to 150 ohm | 123.6 ohm | met |
-| Match resonance, tt | 903.6 to 940.4 MHz | 925.0 MHz | met |
+| Row | Limit | Extracted: worst (corner) | Schematic: worst | Status |
+|---|---|---|---|---|
+| Peak voltage across any two terminals of an array device | <= 1.5 V | 1.34 V (fast_hot) | 1.34 V | met |
+| Code-15 drain swing, slow_cold | 0.41 to 0.66 V | 0.484 V | 0.475 V | met |
+| Code-15 drain swing, fast_hot | <= 0.87 V | 0.854 V | 0.833 V | met |
+| Code-15 pulse power, ten mismatch samples, slow_cold at -20 and 85 C | >= -2 dBm | -1.57 dBm (-20 C) | | met |
+| Code-15 drain swing, ten mismatch samples, fast_hot | <= 0.87 V | 0.866 V | | met |
+| 8-leg group line settling, code 7 to 15 | <= 150 ns | 68.7 ns (slow_cold) | | met |
+| Group line settling, changes 1 to 14, 14 to 1, 0 to 15, 7 to 15 | <= 150 ns | 87.3 ns (slow_cold) | | met |
+| Group currents against 8:4:2:1 | <= 2% | 0.14% (fast_hot) | | met |
+| Drain load at 922 MHz, tt | 120 to 150 ohm | 123.5 ohm | | met |
+| Match resonance, tt | 903.6 to 940.4 MHz | 912.4 MHz | | met |
+
+The match resonance moved from 925.0 MHz with the schematic's estimated wire loads (sign-off run of
+commit 9f036e5) to 912.4 MHz with the extracted drain capacitance (0.224 pF). The code-change rows
+run outside CI and are recorded in doc/long_rows.md, and the block benches at the crossings in
+doc/crossings.md, both met.
+The drawn array is described in doc/layout.md, the design review in doc/design_review.rst and the
+design failures in doc/failures.md.
+
+The CI run took 25 minutes of wall time on 8 cores and 146.6 CPU-minutes (user 145.9, sys 0.6, as
+`time` printed it), against a budget of 200 CPU-minutes for a 2-core machine.
 
 What is not met or not built yet is listed, with its reason, in signoff/pending.
 

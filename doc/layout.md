@@ -131,53 +131,37 @@ Via1 cuts inside each device are part of the device and are not counted.
 
 ## 5. Checks
 
-The layout is signed off by `signoff run signoff/pa_core.toml -j 2` (kind analog, corners tt,
-slow_cold and fast_hot). Its results at commit c9fa81e (verdict SIGNOFF PASS) are listed below.
+The layout is signed off by `signoff run signoff/pa_core.toml` (kind analog, corners tt, slow_cold
+and fast_hot). Its results in the clean-clone CI run of commit afca4cc (verdict SIGNOFF PASS) are
+listed below.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout decks | no violation |
-| LVS, Magic and netgen | match: 129 devices, 70 nets, sizes within 1%, each protection device's bulk on its mid (rmid) |
-| Extraction | capacitance, build/extracted/serpa_pa.spice |
-| group_weights_extracted (max 2%) | 0.0072% at tt, 0.00004% at slow_cold, 0.37% at fast_hot |
+| LVS | 120 devices and 9 ports match, sizes within 1%, each protection device's bulk on its mid (rmid) |
+| Extraction | capacitance only, 2654 fF of wiring |
+| group_weights_extracted (max 2%) | 0.14% at fast_hot, 0.003% at tt |
 | Fault layout_line_swap | caught by LVS |
+| Fault pa_group_swap | caught by LVS |
 
 The planted fault tests/faults/layout_line_swap.patch ties the cascode gate of the first A leg
 right of the replica to line2, so that the groups draw 7 and 5 legs, and LVS reports line3 and line2
-unmatched. serpa_pa's cell in signoff/serpa.toml names the same GDS, so every bench there simulates
-the extracted array (`--schematic` runs the schematic for comparison).
+unmatched. tests/faults/pa_group_swap.patch makes the same slip in the schematic, which LVS against
+the drawing also reports.
+
+serpa_pa's cell in signoff/serpa.toml names the same GDS and the merged extraction
+(build/layout/serpa_pa_merged.spice, from `make layout`), so every bench there simulates the
+extracted array, and `--schematic` runs the schematic for comparison. The merge writes each
+multi-finger device as one instance and the devices in the order of their nets, so that a fixed
+mismatch seed gives every device the same draw after a redrawing.
 
 Magic extracts neither a device nor a capacitance for the junctions of the isolated wells. The
 junction between a leg's p-well and its nBuLay and ring is therefore in no simulated netlist. By
 the kit's isolbox diode model (0.97 fF/um2 over the 23 um2 inside the ring, 0.44 fF/um along its
 edge) it adds about 25 fF from mid to VDDA at the 0.55 V across it.
 
-The weights bench was rerun in the macro at tt on the extracted array and on its schematic, both
-at commit c9fa81e, with the protection devices in their isolated wells.
-
-| Run | Extracted | Schematic |
-|---|---|---|
-| weights: i_leg_ma | 0.2205 mA | 0.2224 mA |
-| weights: weight_err_pct | 0.0072% | 0.0072% |
-
-These are from `signoff sim signoff/serpa.toml weights --corner tt -j 2` (with `--schematic` for
-the right column). Both columns draw 1.8% more than before the wells (0.2166 and 0.2185 mA), the
-effect of the protection devices' bulks at their sources.
-
-The pulse bench was last run on both at commit 3f5f1c4, before the isolated wells, with the
-replica at its new size and the mirror unchanged.
-
-| Run | Extracted | Schematic |
-|---|---|---|
-| pulse: pout_dbm, code 15 | -7.106 dBm | -7.093 dBm |
-| pulse: drain_eff_pct | 11.40% | 11.47% |
-| pulse: p_vdda_mw | 2.475 mW | 2.325 mW |
-| pulse: stress_v | 1.410 V | 1.416 V |
-
-The pulse bench probes each leg's mid and src through serpa_tx (xtx.xpa.xu0.mid), a path that
-signoff does not rename to the extracted netlist's xu0_mid, so its extracted run used a copy of
-benches/pulse.sp with those names written flat. The schematic column is
-`signoff sim signoff/serpa.toml pulse --corner tt --schematic`. The code-15 power is low in both
-because the replica now draws a quarter of a unit's width from the same 50 uA, so each leg runs at
-about a third of its former current until the mirror is rescaled. The bench's stress_v takes every
-bulk at VSSA, which no longer holds for the protection devices.
+The extracted array gives more than its schematic. With R_ref at 163 um (commit 9edc159), the
+extracted array's code-15 drain swing at fast_hot was 0.860 V against 0.839 V for its schematic,
+and its code-15 power at slow_cold -1.08 dBm against -1.41 dBm (`signoff sim signoff/serpa.toml
+pulse swing bias`, with and without `--schematic`). README.md, section 2 gives both netlists'
+figures at the signed commit side by side.
