@@ -6,32 +6,9 @@ source [file join $here .. .. layout merge_fingers.tcl]
 
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] serpa-layout-[pid]]
 file mkdir $work
-set passed 0
-set failed 0
+source [file join $here .. harness.tcl]
 
 proc near {value target} { expr {abs($value - $target) <= 1e-6 * abs($target)} }
-
-proc test {name body} {
-    global passed failed
-    if {[catch {uplevel 1 $body} result] || !$result} {
-        puts "FAIL $name[expr {[string is boolean -strict $result] ? "" : ": $result"}]"
-        incr failed
-    } else {
-        puts "ok   $name"
-        incr passed
-    }
-}
-
-proc refuses {name pattern body} {
-    global passed failed
-    if {[catch {uplevel 1 $body} result] && [string match $pattern $result]} {
-        puts "ok   $name"
-        incr passed
-    } else {
-        puts "FAIL $name: $result"
-        incr failed
-    }
-}
 
 # one instance's parameters, by name
 proc params {lines name} {
