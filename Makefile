@@ -17,6 +17,11 @@ tx: cosim layout
 sim: cosim layout
 	$(SIGNOFF) sim signoff/serpa.toml $(BENCH) --corner $(CORNER)
 
+# logic through the OpenROAD flow, work in build/flow
+.PHONY: flow
+flow:
+	tclsh flow/flow.tcl
+
 include mk/logic.mk
 include mk/layout.mk
 

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# fill.tcl  filler cells ahead of detailed routing
+# ----------------------------------------------------------------------
+# Fillers go in before detailed routing, so that the router sees them.
+filler_placement $::env(FILL_CELLS)

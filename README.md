@@ -95,6 +95,7 @@ make long        # project rows whose benches are too long for CI (long/serpa_lo
 ```
 
 `make sim BENCH=pulse CORNER=slow_cold` runs one bench at one corner while designing.
+`make flow` takes the RZ logic through the OpenROAD flow and prints its routing violations and slack.
 
 ## 4. Tools
 

@@ -94,3 +94,17 @@ idle floor.
 | D4 | The pulse bench found no mid or src node in the extracted array | Magic names the inner nets by their coordinates | Each leg's inner nets carry the schematic's names as labels (xu0_mid, xu0_src) |
 | D5 | A transient of the extracted array ran nearly four times slower than the schematic | Magic writes each gate finger as a MOS of its own (542 of them) | layout/merge_fingers.tcl writes the fingers of one device as one instance (113), which signoff's LVS holds to the schematic |
 | D6 | Mismatch samples of the extracted array changed with every redrawing (A17) | Magic numbers devices in an order that follows the geometry | The merge writes the devices in the order of their nets and sizes (A18) |
+
+## 7. Logic flow
+
+The RZ logic goes through ORFS by flow/flow.tcl. Each entry was met while that script was built:
+F1 in a run of the flow's synthesis alone with a copy of the SDC whose period was a variable, F2 in
+an OpenROAD session of its own on the routed database, and F3 and F4 in the flow's reports and
+OpenROAD's help. None of those runs is kept.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| F1 | ABC mapped the logic against a clock period of 0 ps, with no error | The platform takes ABC's period from the word after `-period` in the SDC, and a period held in a Tcl variable reads as 0 | The period is a number in create_clock, and the SDC takes ref_period from the clock |
+| F2 | check_setup listed PD and RST_N as inputs without an input delay | The asynchronous clears had only their max-delay bound | Both get an input delay of 0 on REF beside the bound and the hold false path |
+| F3 | The route metrics of 5_2_route.json hold two antenna counts | The router checks antennas itself, and the flow runs check_antennas after it | The script reads the last entry of each count |
+| F4 | report_worst_slack gives one figure over both corners | OpenSTA in this OpenROAD times the corners as scenes, and the command has no -corner | slack.tcl calls sta::worst_slack -corner for each corner and each check |
