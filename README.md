@@ -54,7 +54,9 @@ commit; it is left empty where that run was not made.
 | Buffer loop phase margin | >= 45 deg | 75.4 deg (slow_cold) | 75.4 to 83.1 deg | | met |
 | Buffer start-up | <= 1 us | 0.046 us (slow_cold) | 0.020 to 0.046 us | | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | met |
-| Model agreement at codes 1, 8, 15; logic bench; flow | | | | | not built (pending) |
+| Model agreement at codes 1, 8, 15; logic bench | | | | | not built (pending) |
+| Divider through the OpenROAD flow: routing violations | 0 | 0 | | | met |
+| Divider slack at the slow and fast corners, 5% derate | >= 0 ns | 0.093 ns (fast) | 0.093 to 0.299 ns | | met |
 | Drain efficiency, tt (stretch) | >= 35% | 35.0% | | 33.9% | met |
 | Code 1 to 15 span (stretch) | >= 20 dB | 22.8 dB (fast_hot) | 22.8 to 23.1 dB | 23.05 dB | met |
 
