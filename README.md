@@ -31,13 +31,15 @@ transients through ngspice's d_cosim with Verilator (benches/logic.inc).
 ## 2. Results
 
 The figures below are the worst over the corners tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot
-(ff, 1.32 V, 85 C), from the clean-clone CI run of commit afca4cc (`.ci/run`, 2026-12-23, verdict
-SIGNOFF OPEN on signoff/serpa.toml and SIGNOFF PASS on signoff/pa_core.toml). Every bench there
+(ff, 1.32 V, 85 C), from the clean-clone CI run of commit 9b60046 (`.ci/run`, 2026-12-23, verdict
+SIGNOFF OPEN on signoff/serpa.toml and SIGNOFF PASS on signoff/pa_core.toml). The run of commit
+afca4cc, before the flow was added, gave the same figures. Every bench there
 simulates serpa_pa from its drawn and extracted layout, and the carrier buffer, the pre-driver and
 the match from their schematics. signoff labels the rows "on the schematic", since three of the
 four blocks have no layout. The schematic column is the same benches with serpa_pa's schematic too,
-from `signoff sim signoff/serpa.toml pulse steps swing --schematic --samples 0 -j 2` at the same
-commit; it is left empty where that run was not made.
+from `signoff sim signoff/serpa.toml pulse steps swing --schematic --samples 0 -j 2` at commit
+afca4cc, whose benches and circuits are those of 9b60046; it is left empty where that run was not
+made.
 
 | Row | Limit | Extracted: worst (corner) | Range over corners | Schematic: worst | Status |
 |---|---|---|---|---|---|
@@ -82,8 +84,9 @@ doc/crossings.md, both met.
 The drawn array is described in doc/layout.md, the design review in doc/design_review.rst and the
 design failures in doc/failures.md.
 
-The CI run took 25 minutes of wall time on 8 cores and 146.6 CPU-minutes (user 145.9, sys 0.6, as
-`time` printed it), against a budget of 200 CPU-minutes for a 2-core machine.
+The CI run of 9b60046 took 23.5 minutes of wall time on 8 cores and 153.0 CPU-minutes (user 152.2,
+sys 0.8, as `time` printed it), against a budget of 200 CPU-minutes for a 2-core machine. The
+OpenROAD flow's bench is about 1.3 of those minutes.
 
 What is not met or not built yet is listed, with its reason, in signoff/pending.
 
