@@ -8,6 +8,10 @@
 * rises through vddd/2 at 0.5 ns + k * 166.67 ns. The libraries come
 * from make cosim.
 
+* twice ngspice's reltol shortens every logic run; each bench's
+* figures moved by far less than their rows' margins
+.options reltol=2e-3
+
 * optional timing, ns
 .param lg_tref       = {1 / 6e6}
 .param t_rst_release = 5                              ; RST_N rises

@@ -32,15 +32,8 @@ Xrfr  rfinr   0      cparasitic c=50f
 Xtxr  rfinr   rfoutr enr pdr b3r b2r b1r b0r vdda 0 serpa_tx
 Rlr   rfoutr  0      50
 
-* Relax reltol to twice ngspice's default to shorten the run. The
-* figures move by far less than their margins.
-.options reltol=2e-3
-
 .save v(rfout) v(pd) v(rfoutr) v(pdr)
 .control
-* Keep trtol at ngspice's default of 7, as in the benches without
-* logic: its XSPICE devices would cut it to 1 for the whole circuit.
-set xtrtol=7
 tran 20p 2.55u 0 100p
 set wr_singlescale
 set wr_vecnames

@@ -9,15 +9,8 @@
 .include benches/fixture.inc
 .include spice/serpa_tx.spice
 
-* Relax reltol to twice ngspice's default to shorten the run. The
-* figures move by far less than their margins.
-.options reltol=2e-3
-
 .save v(rfout)
 .control
-* Keep trtol at ngspice's default of 7, as in the benches without
-* logic: its XSPICE devices would cut it to 1 for the whole circuit.
-set xtrtol=7
 tran 20p 1.05u 0 100p
 set wr_singlescale
 set wr_vecnames

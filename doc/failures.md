@@ -85,7 +85,7 @@ idle floor.
 | M4 | A transient of the whole macro took 7.4 minutes for 1.2 us | reltol=1e-4 and a carrier running from time 0 | Default reltol with Gear integration (the M = 20 pulse width moved from 166.91 to 166.88 ns), and a carrier that starts 184 ns before the first sample in benches that do not measure start-up |
 | M5 | The code-change bench at slow_cold stopped with "bit 3 holds 2 pulses" on the extracted array | The bit strobe reaches its pin through a kit buffer, and at slow_cold the next pulse's envelope crossed a tenth of the peak 0.4 ns before the strobe did, so it fell in the bit before | A pulse goes with the bit that holds its centre; a test with bursts that lead their strobe by 1 ns |
 | M6 | The power-down bench printed no current at tt on the extracted array | Its two windows read 42 and 36 nA: the current was still falling 2.9 us into power-down, by more than the bench's 10% | A current that still falls is printed from the later window, which bounds the settled current from above; one that rises is still refused |
-| M7 | CI took about 353 CPU-minutes on the extracted array, against 200 | Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), so the five benches with the logic took several times the steps of the others; the wake bench also ran 2.9 us with two macros | `set xtrtol=7` in the logic benches, twice ngspice's reltol there and in steps, the KLU solver, shorter lead-ins and tails; the serpa.toml sign-off came to about 140 CPU-minutes by one tt run of each bench times the runs its rows need |
+| M7 | CI took about 353 CPU-minutes on the extracted array, against 200 | Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), so the five benches with the logic took several times the steps of the others; the wake bench also ran 2.9 us with two macros | `set xtrtol=7` for every bench (signoff/serpa.toml), twice ngspice's reltol there and in steps, the KLU solver, shorter lead-ins and tails; the serpa.toml sign-off came to about 140 CPU-minutes by one tt run of each bench (`signoff sim signoff/serpa.toml BENCH --corner tt -j 1`) times the runs its rows need, and the clean-clone CI run of 9b60046 took 153 CPU-minutes in all |
 | M8 | A second `tran` in the wake bench, for its settled reference, left the data source stuck and en never rose | After alterparam and reset, or a second tran, the d_cosim output of the data source stays where it was | The reference macro stays in the same transient |
 | M9 | A 120 ns hold a code in the steps bench moved steps 7 and 8 by up to 0.1 dB at slow_cold | The 8-leg line had not settled; code 8 still rises 0.04 dB every 10 ns at the end of a 140 ns hold there | The hold stays 140 ns; the least step (0.62 dB at slow_cold) is far from its 0.2 dB limit |
 

@@ -19,5 +19,8 @@ measured again with the corrected meas/codechg.tcl.
 | code_change_power, worst of the six changes | <= 0.1 dB | 0.0004 dB | 0.0058 dB (1 to 14) | 0.0001 dB | met |
 | code_change_width, farthest from 166.67 ns | 158.3 to 175.0 ns | 167.99 ns | 167.83 ns | 167.40 ns | met |
 
+Since that run, codechg takes the settings that CI's logic benches share (twice ngspice's reltol in
+benches/logic.inc, and trtol kept at 7 in long/serpa_long.toml); it has not been run again with them.
+
 Before the replica was rescaled (design review R10), its 50 uA refilled the group lines too slowly
 after 0 to 15 and 1 to 14, and the row read 0.128 dB at slow_cold on the schematic.
