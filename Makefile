@@ -17,6 +17,14 @@ tx: cosim layout
 sim: cosim layout
 	$(SIGNOFF) sim signoff/serpa.toml $(BENCH) --corner $(CORNER)
 
+# real-number model at one corner, and the logic's bench around it
+.PHONY: model logic-tb
+model: layout
+	$(SIGNOFF) sim signoff/serpa.toml model --corner $(CORNER)
+
+logic-tb:
+	SIGNOFF_DIR=$(LOGIC_DIR) tclsh tests/model/logic_tb.tcl
+
 include mk/logic.mk
 include mk/layout.mk
 

@@ -1,0 +1,193 @@
+# ----------------------------------------------------------------------
+# measure.tcl  model parameters and transistor pulses from waveforms
+# ----------------------------------------------------------------------
+# Needs meas/wave.tcl. Every proc raises an error on a record it cannot
+# measure.
+
+namespace eval model {
+    variable t_ref     [expr {1.0 / 6e6}]
+    variable t_steps   770e-9        ;# enable held, code 1, in char.sp
+    variable t_hold    90e-9         ;# each code's hold
+    variable t_pulse   460e-9        ;# the single enable
+    variable t_idle    {380e-9 455e-9}
+    variable t_energy  {455e-9 765e-9}
+}
+
+# Columns of a record between two times
+proc model::slice {columns t0 t1} {
+    set time [lindex $columns 0]
+    set first [wave::index_at $time $t0]
+    set last  [wave::index_at $time $t1]
+    if {$last - $first < 10} {
+        error "model: record holds too little between $t0 and $t1"
+    }
+    set result {}
+    foreach column $columns {
+        lappend result [lrange $column $first $last]
+    }
+    return $result
+}
+
+# The one pulse of a slice of rfout: {t_rise t_fall amplitude t0 t1 p_w},
+# crossings at 50% of the settled amplitude, power over the settled part
+proc model::pulse {time rfout} {
+    set envelope  [wave::envelope $time $rfout]
+    set reference [wave::envelope_max $envelope [lindex $time 0] [lindex $time end]]
+    set pulses    [wave::pulses $envelope $reference]
+    if {[llength $pulses] != 1} {
+        error "model: expected one pulse, found [llength $pulses]"
+    }
+    lassign [lindex $pulses 0] t_rise t_fall amplitude
+    lassign [wave::settled_window $t_rise $t_fall] t0 t1
+    set power [wave::mean_power $time $rfout $t0 $t1]
+    return [list $t_rise $t_fall $amplitude $t0 $t1 $power $envelope]
+}
+
+# 10-90% times of a pulse's envelope edges: {t_rise t_fall}
+proc model::edges {envelope amplitude t_rise t_fall} {
+    set times {}
+    foreach share {0.1 0.9} {
+        set found [dict create]
+        foreach crossing [wave::crossings $envelope [expr {$share * $amplitude}]] {
+            lassign $crossing direction t
+            if {abs($t - ($direction eq "rise" ? $t_rise : $t_fall)) < 30e-9} {
+                if {[dict exists $found $direction]} {
+                    error "model: the envelope crosses $share of its amplitude twice on one edge"
+                }
+                dict set found $direction $t
+            }
+        }
+        if {[dict size $found] != 2} {
+            error "model: the pulse has no clean edge at $share of its amplitude"
+        }
+        lappend times $found
+    }
+    lassign $times low high
+    return [list [expr {[dict get $high rise] - [dict get $low rise]}] \
+                 [expr {[dict get $low fall] - [dict get $high fall]}]]
+}
+
+# The first logic edge of a column after t0
+proc model::edge_after {time values threshold direction t0} {
+    foreach t [wave::edges $time $values $threshold $direction] {
+        if {$t > $t0} { return $t }
+    }
+    error "model: no $direction edge after $t0"
+}
+
+# Parameters from char.txt: a dict of the parameter file's names
+proc model::characterise {path vdda vddd} {
+    variable t_steps
+    variable t_hold
+    variable t_pulse
+    variable t_idle
+    variable t_energy
+    set columns [wave::read $path 10]
+    lassign $columns time rfout i_vdda en pd b3 b2 b1 b0 line3
+    set half [expr {0.5 * $vddd}]
+    set params [dict create]
+
+    # wake-up: PD release to the 8-leg line within 1% of its settled value
+    set t_release [edge_after $time $pd $half fall 0]
+    lassign $t_idle t0 t1
+    set settled [wave::mean $time $line3 [expr {$t1 - 20e-9}] $t1]
+    if {$settled <= 0.1} {
+        error "model: the 8-leg line does not rise after release ($settled V)"
+    }
+    set t_settle {}
+    foreach t $time v $line3 {
+        if {$t > $t1} { break }
+        if {abs($v - $settled) > 0.01 * $settled} { set t_settle $t }
+    }
+    if {$t_settle eq "" || $t_settle > $t1 - 30e-9} {
+        error "model: the 8-leg line has not settled before the idle window ends"
+    }
+    dict set params t_wake_ns [expr {1e9 * ($t_settle - $t_release)}]
+
+    # floor
+    set p_idle [expr {$vdda * [wave::mean $time $i_vdda $t0 $t1]}]
+    if {$p_idle <= 0} {
+        error "model: idle supply power $p_idle W is not positive"
+    }
+    dict set params p_idle_w $p_idle
+
+    # one code-15 pulse: edges, delays and energy above the floor
+    set t_en_rise [edge_after $time $en $half rise [expr {$t_pulse - 5e-9}]]
+    set t_en_fall [edge_after $time $en $half fall $t_en_rise]
+    lassign [slice $columns [expr {$t_pulse - 40e-9}] [expr {$t_en_fall + 80e-9}]] \
+        p_time p_rfout
+    lassign [pulse $p_time $p_rfout] t_rise t_fall amplitude - - p_pulse envelope
+    lassign [edges $envelope $amplitude $t_rise $t_fall] t_10_90 t_90_10
+    dict set params t_rise_ns [expr {1e9 * $t_10_90}]
+    dict set params t_fall_ns [expr {1e9 * $t_90_10}]
+    dict set params t_on_ns   [expr {1e9 * ($t_rise - $t_en_rise)}]
+    dict set params t_off_ns  [expr {1e9 * ($t_fall - $t_en_fall)}]
+    lassign $t_energy e0 e1
+    set e_one [expr {($vdda * [wave::mean $time $i_vdda $e0 $e1] - $p_idle) * ($e1 - $e0)}]
+    if {$e_one <= 0} {
+        error "model: the pulse draws no energy above the floor"
+    }
+
+    # codes 1 to 15 under continuous enable, last 40 ns of each hold
+    set cycles [expr {int(floor(40e-9 * $wave::f_carrier))}]
+    array set p_rf {}
+    array set p_on {}
+    for {set code 1} {$code <= 15} {incr code} {
+        set t_end [expr {$t_steps + $code * $t_hold}]
+        set t_begin [expr {$t_end - $cycles / $wave::f_carrier}]
+        set pins [list [wave::value_at $time $b3 $t_begin] [wave::value_at $time $b2 $t_begin] \
+                       [wave::value_at $time $b1 $t_begin] [wave::value_at $time $b0 $t_begin]]
+        set seen 0
+        foreach v $pins { set seen [expr {2 * $seen + ($v > $half)}] }
+        if {$seen != $code} {
+            error "model: pins show code $seen where code $code is held"
+        }
+        set p_rf($code) [wave::mean_power $time $rfout $t_begin $t_end]
+        set p_on($code) [expr {$vdda * [wave::mean $time $i_vdda $t_begin $t_end]}]
+        if {$code > 1 && $p_rf($code) <= $p_rf([expr {$code - 1}])} {
+            error "model: code $code gives no more power than code [expr {$code - 1}]"
+        }
+    }
+    if {$p_on(15) <= $p_idle} {
+        error "model: code 15 draws no supply power above the floor"
+    }
+
+    # each code's pulse energy scales with its supply power above the floor
+    for {set code 1} {$code <= 15} {incr code} {
+        dict set params p_code${code}_w $p_rf($code)
+    }
+    for {set code 1} {$code <= 15} {incr code} {
+        set share [expr {max(0.0, $p_on($code) - $p_idle) / ($p_on(15) - $p_idle)}]
+        dict set params e_code${code}_j [expr {$e_one * $share}]
+    }
+    dict set params p_pulse15_w $p_pulse
+    return $params
+}
+
+# Pulse powers in dBm from stream.txt, one for each enable, in order
+proc model::stream_powers {path vddd} {
+    set columns [wave::read $path 3]
+    lassign $columns time rfout en
+    set half [expr {0.5 * $vddd}]
+    set rises [wave::edges $time $en $half rise]
+    set falls [wave::edges $time $en $half fall]
+    if {[llength $rises] == 0 || [llength $rises] != [llength $falls]} {
+        error "model: the stream's enables are not whole"
+    }
+    set powers {}
+    foreach t_on $rises t_off $falls {
+        lassign [slice $columns [expr {$t_on - 20e-9}] [expr {$t_off + 50e-9}]] p_time p_rfout
+        lappend powers [wave::dbm [lindex [pulse $p_time $p_rfout] 5]]
+    }
+    return $powers
+}
+
+# The parameter file that rtl/serpa_model.sv reads
+proc model::write_params {path params corner} {
+    set fh [open $path w]
+    puts $fh "# serpa_model.par  written by model/run.tcl at $corner"
+    dict for {name value} $params {
+        puts $fh [format "%-12s %.6e" $name $value]
+    }
+    close $fh
+}
