@@ -41,7 +41,8 @@ module serpa_model #(
   real t_fall_ns;           // envelope 90-10%
   real t_on_ns;             // enable rise to envelope 50%
   real t_off_ns;            // enable fall to envelope 50%
-  bit  loaded = 0;
+  real ramp_rise, ramp_fall; // whole edges
+  real t_on_eff, t_off_eff;  // rz edges to the envelope's 50% crossings
 
   function automatic void set_value(string name, real value);
     int k;
@@ -89,7 +90,10 @@ module serpa_model #(
     if (p_idle_w < 0.0 || t_wake_analog_ns < 0.0 || t_rise_ns <= 0.0 || t_fall_ns <= 0.0 ||
         t_on_ns < 0.0 || t_off_ns < 0.0)
       $fatal(1, "serpa_model: %s lacks a timing or floor parameter", path);
-    loaded = 1;
+    ramp_rise = t_rise_ns / 0.8;
+    ramp_fall = t_fall_ns / 0.8;
+    t_on_eff  = (t_on_ns  > ramp_rise / 2.0) ? t_on_ns  : ramp_rise / 2.0;
+    t_off_eff = (t_off_ns > ramp_fall / 2.0) ? t_off_ns : ramp_fall / 2.0;
   end
 
   // ---- RZ logic, the synthesisable one ------------------------------
@@ -117,7 +121,8 @@ module serpa_model #(
   // ---- pulse --------------------------------------------------------
   // A(t) rises as a straight ramp centred on t_on after rz rises and
   // falls as one centred on t_off after rz falls. The ramp of a 10-90%
-  // time t_r lasts t_r / 0.8.
+  // time t_r lasts t_r / 0.8. A ramp never starts before its rz edge,
+  // so a delay shorter than half the ramp moves the centre out to it.
   real amplitude = 0.0;
   real e_pulse   = 0.0;
   bit  drawing   = 0;
@@ -135,7 +140,7 @@ module serpa_model #(
 
   always @(posedge rz) begin : emit
     int  k, id;
-    real ramp_rise, ramp_fall, lead;
+    real ramp_rise, ramp_fall;
     realtime t_rz;
     t_rz = $realtime;
     #0;
@@ -149,13 +154,10 @@ module serpa_model #(
     id        = pulse_id;
     amplitude = $sqrt(2.0 * R_LOAD * p_code_w[k]);
     e_pulse   = e_code_j[k];
-    ramp_rise = t_rise_ns / 0.8;
-    ramp_fall = t_fall_ns / 0.8;
 
     // rising edge
-    lead = t_on_ns - ramp_rise / 2.0;
-    if (lead > 0.0) #(lead);
-    t_start_ns = t_rz + t_on_ns;
+    #(t_on_eff - ramp_rise / 2.0);
+    t_start_ns = t_rz + t_on_eff;
     pulse_dbm  = (p_code_w[k] > 0.0) ? 10.0 * $log10(p_code_w[k] / 1e-3) : NO_DBM;
     if (first_pending) begin
       t_wake_ns     = t_start_ns - t_release;
@@ -172,9 +174,8 @@ module serpa_model #(
     // falling edge, from rz's fall
     if (rz) @(negedge rz or posedge pd);
     if (pd) disable emit;
-    width_ns = $realtime + t_off_ns - t_start_ns;
-    lead = t_off_ns - ramp_fall / 2.0;
-    if (lead > 0.0) #(lead);
+    width_ns = $realtime + t_off_eff - t_start_ns;
+    #(t_off_eff - ramp_fall / 2.0);
     fork
       ramp(env_v, 0.0, ramp_fall, id);
       begin
@@ -191,12 +192,12 @@ module serpa_model #(
   end
 
   // ---- power --------------------------------------------------------
-  // The pulse's energy is drawn evenly between its 50% crossings, whose
-  // spacing is one REF period plus t_off - t_on.
+  // The pulse's energy is drawn evenly between its 50% crossings, one
+  // REF period apart plus the difference of the two delays.
   real t_draw_ns;
 
   always @* begin
-    t_draw_ns = 1.0e3 / 6.0 + t_off_ns - t_on_ns;
+    t_draw_ns = 1.0e3 / 6.0 + t_off_eff - t_on_eff;
     pout_w    = env_v * env_v / (2.0 * R_LOAD);
     p_vdda_w  = pd ? 0.0 : p_idle_w + (drawing ? e_pulse / (t_draw_ns * 1e-9) : 0.0);
   end

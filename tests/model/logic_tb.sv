@@ -159,9 +159,10 @@ module logic_tb;
               $sformatf("%s: bit %0d, code %0d, power %g W, not %g W", name, n, codes[n],
                         mid_w, p_code_w[codes[n]]));
         if (n == 0) begin
-          t_first = t_start_ns;
-          check(t_wake_ns >= HOLD_OFF && t_wake_ns <= WAKE_MAX,
-                $sformatf("%s: wake-up %0.1f ns", name, t_wake_ns));
+          t_first = t_start_ns - t_release;
+          check(t_first >= HOLD_OFF && t_first <= WAKE_MAX && $abs(t_wake_ns - t_first) < 0.01,
+                $sformatf("%s: first pulse %0.1f ns after release, wake-up given as %0.1f ns",
+                          name, t_first, t_wake_ns));
         end
         e_expected += e_code_j[codes[n]];
       end else begin

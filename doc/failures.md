@@ -96,3 +96,12 @@ idle floor.
 | D4 | The pulse bench found no mid or src node in the extracted array | Magic names the inner nets by their coordinates | Each leg's inner nets carry the schematic's names as labels (xu0_mid, xu0_src) |
 | D5 | A transient of the extracted array ran nearly four times slower than the schematic | Magic writes each gate finger as a MOS of its own (542 of them) | layout/merge_fingers.tcl writes the fingers of one device as one instance (113), which signoff's LVS holds to the schematic |
 | D6 | Mismatch samples of the extracted array changed with every redrawing (A17) | Magic numbers devices in an order that follows the geometry | The merge writes the devices in the order of their nets and sizes (A18) |
+
+## 8. Model
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| R1 | The characterisation refused its idle window, with the 8-leg line still 2% from its value at 240 ns (tt) | After PD release the bias overshoots, the line dips to 0.43 V at 100 ns and settles only about 300 ns after release | The idle window runs from 380 to 455 ns and the single pulse starts at 460 ns |
+| R2 | Icarus rejected the model's bench with syntax errors | A task was named `release`, a SystemVerilog keyword | The task is named start |
+| R3 | The model's bench found no pulse at any code | The data source started with PD already high, saw no clear edge and sent X (as L5) | PD rises at 1 ns in every model bench |
+| R4 | The model's pulses would have begun before the rz edge that starts them | The envelope delay from enable (0.5 ns at tt) is shorter than half of a 10-90% ramp of 1.9 ns | A ramp starts no earlier than its rz edge, and the 50% crossings, the width and the supply's pulse window follow from that |
