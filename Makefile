@@ -20,6 +20,7 @@ sim: cosim layout
 # real-number model at one corner, and the logic's bench around it
 .PHONY: model logic-tb
 model: layout
+	tclsh tests/model/measure.tcl build/model-test
 	$(SIGNOFF) sim signoff/serpa.toml model --corner $(CORNER)
 
 logic-tb:

@@ -5,12 +5,14 @@
 # measure.
 
 namespace eval model {
-    variable t_ref     [expr {1.0 / 6e6}]
-    variable t_steps   770e-9        ;# enable held, code 1, in char.sp
-    variable t_hold    90e-9         ;# each code's hold
-    variable t_pulse   460e-9        ;# the single enable
-    variable t_idle    {380e-9 455e-9}
-    variable t_energy  {455e-9 765e-9}
+    variable t_settle  400e-9        ;# end of char.sp's wake-up run
+    variable t_idle    {60e-9 135e-9}
+    variable t_pulse   140e-9        ;# the single enable
+    variable t_energy  {135e-9 415e-9}
+    variable t_steps   420e-9        ;# enable held
+    variable order     {15 14 12 13 9 8 10 11 3 2 6 4 5 7 1}
+    variable holds     {10 200e-9 6 200e-9 7 150e-9}
+    variable t_hold    70e-9         ;# every other code
 }
 
 # Columns of a record between two times
@@ -75,36 +77,41 @@ proc model::edge_after {time values threshold direction t0} {
     error "model: no $direction edge after $t0"
 }
 
-# Parameters from char.txt: a dict of the parameter file's names
-proc model::characterise {path vdda vddd} {
-    variable t_steps
-    variable t_hold
-    variable t_pulse
+# Parameters from char.sp's wake.txt and char.txt: a dict of the
+# parameter file's names
+proc model::characterise {wake_path path vdda vddd} {
+    variable t_settle
     variable t_idle
+    variable t_pulse
     variable t_energy
-    set columns [wave::read $path 10]
-    lassign $columns time rfout i_vdda en pd b3 b2 b1 b0 line3
+    variable t_steps
+    variable order
+    variable holds
+    variable t_hold
     set half [expr {0.5 * $vddd}]
     set params [dict create]
 
     # wake-up: PD release to the 8-leg line within 1% of its settled value
+    lassign [wave::read $wake_path 3] time pd line3
     set t_release [edge_after $time $pd $half fall 0]
-    lassign $t_idle t0 t1
-    set settled [wave::mean $time $line3 [expr {$t1 - 20e-9}] $t1]
+    set settled [wave::mean $time $line3 [expr {$t_settle - 20e-9}] $t_settle]
     if {$settled <= 0.1} {
         error "model: the 8-leg line does not rise after release ($settled V)"
     }
-    set t_settle {}
+    set t_last {}
     foreach t $time v $line3 {
-        if {$t > $t1} { break }
-        if {abs($v - $settled) > 0.01 * $settled} { set t_settle $t }
+        if {abs($v - $settled) > 0.01 * $settled} { set t_last $t }
     }
-    if {$t_settle eq "" || $t_settle > $t1 - 30e-9} {
-        error "model: the 8-leg line has not settled before the idle window ends"
+    if {$t_last eq "" || $t_last > $t_settle - 30e-9} {
+        error "model: the 8-leg line has not settled by the end of the wake-up run"
     }
-    dict set params t_wake_ns [expr {1e9 * ($t_settle - $t_release)}]
+    dict set params t_wake_ns [expr {1e9 * ($t_last - $t_release)}]
+
+    set columns [wave::read $path 8]
+    lassign $columns time rfout i_vdda en b3 b2 b1 b0
 
     # floor
+    lassign $t_idle t0 t1
     set p_idle [expr {$vdda * [wave::mean $time $i_vdda $t0 $t1]}]
     if {$p_idle <= 0} {
         error "model: idle supply power $p_idle W is not positive"
@@ -128,12 +135,13 @@ proc model::characterise {path vdda vddd} {
         error "model: the pulse draws no energy above the floor"
     }
 
-    # codes 1 to 15 under continuous enable, last 40 ns of each hold
-    set cycles [expr {int(floor(40e-9 * $wave::f_carrier))}]
+    # codes 1 to 15 under continuous enable, last 35 ns of each hold
+    set cycles [expr {int(floor(35e-9 * $wave::f_carrier))}]
     array set p_rf {}
     array set p_on {}
-    for {set code 1} {$code <= 15} {incr code} {
-        set t_end [expr {$t_steps + $code * $t_hold}]
+    set t_end $t_steps
+    foreach code $order {
+        set t_end [expr {$t_end + ([dict exists $holds $code] ? [dict get $holds $code] : $t_hold)}]
         set t_begin [expr {$t_end - $cycles / $wave::f_carrier}]
         set pins [list [wave::value_at $time $b3 $t_begin] [wave::value_at $time $b2 $t_begin] \
                        [wave::value_at $time $b1 $t_begin] [wave::value_at $time $b0 $t_begin]]
@@ -144,7 +152,12 @@ proc model::characterise {path vdda vddd} {
         }
         set p_rf($code) [wave::mean_power $time $rfout $t_begin $t_end]
         set p_on($code) [expr {$vdda * [wave::mean $time $i_vdda $t_begin $t_end]}]
-        if {$code > 1 && $p_rf($code) <= $p_rf([expr {$code - 1}])} {
+    }
+    if {[array size p_rf] != 15} {
+        error "model: the steps hold [array size p_rf] codes, not 15"
+    }
+    for {set code 2} {$code <= 15} {incr code} {
+        if {$p_rf($code) <= $p_rf([expr {$code - 1}])} {
             error "model: code $code gives no more power than code [expr {$code - 1}]"
         }
     }

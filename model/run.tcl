@@ -15,8 +15,8 @@ proc model_deck {root dir name} {
     set fh [open [file join $root model $name.sp] r]
     set text [read $fh]
     close $fh
-    set header  [wave_env_path SIGNOFF_HEADER]
-    set netlist [wave_env_path SIGNOFF_NETLIST]
+    set header  [model_env_path SIGNOFF_HEADER]
+    set netlist [model_env_path SIGNOFF_NETLIST]
     set text [string map [list \
         ".include SIGNOFF_HEADER"  ".include $header" \
         ".include SIGNOFF_NETLIST" ".include $netlist"] $text]
@@ -25,7 +25,7 @@ proc model_deck {root dir name} {
     close $fh
 }
 
-proc wave_env_path {name} {
+proc model_env_path {name} {
     if {![info exists ::env($name)] || ![file exists $::env($name)]} {
         error "model: $name names no file"
     }
@@ -125,7 +125,7 @@ proc model_icarus {root dir params} {
 # ---- main ---------------------------------------------------------------
 
 proc model_main {root} {
-    set dir    [wave_env_path SIGNOFF_DIR]
+    set dir    [model_env_path SIGNOFF_DIR]
     set vdda   [wave::env_number SIGNOFF_VDD]
     set vddd   [wave::env_number SIGNOFF_VDDD]
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed"}]
@@ -136,7 +136,8 @@ proc model_main {root} {
         model_deck $root $dir $deck
     }
     model_simulate $dir {char stream}
-    set params [model::characterise [file join $dir char.txt] $vdda $vddd]
+    set params [model::characterise [file join $dir wake.txt] [file join $dir char.txt] \
+                    $vdda $vddd]
     set path [file join $dir serpa_model.par]
     model::write_params $path $params $corner
     set transistors [model::stream_powers [file join $dir stream.txt] $vddd]

@@ -140,7 +140,6 @@ module serpa_model #(
 
   always @(posedge rz) begin : emit
     int  k, id;
-    real ramp_rise, ramp_fall;
     realtime t_rz;
     t_rz = $realtime;
     #0;

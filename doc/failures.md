@@ -101,7 +101,9 @@ idle floor.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
-| R1 | The characterisation refused its idle window, with the 8-leg line still 2% from its value at 240 ns (tt) | After PD release the bias overshoots, the line dips to 0.43 V at 100 ns and settles only about 300 ns after release | The idle window runs from 380 to 455 ns and the single pulse starts at 460 ns |
+| R1 | The characterisation refused its idle window, with the 8-leg line still 2% from its value at 240 ns (tt) | After PD release the bias overshoots, the line dips to 0.43 V at 100 ns and settles only about 300 ns after release | The wake-up is a run of its own in char.sp, and the idle window and the pulse come from a second run that starts settled |
 | R2 | Icarus rejected the model's bench with syntax errors | A task was named `release`, a SystemVerilog keyword | The task is named start |
 | R3 | The model's bench found no pulse at any code | The data source started with PD already high, saw no clear edge and sent X (as L5) | PD rises at 1 ns in every model bench |
 | R4 | The model's pulses would have begun before the rz edge that starts them | The envelope delay from enable (0.5 ns at tt) is shorter than half of a 10-90% ramp of 1.9 ns | A ramp starts no earlier than its rz edge, and the 50% crossings, the width and the supply's pulse window follow from that |
+| R5 | The model read code 8 0.41 dB below the transistor stream at slow_cold, then code 1 0.28 dB below once code 8 was mended | Under continuous enable a group line that turns on from 0 settles for well over 50 ns at slow_cold, and the steps held 90 ns, then 70 ns | The steps never turn the 8-leg line on, reach code 1 by turning lines off, and hold longer the codes that turn on the 2- and 4-leg lines |
+| R6 | One model run took 422 CPU seconds at fast_hot, over its 400 | Both decks ran the carrier for 3.1 us in all, 0.5 us of it waiting for the bias after release | The wake-up run has no carrier, and the steps hold 70 ns where no large line turns on |
