@@ -24,6 +24,9 @@ Xb2   b2    b2_a  vddd 0 sg13g2_buf_2
 Xb1   b1    b1_a  vddd 0 sg13g2_buf_2
 Xb0   b0    b0_a  vddd 0 sg13g2_buf_2
 
+* Relax reltol to twice ngspice's default and let steps reach 30 ps to
+* keep the bench within its CPU share. Against 25 ps no pulse power
+* moves by more than 0.03 dB (fast_hot).
 .options reltol=2e-3
 
 .save v(rfout) v(en)
