@@ -22,17 +22,28 @@ sim: cosim layout
 flow:
 	tclsh flow/flow.tcl
 
+# real-number model at one corner, and the logic's bench around it
+.PHONY: model logic-tb test-model
+model: layout test-model
+	$(SIGNOFF) sim signoff/serpa.toml model --corner $(CORNER)
+
+logic-tb:
+	SIGNOFF_DIR=$(LOGIC_DIR) tclsh tests/model/logic_tb.tcl
+
 include mk/logic.mk
 include mk/layout.mk
 
 # ---- tests --------------------------------------------------------------
-test: test-meas test-layout logic-test signoff
+test: test-meas test-layout test-model logic-test signoff
 
 test-meas:
 	tclsh tests/meas/run.tcl
 
 test-layout:
 	tclsh tests/layout/run.tcl
+
+test-model:
+	tclsh tests/model/measure.tcl build/model-test
 
 signoff: cosim layout
 	@for config in $(CONFIGS); do \
