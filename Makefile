@@ -44,6 +44,11 @@ signoff: cosim layout
 crossings: cosim layout
 	tclsh crossings/run.tcl doc/crossings.md $(JOBS)
 
+# datasheet plots into doc/, outside CI; the PNGs are committed
+.PHONY: plots
+plots: cosim layout
+	tclsh plots/plots.tcl $(JOBS)
+
 # project rows too long for CI, at every corner
 long: cosim layout
 	$(SIGNOFF) run long/serpa_long.toml --only spec

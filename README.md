@@ -106,13 +106,14 @@ make long        # project rows whose benches are too long for CI (long/serpa_lo
 
 `make sim BENCH=pulse CORNER=slow_cold` runs one bench at one corner while designing.
 `make flow` takes the RZ logic through the OpenROAD flow and prints its routing violations and slack.
+`make plots` runs the steps and pulse benches and draws the datasheet's plots into doc/.
 
 ## 4. Tools
 
 The project needs, on PATH: `signoff` (the sign-off command), ngspice 45 with its XSPICE code
 models and `vlnggen`, Verilator, Icarus Verilog, Magic with the kit's tech files, Yosys, OpenROAD
-and the OpenROAD flow scripts in $FLOW_HOME, KLayout, Tcl 8.6, GNU make and g++, a Python with the
-klayout module ($PYTHON_EXE), and the IHP SG13G2 kit under $PDK_ROOT.
+and the OpenROAD flow scripts in $FLOW_HOME, KLayout, Tcl 8.6, gnuplot (for `make plots`), GNU make
+and g++, a Python with the klayout module ($PYTHON_EXE), and the IHP SG13G2 kit under $PDK_ROOT.
 `signoff run` judges every row of signoff/serpa.toml at the three corners, and the drawn array's
 DRC, LVS and extraction in signoff/pa_core.toml. Only its last line SIGNOFF PASS means signed off.
 Rows and parts not met or not built yet stand in signoff/pending, with their reasons, and keep the

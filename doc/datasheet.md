@@ -1,0 +1,262 @@
+# Serpa datasheet
+
+Serpa is a 922 MHz return-to-zero on-off-keying (RZ-OOK) transmitter macro on IHP SG13G2 LV MOS
+at 1.2 V. It sends each one as a single RF burst of one reference period (166.67 ns) into a 50 ohm
+antenna, at data rates from 0.3 to 3 Mb/s, and its output power is set in 15 steps by a 4-bit
+code. Because the burst does not stretch with the bit, the analog supply's average power is a
+standing floor plus a fixed energy per one. A power-down pin removes the analog supply current.
+
+Every figure below comes from simulation, none from silicon. The real-number model that will
+carry the figures against data rate is not built yet (section 8).
+
+## 1. Description
+
+The RZ logic (rtl/serpa_rz.sv) divides the 6 MHz reference by M, from 2 to 20, and gates each
+registered data bit with a pulse exactly one reference period long. Its outputs reach the analog
+blocks through kit buffers on the logic supply. The carrier buffer squares the 922 MHz input, the
+pre-driver gates it with the RZ signal, and the output array drives the off-core coil and the
+tapped-capacitor match. The array has 15 identical legs in binary groups of 8, 4, 2 and 1, each
+switched on by one bit of the code through its cascode gate, and a bias mirror that holds the leg
+current to (VDDA - V_D) / R_ref.
+
+```
+ REF 6 MHz --+                                      VDDA (analog, counted in average power)
+ DATA -------+-> serpa_rz --rz, code_q--> kit buffers --en, b3..b0--+
+ M[4:0] -----+   divider /M, one-period gate,                       |
+ CODE[3:0] --+   hold-off, code register                            v
+ RST_N, PD --+   --> BCLK (bit strobe)                +-----------+  g   +-----------+ drain
+                                                      | predriver |----->| serpa_pa  |---+-- 12.7 nH (off-core) -- VDDA
+ RFIN 922 MHz, 50 ohm --> serpa_buf ---clk----------->| NAND3 and |      | 8:4:2:1   |   |
+                          self-biased inverter        | inverters |      | legs,bias |   +-- C1 --+-- RFOUT, 50 ohm
+                                                      +-----------+      +-----------+            C2
+                                                                                                   VSSA
+```
+
+The blocks are listed below with their sources.
+
+| Block | Source | View in the figures |
+|---|---|---|
+| RZ logic | rtl/serpa_rz.sv | SystemVerilog, in the transient through d_cosim and Verilator |
+| Carrier buffer | spice/serpa_buf.spice | schematic |
+| Pre-driver | spice/serpa_predrv.spice | schematic |
+| Output array and bias | spice/serpa_pa.spice, layout/serpa_pa.tcl | extracted layout (doc/layout.md) |
+| Match | spice/serpa_match.spice | schematic, coil as L and series R |
+
+## 2. Pins
+
+The macro's pins are those of rtl/serpa_rz.sv and spice/serpa_tx.spice, joined by the kit
+buffers. The logic pins are on VDDD and the RF pins on VDDA.
+
+| Pin | Direction | Block net | Function |
+|---|---|---|---|
+| REF | in | refclk | 6 MHz reference, 50% duty |
+| RST_N | in | rst_n | Asynchronous clear, active low |
+| PD | in | pd | Power-down, active high: clears the logic, turns off the buffer header and the bias, holds g and the group lines low |
+| DATA | in | data | Bit to send, sampled at a bit boundary |
+| M[4:0] | in | m | Reference periods a bit, clamped to 2..20 |
+| CODE[3:0] | in | code | Output power code, 0 (off) to 15 |
+| BCLK | out | bclk | Bit strobe, high for one REF period from each sample, low in power-down, reset and hold-off |
+| RFIN | in | rfin | 922 MHz carrier from a 50 ohm source, AC-coupled |
+| RFOUT | out | rfout | RF output into 50 ohm |
+| DRAIN | analog | drain | Array drain, for the off-core 12.7 nH coil (TopMetal2) |
+| VDDA, VSSA | supply | vdda, vssa | Analog supply, 1.08 to 1.32 V |
+| VDDD | supply | vddd | Logic and kit buffer supply, equal to VDDA at every simulated corner |
+
+Inside the macro the logic's rz drives en, code_q[3:0] drives b3..b0, and PD reaches the analog
+blocks through its own kit buffer.
+
+## 3. Operating conditions
+
+The macro is specified over the conditions below.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | C |
+| REF frequency | | 6 | | MHz |
+| RFIN frequency | | 922 | | MHz |
+| RFIN available power from 50 ohm | | -10 | | dBm |
+| RFOUT load | | 50 | | ohm |
+| M | 2 | | 20 | |
+| Data rate, 6 MHz / M | 0.3 | | 3 | Mb/s |
+
+The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, worst-case passives) and
+fast_hot (ff, 1.32 V, 85 C, best-case passives). The passives move with the transistors.
+
+## 4. Electrical characteristics
+
+The figures are the least, typical (tt) and greatest values over the three corners. Each row names
+its view and its run. "Extracted" means serpa_pa from its drawn and extracted layout with the
+other blocks from their schematics, "schematic" means every block from its schematic. The runs
+are:
+
+| Run | What it is |
+|---|---|
+| CI | clean-clone CI run of commit afca4cc (`.ci/run`, `signoff run signoff/serpa.toml`), extracted |
+| CI-sch | `signoff sim signoff/serpa.toml pulse steps swing --schematic --samples 0 -j 2` at afca4cc |
+| plots | `make plots` at commit 9b60046, whose circuit equals afca4cc, extracted, one run a corner without mismatch |
+| long | `signoff run long/serpa_long.toml --only spec -j 3` at commit b7ae1bf, extracted (doc/long_rows.md) |
+
+A blank typical value was not recorded at tt by the run named.
+
+### 4.1 Output
+
+The output figures are taken at code 15 unless a code is given.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | View, run |
+|---|---|---|---|---|---|---|
+| Pulse output power | code 15, settled part of one pulse | -1.16 | 1.90 | 4.21 | dBm | extracted, CI (typ: plots) |
+| Pulse output power | code 15 | -1.24 | 1.79 | 4.04 | dBm | schematic, CI-sch |
+| Pulse output power, ten mismatch samples | slow_cold at -20 C and 85 C | -1.57 | | | dBm | extracted, CI |
+| Output power | code 1, continuous enable | -24.29 | -21.13 | -18.59 | dBm | extracted, plots |
+| Output power | code 8, continuous enable | -6.72 | -3.48 | -0.82 | dBm | extracted, plots |
+| Least step between codes | codes 1 to 15 | 0.50 | 0.57 | 0.63 | dB | extracted, CI (typ: plots) |
+| Least step between codes | ten mismatch samples at tt | 0.56 | | 0.58 | dB | extracted, CI |
+| Span, code 1 to code 15 | | 22.8 | 23.0 | 23.1 | dB | extracted, CI (typ: plots) |
+| Drain efficiency | code 15, during a pulse | | 35.0 | | % | extracted, CI |
+| Drain efficiency | code 15, during a pulse | | 33.9 | | % | schematic, CI-sch |
+| Pulse width | M = 2 and M = 20 | 167.44 | 167.99 | 167.99 | ns | extracted, CI |
+| Pulse power after a code change | first pulse against the next, six changes | | 0.0004 | 0.006 | dB | extracted, long |
+| Pulse width after a code change | | 167.40 | 167.99 | 167.99 | ns | extracted, long |
+| Bit errors, whole circuit | M = 2, code 15, pattern 1011 0010 | | 0 | 0 | | extracted, CI |
+| Drain load | 922 MHz | | 123.5 | | ohm | extracted, CI |
+| Match resonance | | | 912.4 | | MHz | extracted, CI |
+
+The pulse output power is the mean of v(RFOUT)^2 / 50 ohm over whole carrier cycles from 40 ns
+after the envelope's rising 50% crossing to 10 ns before its falling one. Code 1 and code 8 are
+read from the steps bench, which holds each code under continuous enable and takes the last
+50 ns of whole cycles. Its code-15 figure is within 0.05 dB of the pulse bench's.
+
+The output power against code at the three corners is plotted below, from the steps bench on the
+extracted array. Each point is the settled part of one code, measured by the procedures of
+meas/steps.tcl.
+
+![Output power against code](plot_power_code.png)
+
+One code-15 pulse at tt is plotted below with its envelope, the peak of |v(RFOUT)| in each carrier
+cycle, from the pulse bench on the extracted array. It is 167.1 ns wide at half its settled
+amplitude.
+
+![One code-15 pulse](plot_pulse.png)
+
+Both plots are drawn by `make plots` (plots/plots.tcl), which runs
+`signoff sim signoff/serpa.toml steps --corner C --samples 0 -j 1` at each corner and the pulse
+bench at tt, and prints the command and the commit in each image.
+
+### 4.2 Supply
+
+The supply figures count VDDA alone. VDDD, which feeds the logic and the kit buffers, is not counted.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | View, run |
+|---|---|---|---|---|---|---|
+| Average power | 3 Mb/s, data 1010, code 15 | | 1.52 | | mW | extracted, CI |
+| VDDA power during a pulse | code 15, settled part | | 5.29 | | mW | extracted, plots |
+| Power-down current | 2.25 to 2.9 us into power-down, carrier and REF running | 0.024 | 0.036 | 0.45 | uA | extracted, CI |
+
+### 4.3 Carrier buffer and internal limits
+
+The figures below are not pin characteristics, but they bound the design and are signed off with
+the rows above.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | View, run |
+|---|---|---|---|---|---|---|
+| Buffer loop phase margin | | 75.4 | | 83.1 | deg | schematic buffer, CI |
+| Buffer start-up, PD release to full-swing clk | | 0.020 | | 0.046 | us | schematic buffer, CI |
+| Peak voltage across two terminals of an array device | code 15 pulse | 1.12 | 1.23 | 1.34 | V | extracted, CI |
+| Code-15 drain swing | slow_cold, fast_hot | 0.484 | | 0.854 | V | extracted, CI |
+| Group line settling, changes 1 to 14, 14 to 1, 0 to 15, 7 to 15 | to 1% | 48.9 | 67.7 | 87.3 | ns | extracted, CI |
+| Group currents against 8:4:2:1 | | | | 0.14 | % | extracted, CI |
+
+The block benches were also run at the crossings that the ranges allow (slow and hot, fast and
+cold, fast and hot at 1.08 V, and the passives crossed against the transistors). The code-15 pulse
+power there reads -1.12 dBm at the least (slow and hot) and 4.46 dBm at the most (fast and cold),
+and every row is met (doc/crossings.md, commit b7ae1bf, schematic blocks around the extracted
+array).
+
+## 5. Timing
+
+Every register of the RZ logic is clocked on the rising edge of REF. At the edge that starts a bit
+the logic samples DATA, raises BCLK for one REF period and, for a one, raises rz for exactly one
+REF period, so every burst is 166.67 ns long at every M. A zero sends nothing. M is taken only at a
+bit boundary, and CODE only at an edge where rz is low, so a code never changes inside a pulse.
+
+### 5.1 Input rule
+
+DATA, CODE and M must change only on a BCLK rise, or before PD and RST_N are released. The data
+source presents bit 0 before release and the next bit on each BCLK rise, a whole bit ahead of its
+sample. The budget that the flow's constraints (flow/serpa_rz.sdc) give each input is listed below,
+counted from the REF edge that raises BCLK.
+
+| Input or output | Min | Max | Unit | Note |
+|---|---|---|---|---|
+| DATA, CODE[3:0], M[4:0] valid after the BCLK edge | 0 | 83.3 | ns | half a REF period; CODE is taken at the next edge, DATA and M at the next bit boundary |
+| BCLK, rz and code_q after the REF edge | 0 | 83.3 | ns | to the kit buffers and the data source |
+| PD and RST_N to every register | | 83.3 | ns | asynchronous clear, released at any phase of REF, no hold check |
+
+The divider meets these with 0.299 ns of slack at the slow corner and 0.093 ns at the fast corner,
+with a 5% derate, 0.2 ns of setup and 0.05 ns of hold uncertainty, and no routing violation
+(`make flow`, CI run of commit afca4cc).
+
+### 5.2 Reference and power-down
+
+REF must run while PD is low. PD and RST_N clear the logic at once. Their release passes through
+two REF flip-flops, and a hold-off of three REF periods (500 ns) then keeps rz and BCLK low while
+the buffer, the bias and the group lines settle. CODE is loaded during the hold-off, so the first
+pulse is sent at the code presented before release.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | View, run |
+|---|---|---|---|---|---|---|
+| PD or RST_N release to the first sample | Icarus release tests | 0.67 | | 0.83 | us | RZ logic, CI |
+| Wake-up, PD release to a pulse within 1 dB of settled | M = 20, code 15, all ones, worst REF phase | 0.83 | 0.83 | 0.83 | us | extracted, CI |
+
+The wake-up bench releases PD 5 ns before and 5 ns after a REF edge, which gives 0.67 and 0.83 us,
+and the longer is listed. The first pulse is within 1 dB of the settled amplitude at every corner,
+against the specification's limit of 2 us.
+
+## 6. Power against data rate
+
+Because each one costs the same burst at every rate, the average VDDA power follows
+
+P_avg = P_floor + E_one x (rate of ones),
+
+where P_floor is the standing power of the buffer and the bias with rz low and E_one is the energy
+of one 166.67 ns burst. Data 1010 at 3 Mb/s sends 1.5 million ones a second. The transistor figure
+there, at code 15 and tt, is 1.52 mW (extracted, CI), against the specification's limit of
+2.2 mW. P_floor and E_one at each corner, the 0.3 Mb/s figure and the ratio of the two are taken
+from the real-number model, which is not built yet (section 8). The specification's limit for
+that ratio is 0.45.
+
+## 7. Application
+
+The output network is a tapped-capacitor match. The coil sits off the drawn core, between VDDA
+and the DRAIN pad, and the two capacitors are the kit's MIM (cap_cmim) on chip.
+
+| Part | Value | Connection |
+|---|---|---|
+| L1 | 12.7 nH, Q 20 at 922 MHz (3.68 ohm series) | VDDA to DRAIN, off-core |
+| C1 | 4.65 pF (cap_cmim, 55.64 x 55.64 um) | DRAIN to RFOUT |
+| C2 | 2.14 pF (cap_cmim, 37.71 x 37.71 um) | RFOUT to VSSA |
+| Antenna | 50 ohm | RFOUT to VSSA |
+
+The match presents 123.5 ohm to the array at 922 MHz and resonates at 912.4 MHz with the extracted
+array's 0.224 pF at the drain (tt). The coil's loss costs 0.38 dB at tt. A coil of lower Q, or more
+capacitance at the DRAIN pad than the 30 fF allowed for it, lowers the output power and the
+resonance. The network is designed for a loaded Q of about 1.6, so it filters the harmonics little. They
+have not been simulated (section 8). The carrier is fed to RFIN from a 50 ohm source,
+and RFIN is AC-coupled inside the buffer.
+
+## 8. Not met or not built
+
+The real-number model (rtl/serpa_model.sv) and its characterisation at each corner are not built.
+Until they are, the rows below are open and the verdict of `signoff run signoff/serpa.toml` stays
+SIGNOFF OPEN:
+
+- the average power at 0.3 Mb/s over that at 3 Mb/s (limit 0.45)
+- the model's pulse power against the extracted transistors at codes 1, 8 and 15 (within 1 dB)
+- the logic's self-checking bench around the model
+- the share of the 3 Mb/s 1010 spectrum inside the 916 to 928 MHz channel (stretch row)
+
+The planted circuit fault that moves a model figure and the planted logic fault are not written.
+The plots of average power against rate and of the spectrum against the channel wait for the
+model. The harmonics at RFOUT have not been simulated. signoff/pending holds each of these with
+its reason.
