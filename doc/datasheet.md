@@ -94,7 +94,7 @@ are:
 |---|---|
 | CI | clean-clone CI run of commit afca4cc (`.ci/run`, `signoff run signoff/serpa.toml`), extracted |
 | CI-sch | `signoff sim signoff/serpa.toml pulse steps swing --schematic --samples 0 -j 2` at afca4cc |
-| plots | `make plots` at commit 9b60046, whose circuit equals afca4cc, extracted, one run a corner without mismatch |
+| plots | `make plots` at commit 5068b49, whose circuits and benches equal afca4cc's, extracted, one run a corner without mismatch |
 | long | `signoff run long/serpa_long.toml --only spec -j 3` at commit b7ae1bf, extracted (doc/long_rows.md) |
 
 A blank typical value was not recorded at tt by the run named.
@@ -141,7 +141,8 @@ amplitude.
 
 Both plots are drawn by `make plots` (plots/plots.tcl), which runs
 `signoff sim signoff/serpa.toml steps --corner C --samples 0 -j 1` at each corner and the pulse
-bench at tt, and prints the command and the commit in each image.
+bench at tt, and prints the command and the commit in each image. The images here were made at
+commit 5068b49.
 
 ### 4.2 Supply
 
@@ -195,7 +196,8 @@ counted from the REF edge that raises BCLK.
 
 The divider meets these with 0.299 ns of slack at the slow corner and 0.093 ns at the fast corner,
 with a 5% derate, 0.2 ns of setup and 0.05 ns of hold uncertainty, and no routing violation
-(`make flow`, CI run of commit afca4cc).
+(`signoff sim signoff/serpa.toml flow` at commit 5068b49, the flow bench that runs `make flow`'s
+script).
 
 ### 5.2 Reference and power-down
 
@@ -210,8 +212,8 @@ pulse is sent at the code presented before release.
 | Wake-up, PD release to a pulse within 1 dB of settled | M = 20, code 15, all ones, worst REF phase | 0.83 | 0.83 | 0.83 | us | extracted, CI |
 
 The wake-up bench releases PD 5 ns before and 5 ns after a REF edge, which gives 0.67 and 0.83 us,
-and the longer is listed. The first pulse is within 1 dB of the settled amplitude at every corner,
-against the specification's limit of 2 us.
+and the longer is listed. The first pulse is within 1 dB of the settled amplitude at every corner.
+The specification's limit is 2 us.
 
 ## 6. Power against data rate
 
@@ -219,12 +221,14 @@ Because each one costs the same burst at every rate, the average VDDA power foll
 
 P_avg = P_floor + E_one x (rate of ones),
 
-where P_floor is the standing power of the buffer and the bias with rz low and E_one is the energy
-of one 166.67 ns burst. Data 1010 at 3 Mb/s sends 1.5 million ones a second. The transistor figure
-there, at code 15 and tt, is 1.52 mW (extracted, CI), against the specification's limit of
-2.2 mW. P_floor and E_one at each corner, the 0.3 Mb/s figure and the ratio of the two are taken
-from the real-number model, which is not built yet (section 8). The specification's limit for
-that ratio is 0.45.
+where P_floor is the standing power of the buffer and the bias while no one is sent, and E_one is
+the energy of one 166.67 ns burst. Data 1010 at 3 Mb/s sends 1.5 million ones a second. The
+transistor figure there, at code 15 and tt, is 1.52 mW (extracted, CI), and the specification's
+limit is 2.2 mW. The VDDA power during the burst itself is given in section 4.2.
+
+P_floor and E_one at each corner, the power at 0.3 Mb/s and its ratio to the power at 3 Mb/s (the
+specification's limit is 0.45) will come from the real-number model's characterisation, which is
+not built yet. The plot of average power against data rate waits for it too.
 
 ## 7. Application
 
@@ -239,11 +243,11 @@ and the DRAIN pad, and the two capacitors are the kit's MIM (cap_cmim) on chip.
 | Antenna | 50 ohm | RFOUT to VSSA |
 
 The match presents 123.5 ohm to the array at 922 MHz and resonates at 912.4 MHz with the extracted
-array's 0.224 pF at the drain (tt). The coil's loss costs 0.38 dB at tt. A coil of lower Q, or more
-capacitance at the DRAIN pad than the 30 fF allowed for it, lowers the output power and the
-resonance. The network is designed for a loaded Q of about 1.6, so it filters the harmonics little. They
-have not been simulated (section 8). The carrier is fed to RFIN from a 50 ohm source,
-and RFIN is AC-coupled inside the buffer.
+array's 0.224 pF at the drain (tt). The coil's loss costs 0.38 dB at tt, and a coil of lower Q
+costs more. The DRAIN pad and its route to the coil are allowed 30 fF, and more capacitance there
+moves the resonance down. The network is designed for a loaded Q of about 1.6, so it filters the
+harmonics little, and they have not been simulated (section 8). The carrier is fed to RFIN from a
+50 ohm source, and RFIN is AC-coupled inside the buffer.
 
 ## 8. Not met or not built
 
