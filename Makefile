@@ -11,8 +11,25 @@ JOBS     ?= 2
 # whole circuit at typical is the main job
 all: tx
 
-tx: cosim layout
-	$(SIGNOFF) sim signoff/serpa.toml tx --corner tt
+tx: tx-about cosim layout
+	@echo "== ngspice runs; signoff prints the figures when it ends"
+	@$(SIGNOFF) sim signoff/serpa.toml tx --corner tt -j 1 --out build/tx; status=$$?; \
+	    echo "== the stream"; cat build/tx/spec/tx/tt/tx_report.txt; exit $$status
+
+.PHONY: tx-about
+tx-about:
+	@echo "== Serpa sends 1 1011 0010 at 3 Mb/s (M = 2), code 15 and then 11, at tt: RZ logic in"
+	@echo "   Verilator, buffer, pre-driver, extracted output array and match in one ngspice run"
+	@echo "   of 3.9 us, about 5 minutes on one core, after about 20 s to build the co-simulation"
+	@echo "   libraries and to draw and extract the array. Work in build/tx."
+
+# the stream that make sent
+build/tx/spec/tx/tt/tx.txt:
+	$(MAKE) tx
+
+.PHONY: stream-plot
+stream-plot: build/tx/spec/tx/tt/tx.txt
+	tclsh plots/stream.tcl
 
 sim: cosim layout
 	$(SIGNOFF) sim signoff/serpa.toml $(BENCH) --corner $(CORNER)

@@ -143,7 +143,7 @@ refuses "buf_start: never full swing" "*never reached*" { buf_start_figures $pat
 # ---- bit reader ------------------------------------------------------------
 # Bits of 333.33 ns at M = 2 from 100 ns; the strobe rises at each bit start.
 set pattern 110110010
-proc tx_row {on_time pattern t} {
+proc tx_row {on_time pattern amplitudes t} {
     set bit 333.333e-9
     set bursts {}
     set starts {}
@@ -151,27 +151,58 @@ proc tx_row {on_time pattern t} {
     foreach b [split $pattern ""] {
         set s [expr {100e-9 + $i * $bit}]
         lappend starts $s
-        if {$b} { lappend bursts [list 0.4 [expr {$s + 2e-9}] [expr {$s + 2e-9 + $on_time}]] }
+        if {$b} {
+            set a [lindex $amplitudes [expr {min($i, [llength $amplitudes] - 1)}]]
+            lappend bursts [list $a [expr {$s + 2e-9}] [expr {$s + 2e-9 + $on_time}]]
+        }
         incr i
     }
     list [synth::bursts $t $bursts] [synth::strobe $t 1.2 $starts 100e-9]
 }
-proc tx_case {name on_time pattern} {
-    synth::write $::work/$name.txt {time v(rfout) v(bclk)} 3.2e-6 25e-12 [list tx_row $on_time $pattern]
+proc tx_case {name on_time pattern {amplitudes 0.4}} {
+    synth::write $::work/$name.txt {time v(rfout) v(bclk)} 3.2e-6 25e-12 \
+        [list tx_row $on_time $pattern $amplitudes]
+}
+proc tx_errors_of {args} {
+    dict get [lindex [tx_figures {*}$args] 0] bit_errors
 }
 test "tx: good RZ stream reads clean" {
-    expr {[dict get [tx_figures [tx_case tx_good 166.67e-9 $pattern] 1.2 $pattern 2] bit_errors] == 0}
+    expr {[tx_errors_of [tx_case tx_good 166.67e-9 $pattern] 1.2 $pattern 2] == 0}
 }
 test "tx: 160 ns pulses read clean" {
-    expr {[dict get [tx_figures [tx_case tx_short 160e-9 $pattern] 1.2 $pattern 2] bit_errors] == 0}
+    expr {[tx_errors_of [tx_case tx_short 160e-9 $pattern] 1.2 $pattern 2] == 0}
 }
 test "tx: a stream stretched to NRZ fails every one" {
-    expr {[dict get [tx_figures [tx_case tx_nrz 333.333e-9 $pattern] 1.2 $pattern 2] bit_errors] >= 5}
+    expr {[tx_errors_of [tx_case tx_nrz 333.333e-9 $pattern] 1.2 $pattern 2] >= 5}
 }
 test "tx: the inverted pattern fails every bit" {
-    expr {[dict get [tx_figures [tx_case tx_inverted 166.67e-9 001001101] 1.2 $pattern 2] bit_errors] == 9}
+    expr {[tx_errors_of [tx_case tx_inverted 166.67e-9 001001101] 1.2 $pattern 2] == 9}
+}
+test "tx: bits read from the inverted pattern" {
+    expr {[lindex [tx_figures $work/tx_inverted.txt 1.2 $pattern 2] 2] eq {0 0 1 0 0 1 1 0 1}}
 }
 refuses "tx: pattern not binary" "*not binary*" { tx_figures $work/tx_good.txt 1.2 1102 2 }
+
+# 0.4 V peak into 50 ohm is 1.6 mW (2.04 dBm), 0.3 V is 0.9 mW (-0.46 dBm);
+# the weak pulse goes first in one stream and last in the other
+set codes 15,15,15,15,15,15,15,11,11
+set result [tx_figures [tx_case tx_codes_up 166.67e-9 $pattern {0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.3}] \
+                1.2 $pattern 2 $codes]
+test "tx: code 15 at 0.4 V reads 2.04 dBm" { near [dict get [lindex $result 0] p_code15_dbm] 2.041 0.05 }
+test "tx: code 11 at 0.3 V reads -0.46 dBm" { near [dict get [lindex $result 0] p_code11_dbm] -0.458 0.05 }
+test "tx: four code-15 pulses and one code-11" {
+    expr {[lindex [dict get [lindex $result 3] 15] 1] == 4 && [lindex [dict get [lindex $result 3] 11] 1] == 1}
+}
+set result [tx_figures [tx_case tx_codes_down 166.67e-9 $pattern {0.3 0.4}] 1.2 $pattern 2 \
+                11,15,15,15,15,15,15,15,15]
+test "tx: weak pulse first, code 11 reads -0.46 dBm" { near [dict get [lindex $result 0] p_code11_dbm] -0.458 0.05 }
+test "tx: weak pulse first, code 15 reads 2.04 dBm" { near [dict get [lindex $result 0] p_code15_dbm] 2.041 0.05 }
+test "tx: report lists both codes" {
+    string match "*code 11*-0.46 dBm*code 15*2.04 dBm*" [tx_report {1 1} {1 1} [lindex $result 3] 0]
+}
+refuses "tx: too few codes" "*codes for 9 bits*" { tx_figures $work/tx_good.txt 1.2 $pattern 2 15,11 }
+refuses "tx: code out of range" "*not 1 to 15*" { tx_figures $work/tx_good.txt 1.2 $pattern 2 15,15,15,15,15,15,15,16,11 }
+refuses "tx: missing file" "*no waveform file*" { tx_figures $work/none.txt 1.2 $pattern 2 }
 
 # ---- wake-up ---------------------------------------------------------------
 # The macro is released at 100 ns, set again at 1.3 us and released at

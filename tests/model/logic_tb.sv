@@ -10,6 +10,7 @@ module logic_tb;
 
   localparam real T        = 166.666;   // REF period, whole ps
   localparam real HOLD_OFF = 3.0 * T;   // release to the first sample, at least
+  localparam int  FIRST_RISE = 5;       // REF rises, release to the first BCLK
   localparam real WAKE_MAX = 2000.0;    // the specification's wake-up limit
   localparam real TOL_NS   = 0.5;       // envelope steps are 0.25 ns
   localparam real TOL_DB   = 0.01;
@@ -71,6 +72,11 @@ module logic_tb;
   real      prev_slot_env = 0.0;
   int       slot_rises;
   bit       in_slot = 0;
+  int       ref_rises = 0;
+
+  // The first sample is taken on the fifth REF rise after release: two
+  // rises through the release synchroniser, then three of hold-off.
+  always @(posedge refclk) ref_rises++;
 
   always @(env_v) if (in_slot) begin
     if (env_v > slot_peak) slot_peak = env_v;
@@ -86,7 +92,7 @@ module logic_tb;
 
   task automatic run_case(input string name, input int seed, input int mm, input int count,
                           input int change_pct);
-    int      state, n, c, fails_before;
+    int      state, n, c, fails_before, rises_at_release;
     real     t_release, t_bclk, t_first, e0, t0, e_expected, p_watch;
     real     mid_w, width;
 
@@ -112,6 +118,7 @@ module logic_tb;
     repeat (2) @(posedge refclk);
     #5.0 pd = 1'b0;
     t_release = $realtime;
+    rises_at_release = ref_rises;
 
     e_expected = 0.0;
     for (n = 0; n < count; n++) begin
@@ -121,6 +128,9 @@ module logic_tb;
         check(t_bclk - t_release >= HOLD_OFF,
               $sformatf("%s: first sample %0.1f ns after release, inside the hold-off", name,
                         t_bclk - t_release));
+        check(ref_rises - rises_at_release == FIRST_RISE,
+              $sformatf("%s: first sample on REF rise %0d after release, not %0d", name,
+                        ref_rises - rises_at_release, FIRST_RISE));
         e0 = meter.joules();
         t0 = t_bclk;
       end else begin

@@ -95,7 +95,7 @@ What is not met or not built yet is listed, with its reason, in signoff/pending.
 Two commands serve the project:
 
 ```
-make          # builds the cosimulation libraries and runs the whole transmitter at typical
+make          # the whole transmitter sends nine bits at typical (about 5 minutes); bits sent, read, power
 make test     # measurement and logic tests, then signoff run on every configuration in signoff/
 ```
 
@@ -110,6 +110,7 @@ make long        # project rows whose benches are too long for CI (long/serpa_lo
 `make sim BENCH=pulse CORNER=slow_cold` runs one bench at one corner while designing.
 `make flow` takes the RZ logic through the OpenROAD flow and prints its routing violations and slack.
 `make plots` runs the steps and pulse benches and draws the datasheet's plots into doc/.
+`make stream-plot` draws the stream that `make` sent (doc/plot_stream.png).
 
 ## 4. Tools
 
