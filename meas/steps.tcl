@@ -29,11 +29,12 @@ proc steps_segments {time codes} {
     return $segments
 }
 
-proc steps_figures {path vddd} {
+# Output power of codes 1 to 15 in dBm, in code order: the last 50 ns of
+# each code's segment, in whole carrier cycles
+proc steps_powers {path vddd} {
     lassign [wave::read $path 6] time rfout b3 b2 b1 b0
     set codes [steps_codes $b3 $b2 $b1 $b0 [expr {0.5 * $vddd}]]
 
-    # last 50 ns of each code's segment, in whole carrier cycles
     array set power {}
     foreach segment [steps_segments $time $codes] {
         lassign $segment code t_start t_end
@@ -55,6 +56,14 @@ proc steps_figures {path vddd} {
         }
         lappend series $power($code)
     }
+    return $series
+}
+
+proc steps_figures {path vddd} {
+    set series [steps_powers $path $vddd]
+    set power(1)  [lindex $series 0]
+    set power(8)  [lindex $series 7]
+    set power(15) [lindex $series 14]
 
     lassign [wave::least_step $series 1] least worst
     return [dict create \

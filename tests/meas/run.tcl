@@ -86,6 +86,32 @@ proc steps_gap_row {t} {
 }
 set path [synth::write $work/steps_gap.txt $names 1500e-9 25e-12 steps_gap_row]
 refuses "steps: a code missing" "*code 7 is missing*" { steps_figures $path 1.2 }
+refuses "steps: every code's power, a code missing" "*code 7 is missing*" { steps_powers $path 1.2 }
+
+# every code's power: code 1 is 0.1 V peak (-10 dBm), then the table's steps
+foreach {label steps} {
+    "shrinking steps" {1.4 1.3 1.2 1.1 1.0 0.9 0.8 0.7 0.6 0.5 0.4 0.3 0.2 0.1}
+    "growing steps"   {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4}
+    "a fall at 5"     {1.0 1.0 1.0 -0.5 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0}
+} {
+    set path [synth::write $work/steps_powers.txt $names 1500e-9 25e-12 [list steps_row [amplitudes $steps]]]
+    set powers [steps_powers $path 1.2]
+    set expected [list -10.0]
+    foreach s $steps { lappend expected [expr {[lindex $expected end] + $s}] }
+    test "steps: every code's power, $label, 15 codes" { expr {[llength $powers] == 15} }
+    test "steps: every code's power, $label, in code order" {
+        set worst 0.0
+        foreach p $powers e $expected { set worst [expr {max($worst, abs($p - $e))}] }
+        expr {$worst < 0.03}
+    }
+}
+# code 3's row again in place of code 9's
+proc steps_twice_row {t} {
+    if {$t >= 800e-9 && $t < 900e-9} { set t [expr {$t - 600e-9}] }
+    steps_row [amplitudes [lrepeat 14 1.0]] $t
+}
+set path [synth::write $work/steps_twice.txt $names 1500e-9 25e-12 steps_twice_row]
+refuses "steps: every code's power, a code held twice" "*code 3 is held twice*" { steps_powers $path 1.2 }
 
 # ---- pulse width -----------------------------------------------------------
 foreach {label first second} {"160 ns then 170 ns" 160e-9 170e-9 "170 ns then 160 ns" 170e-9 160e-9} {

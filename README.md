@@ -109,7 +109,8 @@ make long        # project rows whose benches are too long for CI (long/serpa_lo
 
 `make sim BENCH=pulse CORNER=slow_cold` runs one bench at one corner while designing.
 `make flow` takes the RZ logic through the OpenROAD flow and prints its routing violations and slack.
-`make plots` runs the steps and pulse benches and draws the datasheet's plots into doc/.
+`make plots` runs the steps and model benches at each corner and the pulse and avgpwr benches at
+typical, runs the model against data rate in Icarus, and draws the datasheet's plots into doc/.
 
 ## 4. Tools
 
