@@ -147,8 +147,10 @@ Four further cases came from reading the plan and the specification alone.
      - serious
      - CODE and M change only on a BCLK rise or before release, like DATA
      - rule in rtl/serpa_rz.sv, datasheet and flow constraints
-     - The rule is in the logic and its Icarus tests keep it. The datasheet and the flow's
-       constraints are not written yet (signoff/pending, input_timing)
+     - Met: the logic holds the rule and its Icarus tests keep it. The datasheet states it
+       (section 5.1), and flow/serpa_rz.sdc gives it as input delays from the REF edge that
+       raises BCLK, met with 0.093 ns of slack or more at the slow and fast corners
+       (`signoff sim signoff/serpa.toml flow`, commit 5068b49)
 
 4. Review of the landed circuit
 ===============================

@@ -6,8 +6,9 @@ antenna, at data rates from 0.3 to 3 Mb/s, and its output power is set in 15 ste
 code. Because the burst does not stretch with the bit, the analog supply's average power is a
 standing floor plus a fixed energy per one. A power-down pin removes the analog supply current.
 
-Every figure below comes from simulation, none from silicon. The real-number model that will
-carry the figures against data rate is not built yet (section 8).
+Every figure below comes from simulation, none from silicon. The figures against data rate and the
+output spectrum come from the real-number model (rtl/serpa_model.sv), whose parameters are
+characterised on the transistors at each corner (section 4.4).
 
 ## 1. Description
 
@@ -87,15 +88,17 @@ fast_hot (ff, 1.32 V, 85 C, best-case passives). The passives move with the tran
 
 The figures are the least, typical (tt) and greatest values over the three corners. Each row names
 its view and its run. "Extracted" means serpa_pa from its drawn and extracted layout with the
-other blocks from their schematics, "schematic" means every block from its schematic. The runs
-are:
+other blocks from their schematics, "schematic" means every block from its schematic, and "model"
+means rtl/serpa_model.sv in Icarus with the parameters that the same run characterised on the
+extracted view. The runs are:
 
 | Run | What it is |
 |---|---|
 | CI | clean-clone CI run of commit afca4cc (`.ci/run`, `signoff run signoff/serpa.toml`), extracted |
 | CI-sch | `signoff sim signoff/serpa.toml pulse steps swing --schematic --samples 0 -j 2` at afca4cc |
-| plots | `make plots` at commit 5068b49, whose circuits and benches equal afca4cc's, extracted, one run a corner without mismatch |
+| plots | `make plots JOBS=2` at commit 8818b6a, whose circuits and benches equal afca4cc's, extracted, one run a corner without mismatch. Its steps and pulse figures equal those of the same target at 5068b49 |
 | long | `signoff run long/serpa_long.toml --only spec -j 3` at commit b7ae1bf, extracted (doc/long_rows.md) |
+| model | `signoff sim signoff/serpa.toml model --corner C -j 2 --out build/sheet/model-C` for each corner C at commit d29c784: characterisation on the extracted array, then the model in Icarus |
 
 A blank typical value was not recorded at tt by the run named.
 
@@ -141,8 +144,8 @@ amplitude.
 
 Both plots are drawn by `make plots` (plots/plots.tcl), which runs
 `signoff sim signoff/serpa.toml steps --corner C --samples 0 -j 1` at each corner and the pulse
-bench at tt, and prints the command and the commit in each image. The images here were made at
-commit 5068b49.
+bench at tt, and prints the command and the commit in each image. Every plot in this datasheet
+was made at commit 8818b6a.
 
 ### 4.2 Supply
 
@@ -150,7 +153,7 @@ The supply figures count VDDA alone. VDDD, which feeds the logic and the kit buf
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Average power | 3 Mb/s, data 1010, code 15 | | 1.52 | | mW | extracted, CI |
+| Average power | 3 Mb/s, data 1010, code 15 | | 1.52 | | mW | extracted, CI (plots: 1.523) |
 | VDDA power during a pulse | code 15, settled part | | 5.29 | | mW | extracted, plots |
 | Power-down current | 2.25 to 2.9 us into power-down, carrier and REF running | 0.024 | 0.036 | 0.45 | uA | extracted, CI |
 
@@ -174,6 +177,45 @@ power there reads -1.12 dBm at the least (slow and hot) and 4.46 dBm at the most
 and every row is met (doc/crossings.md, commit b7ae1bf, schematic blocks around the extracted
 array).
 
+### 4.4 Real-number model
+
+The model (rtl/serpa_model.sv) holds the RZ logic itself. It draws each pulse as an RF envelope at
+its code's characterised power, with the transistors' edge times and delays, and the analog supply
+as the idle floor plus each pulse's energy. The model bench (model/run.tcl) characterises it at one
+corner from model/char.sp (wake-up, idle floor, one code-15 pulse and every code under continuous
+enable), runs it in Icarus (model/model_tb.sv) and holds its pulse power at codes 1, 8 and 15
+against a separate 3 Mb/s transient of the whole transmitter (model/stream.sp). Both decks simulate
+the extracted array with the other blocks from their schematics.
+
+The model's figures over the three corners are listed below. An agreement figure is the magnitude
+of the difference between the model's pulse power and the transistors'.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | View, run |
+|---|---|---|---|---|---|---|
+| Average power at 0.3 Mb/s over that at 3 Mb/s | code 15, data 1010 | 0.266 | 0.266 | 0.277 | | model, model |
+| Pulse power, model against transistors | code 1 | 0.006 | 0.113 | 0.257 | dB | model and extracted, model |
+| Pulse power, model against transistors | code 8 | 0.0002 | 0.006 | 0.008 | dB | model and extracted, model |
+| Pulse power, model against transistors | code 15 | 0.006 | 0.014 | 0.025 | dB | model and extracted, model |
+| Share of the 3 Mb/s spectrum inside 916 to 928 MHz | code 15, data 1010 | 90.70 | 90.71 | 90.74 | % | model, model |
+
+The specification's limits are 0.45 for the ratio and 1 dB for each agreement. The channel share
+is a stretch figure with no limit. The pulse powers behind the agreement figures are listed below,
+in dBm, from the same runs.
+
+| Corner | Code 1, model | Code 1, transistors | Code 8, model | Code 8, transistors | Code 15, model | Code 15, transistors |
+|---|---|---|---|---|---|---|
+| tt | -21.25 | -21.14 | -3.49 | -3.48 | 1.87 | 1.88 |
+| slow_cold | -24.57 | -24.31 | -6.66 | -6.65 | -1.23 | -1.20 |
+| fast_hot | -18.57 | -18.57 | -0.81 | -0.81 | 4.20 | 4.21 |
+
+The model's spectrum at RFOUT for 1010 at 3 Mb/s and code 15 is plotted below at tt, from the
+table that the model bench prints in the plots run. It is taken over four repeats of the pattern,
+so its lines are 1.5 MHz apart. Each burst lasts 166.67 ns, so
+its first nulls fall 6 MHz either side of the carrier, on the channel's edges, and about 91% of the
+power stays inside the channel at every corner. The plot is the model's, not the transistors'.
+
+![Model spectrum, 3 Mb/s 1010, code 15, tt](plot_spectrum.png)
+
 ## 5. Timing
 
 Every register of the RZ logic is clocked on the rising edge of REF. At the edge that starts a bit
@@ -183,10 +225,11 @@ bit boundary, and CODE only at an edge where rz is low, so a code never changes 
 
 ### 5.1 Input rule
 
-DATA, CODE and M must change only on a BCLK rise, or before PD and RST_N are released. The data
-source presents bit 0 before release and the next bit on each BCLK rise, a whole bit ahead of its
-sample. The budget that the flow's constraints (flow/serpa_rz.sdc) give each input is listed below,
-counted from the REF edge that raises BCLK.
+DATA, CODE and M must change only on a BCLK rise, or before PD and RST_N are released. An input
+that moves elsewhere can be sampled by a REF edge while it changes and taken as a wrong bit, code
+or divide ratio. The data source presents bit 0 before release and the next bit on each BCLK rise,
+a whole bit ahead of its sample. The rule's timing form is flow/serpa_rz.sdc, which constrains
+each input from the REF edge that raises BCLK, as listed below.
 
 | Input or output | Min | Max | Unit | Note |
 |---|---|---|---|---|
@@ -221,14 +264,37 @@ Because each one costs the same burst at every rate, the average VDDA power foll
 
 P_avg = P_floor + E_one x (rate of ones),
 
-where P_floor is the standing power of the buffer and the bias while no one is sent, and E_one is
-the energy of one 166.67 ns burst. Data 1010 at 3 Mb/s sends 1.5 million ones a second. The
-transistor figure there, at code 15 and tt, is 1.52 mW (extracted, CI), and the specification's
-limit is 2.2 mW. The VDDA power during the burst itself is given in section 4.2.
+where P_floor is the standing power while no one is sent (buffer, bias and array leakage) and
+E_one is the supply energy of one code-15 burst above the floor. Data 1010 sends a one every other
+bit, so its rate of ones is half the data rate. P_floor and E_one come from the characterisation
+at each corner, and the average power at 0.3 and 3 Mb/s from the model with those parameters. They
+are listed below for code 15 and data 1010, from the model run of section 4.
 
-P_floor and E_one at each corner, the power at 0.3 Mb/s and its ratio to the power at 3 Mb/s (the
-specification's limit is 0.45) will come from the real-number model's characterisation, which is
-not built yet. The plot of average power against data rate waits for it too.
+| Corner | P_floor | E_one | P_avg, 3 Mb/s | P_avg, 0.3 Mb/s | Ratio, 0.3 over 3 Mb/s |
+|---|---|---|---|---|---|
+| tt | 0.281 mW | 0.827 nJ | 1.522 mW | 0.405 mW | 0.266 |
+| slow_cold | 0.184 mW | 0.502 nJ | 0.937 mW | 0.259 mW | 0.277 |
+| fast_hot | 0.437 mW | 1.204 nJ | 2.243 mW | 0.618 mW | 0.275 |
+
+The specification's limit on the ratio is 0.45 at every corner. At 3 Mb/s and tt the transistors
+give 1.52 mW (avgpwr bench, extracted, CI) and 1.523 mW (the same bench in the plots run) beside
+the model's 1.522 mW, and the specification's
+limit there is 2.2 mW at the typical corner alone. At fast_hot the model gives 2.24 mW at 3 Mb/s,
+which no row limits. The VDDA power during the burst itself is given in section 4.2.
+
+The idle floor at tt is 0.28 mW in the model runs, above the 0.25 mW that the design plan budgets
+for it (Serpa architecture, Budgets). The budget predates the replica current of about 150 uA that
+the bias's matching needed (design review R10), and no run has yet split the floor between the
+buffer and the bias.
+
+Average power against data rate at the three corners is plotted below, from the model with each
+corner's parameter file, with the transistor figure at 3 Mb/s and tt. `make plots` runs the model
+bench at each corner, then rtl/serpa_model.sv in Icarus at M = 2 to 20 (plots/rate_tb.sv) with
+that corner's serpa_model.par, and the avgpwr bench at tt for the transistor point. It stops if
+the model's 0.3 and 3 Mb/s figures differ from the model bench's, or if any point differs from
+P_floor + E_one x (rate of ones) by more than 0.1%. Its model figures equal the model run's.
+
+![Average power against data rate](plot_power_rate.png)
 
 ## 7. Application
 
@@ -251,16 +317,11 @@ harmonics little, and they have not been simulated (section 8). The carrier is f
 
 ## 8. Not met or not built
 
-The real-number model (rtl/serpa_model.sv) and its characterisation at each corner are not built.
-Until they are, the rows below are open and the verdict of `signoff run signoff/serpa.toml` stays
-SIGNOFF OPEN:
+The items below are open, and signoff/pending holds each with its reason, so the verdict of
+`signoff run signoff/serpa.toml` stays SIGNOFF OPEN:
 
-- the average power at 0.3 Mb/s over that at 3 Mb/s (limit 0.45)
-- the model's pulse power against the extracted transistors at codes 1, 8 and 15 (within 1 dB)
-- the logic's self-checking bench around the model
-- the share of the 3 Mb/s 1010 spectrum inside the 916 to 928 MHz channel (stretch row)
+- the planted circuit fault that moves a model figure is not written
+- the planted logic fault is not written
+- the harmonics at RFOUT have not been simulated, so this datasheet gives none
 
-The planted circuit fault that moves a model figure and the planted logic fault are not written.
-The plots of average power against rate and of the spectrum against the channel wait for the
-model. The harmonics at RFOUT have not been simulated. signoff/pending holds each of these with
-its reason.
+The idle floor is above its design budget (section 6). No row of the specification limits it.
