@@ -76,6 +76,7 @@ crossings: cosim layout
 .PHONY: plots
 plots: cosim layout
 	tclsh plots/plots.tcl $(JOBS)
+	$(MAKE) stream-plot
 
 # project rows too long for CI, at every corner
 long: cosim layout
