@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 set meas [file join $here .. .. meas]
-foreach script {pulse steps width avgpwr buf_start tx wake codechg lines} {
+foreach script {pulse steps width avgpwr buf_start tx wake codechg lines floor} {
     source [file join $meas $script.tcl]
 }
 source [file join $here synth.tcl]
@@ -328,6 +328,38 @@ refuses "lines: garbled number" "*not a number*" { lines_figures $work/lines_gar
 proc lines_still_row {t} { list 0.0 0.0 0.0 1.2 0.0 0.0 0.0 0.5 }
 set path [synth::write $work/lines_still.txt $names 600e-9 1e-9 lines_still_row]
 refuses "lines: no change" "*no code change*" { lines_figures $path 1.2 }
+
+# ---- idle floor ------------------------------------------------------------
+# From 30 ns: buffer 50 uA with a 40 uA carrier ripple, bias 150 uA, 1 nA
+# through the coil, and clk a full-swing sine into 10 fF, whose load is
+# C V^2 f = 13.28 uW at 1.2 V. A 1 mA surge before 30 ns must be left out.
+proc floor_row {scale swing t} {
+    set w [expr {2 * $::synth::pi * 922e6}]
+    set surge [expr {$t < 30e-9 ? 1e-3 : 0.0}]
+    set i_buf [expr {$scale * (50e-6 + 40e-6 * sin($w * $t))}]
+    set i_clk [expr {10e-15 * $swing * $w * cos($w * $t)}]
+    list $i_buf 0.0 [expr {$scale * 150e-6 + $surge}] 1e-9 $i_clk [expr {0.6 + $swing * sin($w * $t)}]
+}
+set names {time i_buf i_pre i_pa i_coil i_clk v(clk)}
+set path [synth::write $work/floor.txt $names 150e-9 10e-12 {floor_row 1 0.6}]
+set figures [floor_figures $path 1.2 30e-9]
+test "floor: 200 uA at 1.2 V is 0.24 mW" { near [dict get $figures p_idle_mw] 0.240001 0.0005 }
+test "floor: 10 fF on clk draws 13.28 uW" { near [dict get $figures p_clk_load_uw] 13.28 0.2 }
+test "floor: the buffer's own share" { near [dict get $figures p_buf_uw] 46.72 0.2 }
+test "floor: bias 180 uW" { near [dict get $figures p_bias_uw] 180 0.05 }
+test "floor: 1 nA through the coil" { near [dict get $figures p_array_leak_nw] 1.2 0.01 }
+test "floor: 110 whole cycles" { expr {[dict get $figures cycles] == 110} }
+set path [synth::write $work/floor_double.txt $names 150e-9 10e-12 {floor_row 2 0.6}]
+test "floor: twice the currents read 0.48 mW" { near [dict get [floor_figures $path 1.2 30e-9] p_idle_mw] 0.48 0.001 }
+set path [synth::write $work/floor_stopped.txt $names 150e-9 10e-12 {floor_row 1 0.2}]
+refuses "floor: clk short of full swing" "*carrier is not running*" { floor_figures $path 1.2 30e-9 }
+refuses "floor: window past the record" "*whole carrier cycles*" { floor_figures $work/floor.txt 1.2 140e-9 }
+refuses "floor: missing file" "*no waveform file*" { floor_figures $work/none.txt 1.2 30e-9 }
+set fh [open $work/floor_garbled.txt w]
+puts $fh "[join $names " "]\n0 5e-5 0 1.5e-4 1e-9 0 0.6\n1e-11 5e-5 0 1.5e-4 1e-9 0 0.6.1\n2e-11 5e-5 0 1.5e-4 1e-9 0 0.6"
+close $fh
+refuses "floor: garbled number" "*not a number*" { floor_figures $work/floor_garbled.txt 1.2 30e-9 }
+refuses "floor: a column missing" "*columns*" { floor_figures $work/avg.txt 1.2 30e-9 }
 
 # ---- environment -----------------------------------------------------------
 refuses "env: a missing variable" "*not set*" { wave::env_number SERPA_NO_SUCH_VARIABLE }
