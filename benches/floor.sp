@@ -3,6 +3,9 @@
 * Each block has a VDDA source of its own so that the floor can be
 * split, and the match's coil has one too: in idle its current is the
 * array's leakage. Vclk meters the pre-driver's gate load on clk.
+* The run starts settled with PD low, the carrier starts at 0 and the
+* buffer is at full swing within 50 ns, so meas/floor.tcl reads the
+* whole carrier cycles from 100 ns to the end.
 
 * supplies
 Vbuf  vbuf   0     {vdd}
@@ -11,7 +14,7 @@ Vpa   vpa    0     {vdd}
 Vcoil vcoil  0     {vdd}
 Vddd  vddd   0     {vddd}
 
-* carrier, -10 dBm available from 50 ohm, from time 0
+* carrier, -10 dBm available from 50 ohm
 Vrf   rf_src 0     dc 0 sin(0 0.2 922e6)
 Rrf   rf_src rfin  50
 Xrf   rfin   0     cparasitic c=50f                      ; pad and route

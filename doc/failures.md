@@ -124,3 +124,26 @@ OpenROAD's help. None of those runs is kept.
 | R4 | The model's pulses would have begun before the rz edge that starts them | The envelope delay from enable (0.5 ns at tt) is shorter than half of a 10-90% ramp of 1.9 ns | A ramp starts no earlier than its rz edge, and the 50% crossings, the width and the supply's pulse window follow from that |
 | R5 | The model read code 8 0.41 dB below the transistor stream at slow_cold, then code 1 0.28 dB below once code 8 was mended | Under continuous enable a group line that turns on from 0 settles for well over 50 ns at slow_cold, and the steps held 90 ns, then 70 ns | The steps never turn the 8-leg line on, reach code 1 by turning lines off, and hold longer the codes that turn on the 2- and 4-leg lines |
 | R6 | One model run took 422 CPU seconds at fast_hot, over its 400 | Both decks ran the carrier for 3.1 us in all, 0.5 us of it waiting for the bias after release | The wake-up run has no carrier, the steps hold 70 ns where no large line turns on, and the time step may reach 30 ps, which moves no pulse power by more than 0.03 dB; a run takes 364 CPU seconds at fast_hot |
+
+## 9. Idle floor
+
+The floor bench (benches/floor.sp, `signoff sim signoff/serpa.toml floor --corner C --samples 0`,
+extracted array) reads 0.280 mW at tt, 0.184 mW at slow_cold and 0.436 mW at fast_hot against the
+budget of 0.25 mW. The bias reference, its mirror and the replica draw 0.196 mW of it at tt and
+0.276 mW at fast_hot, so fast_hot cannot be brought within budget by the carrier buffer and the
+pre-driver, which are the blocks without layout. Each attempt below changed the buffer alone and was
+run with `signoff sim signoff/serpa.toml BENCH --corner C --samples 0 -j 2` for the benches floor,
+buf_loop, buf_start, pulse and width_m2 at tt, slow_cold and fast_hot.
+
+| # | Change | Runs and figures | Outcome |
+|---|---|---|---|
+| P1 | Four smaller inverters in place of three: first stage 0.5/1 um (14 uA at tt), two gain stages 0.35/0.7 um, output stage 0.75/1.5 um | floor 0.249 mW at tt, 0.164 mW at slow_cold, 0.362 mW at fast_hot; phase margin 86.1 to 89.2 deg; start-up 0.021 to 0.073 us; code 15 -0.95 dBm at slow_cold; drain efficiency 34.91% at tt; width_m2 at slow_cold gave no figure | Not kept. At slow_cold the second and third pulses of width_m2 begin with a runt, a gap of three carrier cycles and then the pulse, so the measurement refuses a pulse too short to settle. clk edges (20 to 80%) at slow_cold slowed from about 57 to 111 ps, and the stretch row of drain efficiency fell 0.09% under its 35% |
+
+The planted fault tests/faults/predrv_no_enable.patch ties the NAND3's enable input to VDDA, so
+the switches follow the carrier between pulses. On a copy with the patch, the floor bench read
+5.30 mW at tt, 3.23 mW at slow_cold and 7.70 mW at fast_hot, so idle_floor fails at slow_cold,
+where the clean copy meets it. At commit 0458341, `signoff sim signoff/serpa.toml model --corner tt
+-j 2` gave p_ratio 0.266 on the clean copy, with an idle power of 0.281 mW. With the patch the
+characterisation refused its record ("expected one pulse, found 0"), because the output carries
+code 15 from the start of its run, so p_ratio had no value and avg_power_ratio failed as not
+measured. The idle window of that record read 5.30 mW.
