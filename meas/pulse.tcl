@@ -3,6 +3,20 @@
 # ----------------------------------------------------------------------
 source [file join [file dirname [info script]] wave.tcl]
 
+# Amplitude of the k-th carrier harmonic over whole cycles t0 to t1
+proc pulse_harmonic {time values t0 t1 k} {
+    set w [expr {2.0 * acos(-1) * $k * $wave::f_carrier}]
+    set in_phase {}
+    set quadrature {}
+    foreach t $time v $values {
+        lappend in_phase   [expr {$v * cos($w * $t)}]
+        lappend quadrature [expr {$v * sin($w * $t)}]
+    }
+    set a [expr {2.0 * [wave::mean $time $in_phase $t0 $t1]}]
+    set b [expr {2.0 * [wave::mean $time $quadrature $t0 $t1]}]
+    return [expr {hypot($a, $b)}]
+}
+
 proc pulse_figures {path vdda} {
     lassign [wave::read $path 4] time rfout i_coil i_vdda
 
@@ -23,11 +37,23 @@ proc pulse_figures {path vdda} {
     }
     set p_vdda [expr {$vdda * [wave::mean $time $i_vdda $t0 $t1]}]
 
+    # harmonics at RFOUT against the carrier
+    set h1 [pulse_harmonic $time $rfout $t0 $t1 1]
+    if {$h1 <= 0} {
+        error "pulse: no carrier in the settled pulse"
+    }
+    set harmonics {}
+    foreach k {2 3} {
+        set hk [expr {max([pulse_harmonic $time $rfout $t0 $t1 $k], 1e-9 * $h1)}]
+        lappend harmonics h${k}_dbc [expr {20.0 * log10($hk / $h1)}]
+    }
+
     return [dict create \
         pout_dbm      [wave::dbm $p_out] \
         drain_eff_pct [expr {100.0 * $p_out / $p_coil}] \
         p_vdda_mw     [expr {1e3 * $p_vdda}] \
-        width_ns      [expr {1e9 * ($t_fall - $t_rise)}]]
+        width_ns      [expr {1e9 * ($t_fall - $t_rise)}] \
+        {*}$harmonics]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "pulse.tcl"} {

@@ -29,6 +29,23 @@ test "pulse: width of a 166.67 ns burst" { near [dict get $figures width_ns] 166
 set path [synth::write $work/pulse_low.txt {time v(rfout) i(l) i(vdd)} 350e-9 20e-12 {pulse_row 0.25}]
 test "pulse: 0.25 V peak gives -2.04 dBm" { near [dict get [pulse_figures $path 1.2] pout_dbm] -2.041 0.05 }
 
+# a 10% second or third harmonic reads -20 dBc, the other one nothing
+proc pulse_harmonic_row {k t} {
+    set v [synth::burst $t 0.5 100e-9 266.67e-9]
+    if {$v != 0.0} {
+        set v [expr {$v + 0.05 * sin(2 * $synth::pi * $k * $synth::f * $t + 0.3)}]
+    }
+    list $v 5e-3 6e-3
+}
+foreach {k other} {2 3 3 2} {
+    set path [synth::write $work/pulse_h$k.txt {time v(rfout) i(l) i(vdd)} 350e-9 10e-12 [list pulse_harmonic_row $k]]
+    set figures [pulse_figures $path 1.2]
+    test "pulse: 10% harmonic $k reads -20 dBc" { near [dict get $figures h${k}_dbc] -20.0 0.2 }
+    test "pulse: harmonic $other absent beside harmonic $k" { expr {[dict get $figures h${other}_dbc] < -50} }
+}
+test "pulse: a clean carrier has no harmonics" {
+    expr {[dict get [pulse_figures $work/pulse.txt 1.2] h2_dbc] < -50}
+}
 refuses "pulse: missing file" "*no waveform file*" { pulse_figures $work/none.txt 1.2 }
 set fh [open $work/garbled.txt w]
 puts $fh "time v(rfout) i(l) i(vdd)\n0 0 0 0\n1e-12 0.1 zz 0\n2e-12 0 0 0"
