@@ -31,15 +31,15 @@ transients through ngspice's d_cosim with Verilator (benches/logic.inc).
 ## 2. Results
 
 The figures below are the worst over the corners tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot
-(ff, 1.32 V, 85 C), from the clean-clone CI run of commit 9b60046 (`.ci/run`, 2026-12-23, verdict
-SIGNOFF OPEN on signoff/serpa.toml and SIGNOFF PASS on signoff/pa_core.toml). The run of commit
-afca4cc, before the flow was added, gave the same figures. Every bench there
+(ff, 1.32 V, 85 C), from the clean-clone CI run of commit cce2181 (`.ci/run`, 2026-12-23, verdict
+SIGNOFF OPEN on signoff/serpa.toml and SIGNOFF PASS on signoff/pa_core.toml). Every bench there
 simulates serpa_pa from its drawn and extracted layout, and the carrier buffer, the pre-driver and
 the match from their schematics. signoff labels the rows "on the schematic", since three of the
-four blocks have no layout. The schematic column is the same benches with serpa_pa's schematic too,
-from `signoff sim signoff/serpa.toml pulse steps swing --schematic --samples 0 -j 2` at commit
-afca4cc, whose benches and circuits are those of 9b60046; it is left empty where that run was not
-made.
+four blocks have no layout. The model rows run rtl/serpa_model.sv in Icarus with parameters that
+the same run characterised on the extracted array. The schematic column is the same benches with
+serpa_pa's schematic too, from `signoff sim signoff/serpa.toml pulse steps swing --schematic
+--samples 0 -j 2` at commit afca4cc, whose circuits are those of cce2181; it is left empty where
+that run was not made.
 
 | Row | Limit | Extracted: worst (corner) | Range over corners | Schematic: worst | Status |
 |---|---|---|---|---|---|
@@ -49,18 +49,23 @@ made.
 | Pulse width, M = 2 | 158.3 to 175.0 ns | 167.99 ns (tt) | 167.44 to 167.99 ns | | met |
 | Pulse width, M = 20 | 158.3 to 175.0 ns | 167.99 ns (tt) | 167.44 to 167.99 ns | | met |
 | Average power, 3 Mb/s, 1010, code 15 | <= 2.2 mW | 1.52 mW (tt) | | | met |
-| Average power ratio, 0.3 over 3 Mb/s (model) | <= 0.45 | | | | not built (pending) |
+| Average power ratio, 0.3 over 3 Mb/s (model) | <= 0.45 | 0.277 (slow_cold) | 0.266 to 0.277 | | met |
 | Power-down current | <= 2 uA | 0.45 uA (fast_hot) | 0.024 to 0.45 uA | | met |
 | Wake-up, M = 20, both REF phases | <= 2 us | 0.83 us (tt) | 0.83 us | | met |
 | Bit errors, whole circuit, 3 Mb/s | 0 | 0 | 0 at every corner | | met |
 | Buffer loop phase margin | >= 45 deg | 75.4 deg (slow_cold) | 75.4 to 83.1 deg | | met |
 | Buffer start-up | <= 1 us | 0.046 us (slow_cold) | 0.020 to 0.046 us | | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | met |
-| Model agreement at codes 1, 8, 15; logic bench | | | | | not built (pending) |
+| Model against the transistors, code 1 | <= 1 dB | 0.257 dB (slow_cold) | 0.006 to 0.257 dB | | met |
+| Model against the transistors, code 8 | <= 1 dB | 0.008 dB (slow_cold) | 0.000 to 0.008 dB | | met |
+| Model against the transistors, code 15 | <= 1 dB | 0.025 dB (slow_cold) | 0.006 to 0.025 dB | | met |
+| Failed checks in the logic's self-checking bench (Icarus) | 0 | 0 | | | met |
 | Divider through the OpenROAD flow: routing violations | 0 | 0 | | | met |
 | Divider slack at the slow and fast corners, 5% derate | >= 0 ns | 0.093 ns (fast) | 0.093 to 0.299 ns | | met |
 | Drain efficiency, tt (stretch) | >= 35% | 35.0% | | 33.9% | met |
 | Code 1 to 15 span (stretch) | >= 20 dB | 22.8 dB (fast_hot) | 22.8 to 23.1 dB | 23.05 dB | met |
+| 3 Mb/s 1010 spectrum inside 916 to 928 MHz (model, stretch) | printed | 90.7% | 90.7% | | printed |
+| Second and third harmonics at RFOUT, code 15 (pulse bench) | printed | -15.0 dBc (H2, slow_cold), -19.6 dBc (H3, fast_hot) | H2 -25.6 to -15.0, H3 -31.3 to -19.6 dBc | | printed |
 
 The project's own rows guard the plan's budgets and the design review's findings.
 
@@ -76,6 +81,27 @@ The project's own rows guard the plan's budgets and the design review's findings
 | Group currents against 8:4:2:1 | <= 2% | 0.14% (fast_hot) | | met |
 | Drain load at 922 MHz, tt | 120 to 150 ohm | 123.5 ohm | | met |
 | Match resonance, tt | 903.6 to 940.4 MHz | 912.4 MHz | | met |
+| Idle floor, PD low (architecture budget) | <= 0.25 mW | 0.436 mW (fast_hot) | | not met (pending) |
+| Idle floor, PD low, against the ratio row's allowance | <= 0.47 mW | 0.436 mW (fast_hot) | | met |
+
+The idle floor is 0.280 mW at tt, 0.184 mW at slow_cold and 0.436 mW at fast_hot (floor bench).
+The bias reference, mirror and replica draw 0.196 mW of it at tt and 0.276 mW at fast_hot, so the
+0.25 mW budget is out of reach at fast_hot for the buffer and pre-driver alone, and the bias is in
+the drawn array. One buffer attempt is recorded in doc/failures.md, section 9; the row stays open
+in signoff/pending. The second row holds the floor under 0.47 mW, below the 0.479 mW at which the
+0.3 over 3 Mb/s ratio would reach 0.45 with slow_cold's energy of 0.502 nJ a one.
+
+Four planted faults, each a patch applied to a copy by `signoff run`, are caught:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| layout_line_swap (signoff/pa_core.toml) | a cascode gate of the drawn array on the wrong group line | LVS |
+| pa_group_swap (signoff/pa_core.toml) | a unit leg of the 8-leg group on the 4-leg group's line in the schematic | LVS |
+| predrv_no_enable (signoff/serpa.toml) | the pre-driver's NAND3 without its enable, so the switches follow the carrier between pulses | idle_floor_ratio (floor 3.2 to 7.7 mW) |
+| rz_holdoff_short (signoff/serpa.toml) | the hold-off one REF period short | logic_bench (first sample on the fourth REF rise) |
+
+The pre-driver slip also stops the model's characterisation, whose record then holds no pulse, so
+avg_power_ratio gets no figure (doc/failures.md, section 9).
 
 The match resonance moved from 925.0 MHz with the schematic's estimated wire loads (sign-off run of
 commit 9f036e5) to 912.4 MHz with the extracted drain capacitance (0.224 pF). The code-change rows
@@ -84,9 +110,9 @@ doc/crossings.md, both met.
 The drawn array is described in doc/layout.md, the design review in doc/design_review.rst and the
 design failures in doc/failures.md.
 
-The CI run of 9b60046 took 23.5 minutes of wall time on 8 cores and 153.0 CPU-minutes (user 152.2,
-sys 0.8, as `time` printed it), against a budget of 200 CPU-minutes for a 2-core machine. The
-OpenROAD flow's bench is about 1.3 of those minutes.
+The CI run of cce2181 took 26.2 minutes of wall time on 8 cores and 189.1 CPU-minutes (user 188.1,
+sys 1.0, as `time` printed it), against a budget of 200 CPU-minutes for a 2-core machine. The
+model bench is about 17 of those minutes at three corners, and the OpenROAD flow's bench about 1.3.
 
 What is not met or not built yet is listed, with its reason, in signoff/pending.
 

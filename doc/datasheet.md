@@ -99,6 +99,7 @@ extracted view. The runs are:
 | plots | `make plots JOBS=2` at commit 8818b6a, whose circuits and benches equal afca4cc's, extracted, one run a corner without mismatch. Its steps and pulse figures equal those of the same target at 5068b49 |
 | long | `signoff run long/serpa_long.toml --only spec -j 3` at commit b7ae1bf, extracted (doc/long_rows.md) |
 | model | `signoff sim signoff/serpa.toml model --corner C -j 2 --out build/sheet/model-C` for each corner C at commit d29c784: characterisation on the extracted array, then the model in Icarus |
+| CI2 | clean-clone CI run of commit cce2181, extracted: the floor bench, the harmonics from the pulse bench, and the model rows again |
 
 A blank typical value was not recorded at tt by the run named.
 
@@ -124,6 +125,8 @@ The output figures are taken at code 15 unless a code is given.
 | Bit errors, whole circuit | M = 2, code 15, pattern 1011 0010 | | 0 | 0 | | extracted, CI |
 | Drain load | 922 MHz | | 123.5 | | ohm | extracted, CI |
 | Match resonance | | | 912.4 | | MHz | extracted, CI |
+| Second harmonic at RFOUT | code 15, settled part of one pulse | -25.6 | -20.7 | -15.0 | dBc | extracted, CI2 |
+| Third harmonic at RFOUT | code 15, settled part of one pulse | -31.3 | -22.0 | -19.6 | dBc | extracted, CI2 |
 
 The pulse output power is the mean of v(RFOUT)^2 / 50 ohm over whole carrier cycles from 40 ns
 after the envelope's rising 50% crossing to 10 ns before its falling one. Code 1 and code 8 are
@@ -282,10 +285,19 @@ the model's 1.522 mW, and the specification's
 limit there is 2.2 mW at the typical corner alone. At fast_hot the model gives 2.24 mW at 3 Mb/s,
 which no row limits. The VDDA power during the burst itself is given in section 4.2.
 
-The idle floor at tt is 0.28 mW in the model runs, above the 0.25 mW that the design plan budgets
-for it (Serpa architecture, Budgets). The budget predates the replica current of about 150 uA that
-the bias's matching needed (design review R10), and no run has yet split the floor between the
-buffer and the bias.
+The floor bench (benches/floor.sp, run CI2) splits the idle floor by block. The bias is over
+its own 80 uA budget because of the replica current that its matching needed (design review R10),
+so the floor is above the 0.25 mW that the design plan budgets for it (Serpa architecture,
+Budgets) at tt and fast_hot.
+
+| Corner | Buffer | Pre-driver gates on clk | Bias, replica and line logic | Leakage | Floor |
+|---|---|---|---|---|---|
+| tt | 77.7 uW | 6.4 uW | 196.2 uW | under 0.01 uW | 0.280 mW |
+| slow_cold | 47.0 uW | 4.9 uW | 132.0 uW | under 0.01 uW | 0.184 mW |
+| fast_hot | 151.6 uW | 8.0 uW | 276.0 uW | 0.29 uW | 0.436 mW |
+
+The floor stays under the 0.479 mW at which the 0.3 over 3 Mb/s ratio would reach its limit of
+0.45 with the least energy a one (slow_cold), and the ratio row is met with 0.277 at worst.
 
 Average power against data rate at the three corners is plotted below, from the model with each
 corner's parameter file, with the transistor figure at 3 Mb/s and tt. `make plots` runs the model
@@ -312,16 +324,18 @@ The match presents 123.5 ohm to the array at 922 MHz and resonates at 912.4 MHz 
 array's 0.224 pF at the drain (tt). The coil's loss costs 0.38 dB at tt, and a coil of lower Q
 costs more. The DRAIN pad and its route to the coil are allowed 30 fF, and more capacitance there
 moves the resonance down. The network is designed for a loaded Q of about 1.6, so it filters the
-harmonics little, and they have not been simulated (section 8). The carrier is fed to RFIN from a
+harmonics little. The second harmonic at RFOUT is -20.7 dBc at tt and -15.0 dBc at worst
+(slow_cold), and the third -22.0 dBc at tt and -19.6 dBc at worst (fast_hot), from the settled
+part of a code-15 pulse (pulse bench, run CI2). An antenna filter is needed where a regulation
+limits them. The carrier is fed to RFIN from a
 50 ohm source, and RFIN is AC-coupled inside the buffer.
 
 ## 8. Not met or not built
 
-The items below are open, and signoff/pending holds each with its reason, so the verdict of
-`signoff run signoff/serpa.toml` stays SIGNOFF OPEN:
-
-- the planted circuit fault that moves a model figure is not written
-- the planted logic fault is not written
-- the harmonics at RFOUT have not been simulated, so this datasheet gives none
-
-The idle floor is above its design budget (section 6). No row of the specification limits it.
+One item is open, and signoff/pending holds it with its reason, so the verdict of
+`signoff run signoff/serpa.toml` stays SIGNOFF OPEN. The idle floor is above the design plan's
+0.25 mW budget at tt (0.280 mW) and fast_hot (0.436 mW), met at slow_cold (0.184 mW), from run
+CI2. One of three attempts on the buffer is recorded (doc/failures.md, section 9). The bias draws
+0.276 mW of the floor at fast_hot by itself and is in the drawn array, so the buffer and the
+pre-driver cannot bring that corner within budget. No row of the specification limits the floor,
+and the ratio row that it feeds is met.
