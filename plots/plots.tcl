@@ -5,6 +5,7 @@
 # Runs from the project root, after make cosim layout. Waveforms stay in
 # build/plots; the PNGs go to doc/. Any failed run or missing figure
 # stops it with a non-zero exit.
+source [file join [file dirname [info script]] stamp.tcl]
 source [file join [file dirname [info script]] .. meas steps.tcl]
 source [file join [file dirname [info script]] .. meas pulse.tcl]
 source [file join [file dirname [info script]] .. meas avgpwr.tcl]
@@ -175,14 +176,8 @@ proc gnuplot {script} {
     exec gnuplot << $script
 }
 
-proc stamp {view} {
-    set commit [exec git rev-parse --short HEAD]
-    set sources {spice rtl benches meas model plots layout signoff/serpa.toml
-                 signoff/serpa.limits.toml}
-    if {[exec git status --porcelain -- {*}$sources] ne ""} {
-        append commit "+changes"
-    }
-    return "make plots, commit $commit, $view"
+proc stamp_plots {view} {
+    return [stamp "make plots" $view]
 }
 
 set style {
@@ -219,7 +214,7 @@ gnuplot "$style
     set ylabel 'Output power (dBm)'
     set xrange \[0.5:15.5\]
     set xtics 1
-    set label 1 '[stamp {extracted serpa_pa}]' at screen 0.99,0.03 right font ',7'
+    set label 1 '[stamp_plots {extracted serpa_pa}]' at screen 0.99,0.03 right font ',7'
     plot [join $plot_lines ", "]
 "
 
@@ -244,7 +239,7 @@ gnuplot "$style
     set xrange \[50:310\]
     set yrange \[-0.5:0.75\]
     set key at graph 0.98, graph 0.97 right top
-    set label 1 '[stamp {extracted serpa_pa}]' at screen 0.99,0.03 right font ',7'
+    set label 1 '[stamp_plots {extracted serpa_pa}]' at screen 0.99,0.03 right font ',7'
     plot '$work/pulse-rf.dat' with lines lc rgb '#a0b8d8' title 'RFOUT', \
          '$work/pulse-envelope.dat' with lines lw 2 lc rgb '#c03020' title 'envelope (peak a carrier cycle)'
 "
@@ -302,7 +297,7 @@ gnuplot "$style
     set logscale x
     set xrange \[0.28:3.2\]
     set xtics (0.3, 0.5, 1, 2, 3)
-    set label 1 '[stamp {serpa_model per corner, black point extracted serpa_pa}]' at screen 0.99,0.03 right font ',7'
+    set label 1 '[stamp_plots {serpa_model per corner, black point extracted serpa_pa}]' at screen 0.99,0.03 right font ',7'
     plot [join $plot_lines ", "]
 "
 
@@ -321,7 +316,7 @@ gnuplot "$style
     set key at graph 0.5, graph 0.04 center bottom box opaque
     set object 1 rect from 916, graph 0 to 928, graph 1 fc rgb '#dde8f4' fs solid 1.0 noborder behind
     set label 2 'channel 916-928 MHz' at 922, -3 center
-    set label 1 '[stamp {serpa_model, tt characterisation}]' at screen 0.99,0.03 right font ',7'
+    set label 1 '[stamp_plots {serpa_model, tt characterisation}]' at screen 0.99,0.03 right font ',7'
     plot '$work/spectrum-tt.dat' using 1:($floor):(0):(\$2 - $floor) with vectors nohead lw 2 \
          lc rgb '#c03020' title [format "'lines 1.5 MHz apart, %.1f %% of the power in the channel'" $spectrum_share]
 "

@@ -4,6 +4,7 @@
 # Reads the tx run that make leaves in build/tx and draws the RF envelope
 # with BCLK and the bits sent and read into doc/plot_stream.png.
 source [file join [file dirname [info script]] .. meas tx.tcl]
+source [file join [file dirname [info script]] stamp.tcl]
 
 set run   build/tx/spec/tx/tt
 set work  build/plots
@@ -51,10 +52,6 @@ foreach bit $bits got $read start [lrange $starts 0 [expr {[llength $bits] - 1}]
                    "set label [incr i] '$got' at $x,0.51 center"
 }
 
-set commit [exec git rev-parse --short HEAD]
-if {[exec git status --porcelain -- spice rtl benches meas layout signoff] ne ""} {
-    append commit "+changes"
-}
 set summary [join [lmap {code entry} $powers {format "code %d %.2f dBm" $code [lindex $entry 0]}] ", "]
 exec gnuplot << "
     set terminal pngcairo size 720,360 font 'DejaVu Sans,9' noenhanced
@@ -68,7 +65,7 @@ exec gnuplot << "
     set yrange \[-0.2:0.65\]
     set xrange \[[expr {$first - 0.35}]:[expr {1e6 * [lindex $time end]}]\]
     [join $labels \n]
-    set label 1 'make, commit $commit, extracted serpa_pa' at screen 0.99,0.03 right font ',7'
+    set label 1 '[stamp make {extracted serpa_pa}]' at screen 0.99,0.03 right font ',7'
     plot '$work/stream.dat' with lines lw 2 lc rgb '#c03020' title 'RFOUT envelope', \
          '$work/stream-bclk.dat' with lines lc rgb '#3060a0' title 'BCLK (scaled)'
 "
