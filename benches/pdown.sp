@@ -12,11 +12,15 @@
 .include benches/fixture.inc
 .include spice/serpa_tx.spice
 
-* pins through kit buffers: one 166.67 ns enable, then PD; code 15
-Ven   en_a 0    pwl(0 0 30n 0 30.1n {vddd} 196.67n {vddd} 196.77n 0)
-Vpd   pd_a 0    pwl(0 0 250n 0 250.1n {vddd})
+* pins through kit buffers: one 166.67 ns enable with arm high, then PD;
+* code 15. With VDDD at 0 every pin is low and the level shifters must
+* read power-down from the start.
+Ven   en_a  0    pwl(0 0 30n 0 30.1n {vddd} 196.67n {vddd} 196.77n 0)
+Varm  arm_a 0    pwl(0 {vddd} 196.67n {vddd} 196.77n 0)
+Vpd   pd_a  0    pwl(0 0 250n 0 250.1n {vddd})
 Vcode cd_a 0    dc {vddd}
 Xben  en   en_a vddd 0 sg13g2_buf_2
+Xbarm arm  arm_a vddd 0 sg13g2_buf_2
 Xbpd  pd   pd_a vddd 0 sg13g2_buf_2
 Xb3   b3   cd_a vddd 0 sg13g2_buf_2
 Xb2   b2   cd_a vddd 0 sg13g2_buf_2

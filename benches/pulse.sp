@@ -8,23 +8,27 @@
 Vdda  vdda   0     {vdd}
 Vddd  vddd   0     {vddd}
 
-* carrier, -10 dBm available from 50 ohm
-Vrf   rf_src 0     dc 0 sin(0 0.2 922e6 {t_rf_on * 1n})
-Rrf   rf_src rfin  50
-Xrf   rfin   0     cparasitic c=50f                      ; pad and route
+* carrier
+.include benches/carrier.inc
+.param rfin_dbm = -10                                  ; the input-range rows set -16 and -4
 
 * transmitter, as wired in serpa_tx, and antenna load
-Xbuf  rfin   clk   pd    vdda  0                          serpa_buf
-Xdrv  clk    en    pd    g     vdda  0                    serpa_predrv
-Xpa   drain  g     b3    b2    b1    b0    pd  vdda  0    serpa_pa
+Xls   pd     arm   vddd  vdda  0     pdh   armh  armhb    serpa_ls
+Xbuf  rfin   clk   armhb vdda  0                          serpa_buf
+Xdrv  clk    en    pdh   g     vdda  0                    serpa_predrv
+Xpa   drain  g     b3    b2    b1    b0    pdh armh vdda 0 serpa_pa
 Xm    drain  rfout vdda  0                                serpa_match
 Rl    rfout  0     50
 
-* pins through kit buffers: one 166.67 ns enable, code 15
+* pins through kit buffers: one 166.67 ns enable inside a run of ones, code 15
+* arm is high from the start to the enable's end, so the bias and the
+* buffer are settled; the first pulse after an idle is bench first's.
 Ven   en_a  0     pwl(0 0 100n 0 100.1n {vddd} 266.67n {vddd} 266.77n 0)
+Varm  arm_a 0     pwl(0 {vddd} 266.67n {vddd} 266.77n 0)
 Vpd   pd_a  0     dc 0
 Vcode cd_a  0     dc {vddd}
 Xben  en    en_a  vddd 0 sg13g2_buf_2
+Xbarm arm   arm_a vddd 0 sg13g2_buf_2
 Xbpd  pd    pd_a  vddd 0 sg13g2_buf_2
 Xb3   b3    cd_a  vddd 0 sg13g2_buf_2
 Xb2   b2    cd_a  vddd 0 sg13g2_buf_2

@@ -4,8 +4,9 @@
 .include benches/fixture.inc
 .include spice/serpa_tx.spice
 
-* pins through kit buffers: enable high, code 1 for 160 ns, then one up every 140 ns
+* pins through kit buffers: enable and arm high, code 1 for 160 ns, then one up every 140 ns
 Ven   en_a  0     dc {vddd}
+Varm  arm_a 0     dc {vddd}
 Vpd   pd_a  0     dc 0
 Vb3   b3_a  0     pwl(0 0 1000n 0 1000.1n {vddd})
 Vb2   b2_a  0     pwl(0 0 440n 0 440.1n {vddd} 1000n {vddd} 1000.1n 0 1560n 0 1560.1n {vddd})
@@ -16,6 +17,7 @@ Vb0   b0_a  0     pwl(0 {vddd} 160n {vddd} 160.1n 0 300n 0 300.1n {vddd} 440n {v
 + 1140.1n {vddd} 1280n {vddd} 1280.1n 0 1420n 0 1420.1n {vddd} 1560n {vddd} 1560.1n 0 1700n 0
 + 1700.1n {vddd} 1840n {vddd} 1840.1n 0 1980n 0 1980.1n {vddd})
 Xben  en    en_a  vddd 0 sg13g2_buf_2
+Xbarm arm   arm_a vddd 0 sg13g2_buf_2
 Xbpd  pd    pd_a  vddd 0 sg13g2_buf_2
 Xb3   b3    b3_a  vddd 0 sg13g2_buf_2
 Xb2   b2    b2_a  vddd 0 sg13g2_buf_2

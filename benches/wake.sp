@@ -3,8 +3,9 @@
 * PD is released just before a REF edge (162 ns), from the power-down
 * state of the operating point, set again at 1.13 us, and released just
 * after an edge (1505.5 ns). A second macro, with static code pins of its
-* own at code 15, leaves power-down at 10 ns, loads its lines within
-* 150 ns and sends one pulse at 1.8 us, which gives the settled amplitude.
+* own at code 15 and arm held high, leaves power-down at 10 ns, loads
+* its lines within 150 ns and sends one pulse at 1.8 us, which gives the
+* settled amplitude.
 .param m_div        = 20
 .param code         = 15
 .param pattern      = 0
@@ -19,17 +20,19 @@
 * reference macro and its pins, through kit buffers
 Vpdr  pdr_a   0      pwl(0 {vddd} 10n {vddd} 10.1n 0)
 Venr  enr_a   0      pwl(0 0 1800n 0 1800.1n {vddd} 1966.67n {vddd} 1966.77n 0)
+Varmr armr_a  0      dc {vddd}
 Vcdr  cdr_a   0      dc {vddd}
 Xbpdr pdr     pdr_a  vddd 0 sg13g2_buf_2
 Xbenr enr     enr_a  vddd 0 sg13g2_buf_2
+Xbarr armr    armr_a vddd 0 sg13g2_buf_2
 Xb3r  b3r     cdr_a  vddd 0 sg13g2_buf_2
 Xb2r  b2r     cdr_a  vddd 0 sg13g2_buf_2
 Xb1r  b1r     cdr_a  vddd 0 sg13g2_buf_2
 Xb0r  b0r     cdr_a  vddd 0 sg13g2_buf_2
-Vrfr  rfr_src 0      dc 0 sin(0 0.2 922e6)
+Vrfr  rfr_src 0      dc 0 sin(0 {rf_peak(rfin_dbm)} 922e6)
 Rrfr  rfr_src rfinr  50
 Xrfr  rfinr   0      cparasitic c=50f
-Xtxr  rfinr   rfoutr enr pdr b3r b2r b1r b0r vdda 0 serpa_tx
+Xtxr  rfinr   rfoutr drainr enr pdr armr b3r b2r b1r b0r vddd vdda 0 serpa_tx
 Rlr   rfoutr  0      50
 
 .save v(rfout) v(pd) v(rfoutr) v(pdr)

@@ -36,8 +36,12 @@ proc codechg_bit {time rfout pulses strobes bit} {
 }
 
 # Each change is named with the bit that first carries the new code
-# (counted from the first strobe); the bit after it is the settled reference.
-proc codechg_figures {path vddd changes} {
+# (counted from the first strobe); the bit step bits later, the next one
+# at data 1010, is the settled reference.
+proc codechg_figures {path vddd changes {step 1}} {
+    if {![string is integer -strict $step] || $step < 1} {
+        error "codechg: the reference step '$step' is not a whole number of bits"
+    }
     lassign [wave::read $path 3] time rfout bclk
     set strobes [wave::edges $time $bclk [expr {0.5 * $vddd}] rise]
     set pulses [codechg_pulses $time $rfout]
@@ -46,7 +50,7 @@ proc codechg_figures {path vddd changes} {
     set widths {}
     foreach {name bit} $changes {
         lassign [codechg_bit $time $rfout $pulses $strobes $bit] p_first w_first
-        lassign [codechg_bit $time $rfout $pulses $strobes [expr {$bit + 1}]] p_next
+        lassign [codechg_bit $time $rfout $pulses $strobes [expr {$bit + $step}]] p_next
         set error [expr {$p_first - $p_next}]
         dict set figures err_${name}_db $error
         dict set figures width_${name}_ns $w_first
@@ -59,14 +63,16 @@ proc codechg_figures {path vddd changes} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "codechg.tcl"} {
-    if {[llength $argv] % 2 != 0 || [llength $argv] == 0} {
-        error "codechg: give pairs of change name and first bit"
+    set changes [lassign $argv step]
+    if {[llength $changes] % 2 != 0 || [llength $changes] == 0} {
+        error "codechg: give the reference step, then pairs of change name and first bit"
     }
-    foreach {name bit} $argv {
+    foreach {name bit} $changes {
         if {![string is integer -strict $bit] || $bit < 0} {
             error "codechg: bit '$bit' of the change $name is not a bit number"
         }
     }
-    set figures [codechg_figures [wave::run_file codechg.txt] [wave::env_number SIGNOFF_VDDD] $argv]
+    set figures [codechg_figures [wave::run_file codechg.txt] [wave::env_number SIGNOFF_VDDD] \
+        $changes $step]
     dict for {name value} $figures { wave::print $name $value }
 }

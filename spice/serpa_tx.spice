@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------
-* serpa_tx.spice  transmitter top, wires the four blocks
+* serpa_tx.spice  transmitter top, wires the five blocks
 * ----------------------------------------------------------------------
-.subckt serpa_tx rfin rfout en pd b3 b2 b1 b0 vdda vssa
-Xbuf    rfin  clk   pd    vdda  vssa                    serpa_buf
-Xpredrv clk   en    pd    g     vdda  vssa              serpa_predrv
-Xpa     drain g     b3    b2    b1    b0   pd vdda vssa serpa_pa
+.subckt serpa_tx rfin rfout drain en pd arm b3 b2 b1 b0 vddd vdda vssa
+Xls     pd    arm   vddd  vdda  vssa  pdh   armh  armhb serpa_ls
+Xbuf    rfin  clk   armhb vdda  vssa                    serpa_buf
+Xpredrv clk   en    pdh   g     vdda  vssa              serpa_predrv
+Xpa     drain g     b3    b2    b1    b0   pdh  armh  vdda vssa serpa_pa
 Xmatch  drain rfout vdda  vssa                          serpa_match
 .ends serpa_tx

@@ -328,6 +328,14 @@ foreach {label early late} {"larger error last" -0.3 0.8 "larger error first" 0.
     test "codechg: $label, worst of the two" { near [dict get $figures err_db] 0.8 0.03 }
 }
 # bursts that rise 1 ns before their strobe crosses, as at slow_cold
+# data 1010: a zero between each first pulse and its reference
+set path [codechg_case codechg_1010 [list $a0 0 [db_gain $a0 0.3] 0 $a0 0 [db_gain $a0 -0.2] 0 $a0] $widths]
+set figures [codechg_figures $path 1.2 {7to8 2 8to7 6} 2]
+test "codechg: 1010, first pulse 0.3 dB high" { near [dict get $figures err_7to8_db] 0.3 0.03 }
+test "codechg: 1010, first pulse 0.2 dB low" { near [dict get $figures err_8to7_db] -0.2 0.03 }
+refuses "codechg: 1010 read with the all-ones step" "*holds 0 pulses*" { codechg_figures $path 1.2 {7to8 2} 1 }
+refuses "codechg: a step of 0" "*whole number*" { codechg_figures $path 1.2 {7to8 2} 0 }
+
 set early_path [codechg_case codechg_early [list $a0 $a0 [db_gain $a0 -0.5] $a0 $a0] \
     [list 166.67e-9 166.67e-9 166.67e-9 166.67e-9 166.67e-9] 1e-9]
 set figures [codechg_figures $early_path 1.2 {7to8 2}]
@@ -403,37 +411,46 @@ proc lines_still_row {t} { list 0.0 0.0 0.0 1.2 0.0 0.0 0.0 0.5 }
 set path [synth::write $work/lines_still.txt $names 600e-9 1e-9 lines_still_row]
 refuses "lines: no change" "*no code change*" { lines_figures $path 1.2 }
 
-# ---- idle floor ------------------------------------------------------------
-# From 30 ns: buffer 50 uA with a 40 uA carrier ripple, bias 150 uA, 1 nA
-# through the coil, and clk a full-swing sine into 10 fF, whose load is
-# C V^2 f = 13.28 uW at 1.2 V. A 1 mA surge before 30 ns must be left out.
+# ---- idle and armed floor --------------------------------------------------
+# Idle to 150 ns: buffer 1 uA, bias 20 uA, 1 nA through the coil, clk still,
+# and a 1 mA surge before 30 ns that must be left out. Armed from 150 ns:
+# buffer 50 uA with a 40 uA carrier ripple, bias 150 uA, clk a full-swing
+# sine into 10 fF, whose load is C V^2 f = 13.28 uW at 1.2 V.
 proc floor_row {scale swing t} {
     set w [expr {2 * $::synth::pi * 922e6}]
     set surge [expr {$t < 30e-9 ? 1e-3 : 0.0}]
-    set i_buf [expr {$scale * (50e-6 + 40e-6 * sin($w * $t))}]
+    if {$t < 150e-9} {
+        return [list 0.0 [expr {$scale * 1e-6}] 0.0 [expr {$scale * 20e-6 + $surge}] 1e-9 0.0 0.0]
+    }
+    set i_buf [expr {50e-6 + 40e-6 * sin($w * $t)}]
     set i_clk [expr {10e-15 * $swing * $w * cos($w * $t)}]
-    list $i_buf 0.0 [expr {$scale * 150e-6 + $surge}] 1e-9 $i_clk [expr {0.6 + $swing * sin($w * $t)}]
+    list 2e-9 $i_buf 0.0 150e-6 1e-9 $i_clk [expr {0.6 + $swing * sin($w * $t)}]
 }
-set names {time i_buf i_pre i_pa i_coil i_clk v(clk)}
-set path [synth::write $work/floor.txt $names 150e-9 10e-12 {floor_row 1 0.6}]
-set figures [floor_figures $path 1.2 30e-9]
-test "floor: 200 uA at 1.2 V is 0.24 mW" { near [dict get $figures p_idle_mw] 0.240001 0.0005 }
-test "floor: 10 fF on clk draws 13.28 uW" { near [dict get $figures p_clk_load_uw] 13.28 0.2 }
-test "floor: the buffer's own share" { near [dict get $figures p_buf_uw] 46.72 0.2 }
-test "floor: bias 180 uW" { near [dict get $figures p_bias_uw] 180 0.05 }
+set names {time i_ls i_buf i_pre i_pa i_coil i_clk v(clk)}
+set path [synth::write $work/floor.txt $names 360e-9 10e-12 {floor_row 1 0.6}]
+set figures [floor_figures $path 1.2 30e-9 150e-9 350e-9]
+test "floor: 21 uA idle at 1.2 V is 25.2 uW" { near [dict get $figures p_idle_mw] 0.0252012 0.00005 }
+test "floor: idle bias 24 uW" { near [dict get $figures p_bias_uw] 24.0 0.01 }
 test "floor: 1 nA through the coil" { near [dict get $figures p_array_leak_nw] 1.2 0.01 }
-test "floor: 110 whole cycles" { expr {[dict get $figures cycles] == 110} }
-set path [synth::write $work/floor_double.txt $names 150e-9 10e-12 {floor_row 2 0.6}]
-test "floor: twice the currents read 0.48 mW" { near [dict get [floor_figures $path 1.2 30e-9] p_idle_mw] 0.48 0.001 }
-set path [synth::write $work/floor_stopped.txt $names 150e-9 10e-12 {floor_row 1 0.2}]
-refuses "floor: clk short of full swing" "*carrier is not running*" { floor_figures $path 1.2 30e-9 }
-refuses "floor: window past the record" "*whole carrier cycles*" { floor_figures $work/floor.txt 1.2 140e-9 }
-refuses "floor: missing file" "*no waveform file*" { floor_figures $work/none.txt 1.2 30e-9 }
+test "floor: armed 200 uA is 0.24 mW" { near [dict get $figures p_armed_mw] 0.240005 0.0005 }
+test "floor: 10 fF on clk draws 13.28 uW" { near [dict get $figures p_armed_clk_load_uw] 13.28 0.2 }
+test "floor: the armed buffer's own share" { near [dict get $figures p_armed_buf_uw] 46.72 0.2 }
+test "floor: armed bias 180 uW" { near [dict get $figures p_armed_bias_uw] 180 0.05 }
+test "floor: 110 idle cycles" { expr {[dict get $figures idle_cycles] == 110} }
+test "floor: 184 armed cycles" { expr {[dict get $figures armed_cycles] == 184} }
+set path [synth::write $work/floor_double.txt $names 360e-9 10e-12 {floor_row 2 0.6}]
+test "floor: twice the idle currents read twice" { near [dict get [floor_figures $path 1.2 30e-9 150e-9 350e-9] p_idle_mw] 0.050401 0.0001 }
+set path [synth::write $work/floor_stopped.txt $names 360e-9 10e-12 {floor_row 1 0.2}]
+refuses "floor: clk short of full swing while armed" "*carrier is not running*" { floor_figures $path 1.2 30e-9 150e-9 350e-9 }
+refuses "floor: windows swapped" "*out of order*" { floor_figures $work/floor.txt 1.2 30e-9 350e-9 150e-9 }
+refuses "floor: idle window too short" "*idle window*" { floor_figures $work/floor.txt 1.2 140e-9 150e-9 350e-9 }
+refuses "floor: armed window past the record" "*armed window*" { floor_figures $work/floor.txt 1.2 30e-9 350e-9 400e-9 }
+refuses "floor: missing file" "*no waveform file*" { floor_figures $work/none.txt 1.2 30e-9 150e-9 350e-9 }
 set fh [open $work/floor_garbled.txt w]
-puts $fh "[join $names " "]\n0 5e-5 0 1.5e-4 1e-9 0 0.6\n1e-11 5e-5 0 1.5e-4 1e-9 0 0.6.1\n2e-11 5e-5 0 1.5e-4 1e-9 0 0.6"
+puts $fh "[join $names " "]\n0 0 5e-5 0 1.5e-4 1e-9 0 0.6\n1e-11 0 5e-5 0 1.5e-4 1e-9 0 0.6.1\n2e-11 0 5e-5 0 1.5e-4 1e-9 0 0.6"
 close $fh
-refuses "floor: garbled number" "*not a number*" { floor_figures $work/floor_garbled.txt 1.2 30e-9 }
-refuses "floor: a column missing" "*columns*" { floor_figures $work/avg.txt 1.2 30e-9 }
+refuses "floor: garbled number" "*not a number*" { floor_figures $work/floor_garbled.txt 1.2 30e-9 150e-9 350e-9 }
+refuses "floor: a column missing" "*columns*" { floor_figures $work/avg.txt 1.2 30e-9 150e-9 350e-9 }
 
 # ---- environment -----------------------------------------------------------
 refuses "env: a missing variable" "*not set*" { wave::env_number SERPA_NO_SUCH_VARIABLE }
