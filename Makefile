@@ -19,7 +19,7 @@ tx: tx-about cosim layout
 .PHONY: tx-about
 tx-about:
 	@echo "== Serpa sends 1 1011 0010 at 3 Mb/s (M = 2), code 15 and then 11, at tt: RZ logic in"
-	@echo "   Verilator, buffer, pre-driver, extracted output array and match in one ngspice run"
+	@echo "   Verilator, level shifters, buffer, pre-driver, extracted output array and match in one ngspice run"
 	@echo "   of 3.9 us, about 5 minutes on one core, after about 20 s to build the co-simulation"
 	@echo "   libraries and to draw and extract the array. Work in build/tx."
 

@@ -4,7 +4,7 @@
 * split, and the match's coil has one too: with g low its current is
 * the array's leakage. Vclk meters the pre-driver's gate load on clk.
 * The macro idles with PD and arm low from its operating point, then
-* arm rises at 210 ns for one REF period with the enable low, as in the
+* arm rises at 130 ns for one REF period with the enable low, as in the
 * period before a burst. meas/floor.tcl reads whole carrier cycles of
 * each part.
 .param t_rf_on = 0
@@ -31,7 +31,7 @@ Rl    rfout  0     50
 
 * pins through kit buffers: PD and enable low, arm for one REF period, code 15
 Vlow  lo_a  0     dc 0
-Varm  arm_a 0     pwl(0 0 210n 0 210.1n {vddd} 376.67n {vddd} 376.77n 0)
+Varm  arm_a 0     pwl(0 0 130n 0 130.1n {vddd} 296.67n {vddd} 296.77n 0)
 Vcode cd_a  0     dc {vddd}
 Xben  en    lo_a  vddd 0 sg13g2_buf_2
 Xbpd  pd    lo_a  vddd 0 sg13g2_buf_2
@@ -43,7 +43,7 @@ Xb0   b0    cd_a  vddd 0 sg13g2_buf_2
 
 .save i(vls) i(vbuf) i(vpre) i(vpa) i(vcoil) i(vclk) v(clk)
 .control
-tran 5p 380n 0 20p
+tran 5p 300n 0 20p
 set wr_singlescale
 set wr_vecnames
 let i_ls   = -i(vls)

@@ -1,10 +1,10 @@
 * pdown.sp  power-down supply current, entered from a running macro
 * ------------------------------------------------------------------
-* The macro sends one code-15 pulse, then PD rises at 250 ns with en
-* low, as the logic holds it. Nodes behind the headers decay on leakage
-* time constants of microseconds, so the current is read over two
-* successive windows of 300 whole carrier cycles from 2 us in
-* power-down on. The later window is the figure. It is printed when
+* The macro sends one code-15 pulse, then PD rises at 220 ns with en
+* and arm low, as the logic holds them. Nodes behind the headers decay
+* on leakage time constants of microseconds, so the current is read
+* over two successive windows of 300 whole carrier cycles from 1.23 us
+* in power-down on. The later window is the figure. It is printed when
 * the two agree within 1 nA or 10%, or when the current still falls,
 * since the later window then bounds the settled current from above; a
 * current that still rises is refused.
@@ -17,7 +17,7 @@
 * read power-down from the start.
 Ven   en_a  0    pwl(0 0 30n 0 30.1n {vddd} 196.67n {vddd} 196.77n 0)
 Varm  arm_a 0    pwl(0 {vddd} 196.67n {vddd} 196.77n 0)
-Vpd   pd_a  0    pwl(0 0 250n 0 250.1n {vddd})
+Vpd   pd_a  0    pwl(0 0 220n 0 220.1n {vddd})
 Vcode cd_a 0    dc {vddd}
 Xben  en   en_a vddd 0 sg13g2_buf_2
 Xbarm arm  arm_a vddd 0 sg13g2_buf_2
@@ -34,14 +34,14 @@ Xb0   b0   cd_a vddd 0 sg13g2_buf_2
 
 .save i(vdda) v(rfout)
 .control
-tran 50p 2.91u 0 50p
+tran 50p 2.11u 0 50p
 
 * the pulse before power-down
-meas tran rf_peak max v(rfout) from=30n to=250n
+meas tran rf_peak max v(rfout) from=30n to=220n
 echo "pulse_peak_v = $&rf_peak"
 
-* two windows from 2 us in power-down
-let t0 = 2.25u
+* two windows from 1.23 us in power-down
+let t0 = 1.45u
 let t1 = t0 + 300 / 922e6
 let t2 = t1 + 300 / 922e6
 meas tran i_early avg i(vdda) from=$&t0 to=$&t1
