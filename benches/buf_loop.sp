@@ -12,17 +12,20 @@ Vrf    src    0      dc 0 sin(0 {vrf_pk} 922e6)
 Rs     src    rfin   50
 Xpad   rfin   0      cparasitic c=50f
 
-* pins through kit buffers, running and enabled
+* pins through kit buffers, armed and enabled, and the level shifters
 Vpd    pdin   0      0
 Xbpd   pdpin  pdin   vddd  0     sg13g2_buf_2
+Varm   armin  0      {vddd}
+Xbarm  armpin armin  vddd  0     sg13g2_buf_2
 Ven    enin   0      {vddd}
 Xben   enpin  enin   vddd  0     sg13g2_buf_2
+Xls    pdpin  armpin vddd  vdda  0     pdh   armh  armhb serpa_ls
 
 * buffer with its loop opened at the feedback resistor
-Xbuf   rfin   clk    pdpin vdda  0     fb    in1   serpa_buf_core
+Xbuf   rfin   clk    armhb vdda  0     fb    in1   serpa_buf_core
 
 * closed cell beside it, for its bias point
-Xref   rfin   clkref pdpin vdda  0     serpa_buf
+Xref   rfin   clkref armhb vdda  0     serpa_buf
 Xwref  clkref 0      cparasitic c=5f
 
 * Tian probe, bench instrumentation only
@@ -31,10 +34,10 @@ Vi     fb     in1    dc 0  ac 1
 Ii     0      fb     dc 0  ac 0
 
 * next stage: pre-driver into the array, code 15, drain on the match and 50 ohm
-Xpre   clk    enpin  pdpin g     vdda  0     serpa_predrv
+Xpre   clk    enpin  pdh   g     vdda  0     serpa_predrv
 Vcode  cdin   0      {vddd}
 Xbcd   code   cdin   vddd  0     sg13g2_buf_2
-Xpa    drain  g      code  code  code  code  pdpin vdda  0     serpa_pa
+Xpa    drain  g      code  code  code  code  pdh   armh  vdda  0     serpa_pa
 Xm     drain  rfout  vdda  0     serpa_match
 Rl     rfout  0      50
 

@@ -1,17 +1,17 @@
 # ----------------------------------------------------------------------
-# buf_start.tcl  buffer start-up after power-down release
+# buf_start.tcl  buffer start-up after arm rises
 # ----------------------------------------------------------------------
 source [file join [file dirname [info script]] wave.tcl]
 
-# Release is pd falling through half the supply; start-up ends at the first
-# of ten carrier cycles in a row whose clk swing exceeds 80% of VDDA.
-proc buf_start_figures {path vdda} {
-    lassign [wave::read $path 3] time pd clk
-    set releases [wave::edges $time $pd [expr {0.5 * $vdda}] fall]
-    if {[llength $releases] != 1} {
-        error "buf_start: expected one power-down release, found [llength $releases]"
+# Start-up runs from the arm pin rising through half of VDDD to the first of
+# ten carrier cycles in a row whose clk swing exceeds 80% of VDDA.
+proc buf_start_figures {path vdda vddd} {
+    lassign [wave::read $path 3] time arm clk
+    set rises [wave::edges $time $arm [expr {0.5 * $vddd}] rise]
+    if {[llength $rises] != 1} {
+        error "buf_start: expected one rise of arm, found [llength $rises]"
     }
-    set t0 [lindex $releases 0]
+    set t0 [lindex $rises 0]
     set period [expr {1.0 / $wave::f_carrier}]
 
     set run 0
@@ -38,6 +38,7 @@ proc buf_start_figures {path vdda} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "buf_start.tcl"} {
-    set figures [buf_start_figures [wave::run_file buf_start.txt] [wave::env_number SIGNOFF_VDD]]
+    set figures [buf_start_figures [wave::run_file buf_start.txt] \
+                     [wave::env_number SIGNOFF_VDD] [wave::env_number SIGNOFF_VDDD]]
     dict for {name value} $figures { wave::print $name $value }
 }

@@ -165,23 +165,36 @@ set path [synth::write $work/avg_short.txt {time i(vdd) v(bclk)} 2e-6 1e-9 avg_s
 refuses "avgpwr: too few strobes" "*no whole repeat*" { avgpwr_figures $path 1.2 1.2 4 }
 
 # ---- buffer start-up -------------------------------------------------------
-# pd falls at 100 ns; clk swings 50% of the supply until 300 ns, then 100%.
-proc start_row {t} {
-    variable ::synth::pi
-    set pd [expr {$t < 100e-9 ? 1.2 : 0.0}]
+# arm rises to a VDDD of 1.08 V at 100 ns; clk on a VDDA of 1.2 V swings 50%
+# of it until 300 ns, then 100%.
+proc start_row {arm_high t} {
+    set arm [expr {$t < 100e-9 ? 0.0 : $arm_high}]
     set a [expr {$t < 300e-9 ? 0.3 : 0.6}]
     set clk [expr {$t < 100e-9 ? 0.0 : 0.6 + $a * sin(2 * $::synth::pi * 922e6 * $t)}]
-    list $pd $clk
+    list $arm $clk
 }
-set path [synth::write $work/start.txt {time v(pd) v(clk)} 600e-9 20e-12 start_row]
-test "buf_start: full swing 0.2 us after release" {
-    near [dict get [buf_start_figures $path 1.2] t_start_us] 0.2 0.0025
+set path [synth::write $work/start.txt {time v(arm) v(clk)} 600e-9 20e-12 {start_row 1.08}]
+test "buf_start: full swing 0.2 us after arm" {
+    near [dict get [buf_start_figures $path 1.2 1.08] t_start_us] 0.2 0.0025
 }
+refuses "buf_start: arm short of VDDD's half, over VDDA's" "*one rise of arm*" {
+    buf_start_figures [synth::write $work/start_low.txt {time v(arm) v(clk)} 600e-9 20e-12 {start_row 0.58}] 1.08 1.2
+}
+test "buf_start: arm at 0.58 V found against its own supply" {
+    near [dict get [buf_start_figures $work/start_low.txt 1.2 0.6] t_start_us] 0.2 0.0025
+}
+proc start_falling_row {t} {
+    lassign [start_row 1.08 $t] arm clk
+    list [expr {1.08 - $arm}] $clk
+}
+set path [synth::write $work/start_fall.txt {time v(arm) v(clk)} 600e-9 20e-12 start_falling_row]
+refuses "buf_start: arm falling instead of rising" "*one rise of arm*" { buf_start_figures $path 1.2 1.08 }
 proc start_never_row {t} {
-    list [expr {$t < 100e-9 ? 1.2 : 0.0}] [expr {0.6 + 0.3 * sin(2 * $::synth::pi * 922e6 * $t)}]
+    list [expr {$t < 100e-9 ? 0.0 : 1.2}] [expr {0.6 + 0.3 * sin(2 * $::synth::pi * 922e6 * $t)}]
 }
-set path [synth::write $work/start_never.txt {time v(pd) v(clk)} 400e-9 20e-12 start_never_row]
-refuses "buf_start: never full swing" "*never reached*" { buf_start_figures $path 1.2 }
+set path [synth::write $work/start_never.txt {time v(arm) v(clk)} 400e-9 20e-12 start_never_row]
+refuses "buf_start: never full swing" "*never reached*" { buf_start_figures $path 1.2 1.2 }
+refuses "buf_start: missing file" "*no waveform file*" { buf_start_figures $work/none.txt 1.2 1.2 }
 
 # ---- bit reader ------------------------------------------------------------
 # Bits of 333.33 ns at M = 2 from 100 ns; the strobe rises at each bit start.
