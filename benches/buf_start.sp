@@ -14,12 +14,12 @@ Vrf    src    0      dc 0 sin(0 {vrf_pk} 922e6)
 Rs     src    rfin   50
 Xpad   rfin   0      cparasitic c=50f
 
-* pd released at 160 ns, arm raised at 250 ns, en at 0.6 us, through kit buffers
+* pd released at 160 ns, arm raised at 250 ns, en at 0.53 us, through kit buffers
 Vpd    pdin   0      pwl(0 {vddd} 160n {vddd} 160.1n 0)
 Xbpd   pdpin  pdin   vddd  0     sg13g2_buf_2
 Varm   armin  0      pwl(0 0 250n 0 250.1n {vddd})
 Xbarm  armpin armin  vddd  0     sg13g2_buf_2
-Ven    enin   0      pwl(0 0 600n 0 600.1n {vddd})
+Ven    enin   0      pwl(0 0 530n 0 530.1n {vddd})
 Xben   enpin  enin   vddd  0     sg13g2_buf_2
 
 * level shifters, buffer and pre-driver
@@ -40,7 +40,7 @@ Rl     rfout  0      50
 
 .control
 save v(armpin) v(clk) v(g) v(vdda) v(vddd) i(vdda) i(vddp)
-tran 5p 1u 0 20p
+tran 5p 0.75u 0 20p
 
 set wr_singlescale
 set wr_vecnames
@@ -60,7 +60,7 @@ meas tran trel when v(armpin)=varm rise=1
 let tw    = trel
 let run   = 0
 let tfull = 0
-let tend  = 0.6u
+let tend  = 0.53u
 while tw < tend
   let tw2 = tw + tcar
   meas tran cmax max v(clk) from=$&tw to=$&tw2
@@ -91,10 +91,10 @@ let tp0 = 60n
 let tp1 = tp0 + 87*tcar
 let td0 = 170n
 let td1 = td0 + 73*tcar
-let tr0 = 0.4u
+let tr0 = 0.33u
 let tr1 = tr0 + 175*tcar
-let tg0 = 0.7u
-let tg1 = tg0 + 276*tcar
+let tg0 = 0.6u
+let tg1 = tg0 + 138*tcar
 meas tran ipd   avg i(vdda) from=$&tp0 to=$&tp1
 meas tran ipdp  avg i(vddp) from=$&tp0 to=$&tp1
 meas tran idis  avg i(vdda) from=$&td0 to=$&td1
@@ -125,9 +125,9 @@ echo "clk_swing_v = $&clk_swing_v"
 echo "clk_duty_pct = $&clk_duty_pct"
 
 * g edges and duty, en high
-meas tran gr1 when v(g)=$&vlo rise=1 td=0.8u
+meas tran gr1 when v(g)=$&vlo rise=1 td=0.65u
 meas tran gr2 when v(g)=$&vhi rise=1 td=$&gr1
-meas tran gf1 when v(g)=$&vhi fall=1 td=0.8u
+meas tran gf1 when v(g)=$&vhi fall=1 td=0.65u
 meas tran gf2 when v(g)=$&vlo fall=1 td=$&gf1
 let g_rise_ps   = (gr2 - gr1)/1e-12
 let g_fall_ps   = (gf2 - gf1)/1e-12
