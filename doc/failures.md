@@ -17,7 +17,7 @@ extracted array (A16 to A18, 2026-12-23); the signed figures are in README.md, s
 | B6 | A bench with only serpa_buf_core failed with "unknown subckt" | signoff copies a cell's file only when that cell itself is instantiated | The loop bench places a closed serpa_buf beside the opened core and uses it as the bias reference |
 | B7 | A g fall time of -1031 ps | A trig/targ measure caught an edge already in progress | Chained `when` measures from 1.3 us |
 | B8 | Nanoampere errors on power-down and idle currents | Averaging windows were not whole carrier cycles | Whole-cycle windows |
-| B9 | With the carrier at -16 dBm available, clk swung 0.89 V with a duty of 37.4% and g's duty fell to 20.9% at slow_cold (buf_start) | The second stage was DC-coupled to the first and its trip point sat 78 mV above the first stage's bias, so with a DC gain near 24 clk idled at the rail and only the carrier's peaks crossed. The first stage's gain at 922 MHz was only 1.4, loaded by the 200 um rppd feedback resistor | The second stage is self-biased behind a 54 fF coupling and a slicer of the same devices follows it, and both feedback resistors are rhigh. The first stage's gain is 2.3, and clk swings 1.15 V with a duty of 50.7% at -16 dBm at slow_cold |
+| B9 | With the carrier at -16 dBm available, clk swung 0.89 V with a duty of 37.4% and g's duty fell to 20.9% at slow_cold (buf_start) | The second stage was DC-coupled to the first and its trip point sat 78 mV above the first stage's bias, so with a DC gain near 24 clk idled at the rail and only the carrier's peaks crossed. The first stage's gain at 922 MHz was only 1.4, loaded by the 200 um rppd feedback resistor | The second stage is self-biased behind a 54 fF coupling and a slicer of the same devices follows it, and both feedback resistors are rhigh. The first stage's gain is 2.3, and clk swings 1.15 V with a duty of 50.4% at -16 dBm at slow_cold (buf_start) |
 | B10 | Two coupled stages of 0.5 and 1 um had a gain of 0.9 to 1.1 at slow_cold | Each drew about 1 uA there, and the wire, resistor and coupling loads outweighed their own capacitance | The extra stages are 1 and 2 um, and one was enough once the first stage lost its rppd load |
 | B11 | The buffer with two coupled stages drew 102 to 109 uA at tt, over its 100 uA | The later stages swing rail to rail at tt and their switching current adds up | One coupled stage; the buffer draws 81 uA at tt |
 | B12 | The test meant to catch the arm pin read against half of VDDA failed on the right script | Its arm level of 0.58 V crossed half of the 1.08 V VDDD it was given too | The refused case takes VDDD 1.2 V and VDDA 1.08 V, so only the wrong half is crossed |
