@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* serpa_buf.spice  carrier buffer, self-biased inverter
+* serpa_buf.spice  carrier buffer, self-biased inverter stages
 * ------------------------------------------------------------------
 
 * core
