@@ -1,19 +1,14 @@
 * ------------------------------------------------------------------
 * logic.inc  RZ logic and data source in a transient, d_cosim
 * ------------------------------------------------------------------
-* The including deck sets m_div, code, pattern and t_pd_release before
-* this file and feeds node vddd; it may override the optional ones
-* below after it, because the last .param wins. The macro's pins en pd
-* b3 b2 b1 b0 and bclk_pin each come from a kit buffer on vddd. REF
-* rises through vddd/2 at 0.5 ns + k * 166.67 ns. The libraries come
-* from make cosim.
 
-* twice ngspice's reltol shortens every logic run; each bench's
-* figures moved by far less than their rows' margins
+* Twice ngspice's reltol shortens every logic run; each bench's
+* figures moved by far less than their rows' margins.
 .options reltol=2e-3
 
-* optional timing, ns
-.param lg_tref       = {1 / 6e6}
+* Timing in ns. A deck sets these after the include to override them,
+* because the last .param wins.
+.param lg_tref       = {1 / 6e6}                      ; REF period, s
 .param t_rst_release = 5                              ; RST_N rises
 .param t_pd_again    = 1e6                            ; PD rises again
 .param t_pd_release2 = 2e6                            ; and falls again
@@ -29,11 +24,12 @@
 .param code_h = {code_g}  t_code_h = 7e6
 .param code_i = {code_h}  t_code_i = 8e6
 
-* REF, 6 MHz, 1 ns edges
+* REF, 6 MHz, 1 ns edges, through vddd/2 at 0.5 ns + k * lg_tref
 Vlg_ref  lg_ref_s 0 pulse(0 {vddd} 0 1n 1n {lg_tref / 2 - 1n} {lg_tref})
 Rlg_ref  lg_ref_s lg_ref 50
 
 * PD and RST_N, 100 ps edges; PD reaches the macro through a buffer
+* t_pd_release comes from the including deck
 Vlg_pd   lg_pd_s  0 pwl(0 {vddd} {t_pd_release * 1n} {vddd} {t_pd_release * 1n + 100p} 0
 +                        {t_pd_again * 1n} 0 {t_pd_again * 1n + 100p} {vddd}
 +                        {t_pd_release2 * 1n} {vddd} {t_pd_release2 * 1n + 100p} 0)
@@ -44,6 +40,7 @@ Xlg_pd   pd       lg_pd_a  vddd 0 sg13g2_buf_2
 Xlg_cpd   pd       0 cparasitic c=10f                        ; route to the macro
 
 * M, CODE and pattern select, one source a bit
+* m_div, code and pattern come from the including deck
 Vlg_m4   lg_m4_s 0 {vddd * (floor(m_div / 16) - 2 * floor(m_div / 32))}
 Vlg_m3   lg_m3_s 0 {vddd * (floor(m_div / 8)  - 2 * floor(m_div / 16))}
 Vlg_m2   lg_m2_s 0 {vddd * (floor(m_div / 4)  - 2 * floor(m_div / 8))}
@@ -109,16 +106,19 @@ Alg_in   [lg_ref lg_rst pd lg_data lg_m4 lg_m3 lg_m2 lg_m1 lg_m0 lg_c3 lg_c2 lg_
 * the logic and the data source, Verilator through d_cosim
 * the first node of a vector is its most significant bit
 Alg_rz   [lg_dref lg_drst lg_dpd lg_ddata lg_dm4 lg_dm3 lg_dm2 lg_dm1 lg_dm0 lg_dc3 lg_dc2 lg_dc1 lg_dc0]
-+        [lg_drz lg_dbclk lg_dq3 lg_dq2 lg_dq1 lg_dq0] lg_rz
++        [lg_drz lg_dbclk lg_darm lg_dq3 lg_dq2 lg_dq1 lg_dq0] lg_rz
 Alg_src  [lg_dbclk_in lg_drst lg_dpd lg_ds1 lg_ds0] [lg_dsrc] lg_src
 .model lg_rz  d_cosim simulation="$ROOT/build/cosim/serpa_rz.so"  delay=100p irreversible=1
 .model lg_src d_cosim simulation="$ROOT/build/cosim/serpa_src.so" delay=100p irreversible=2
 
 * out of the logic: cell-like edges, then kit buffers to the pins
-Alg_out  [lg_drz lg_dq3 lg_dq2 lg_dq1 lg_dq0 lg_dbclk lg_dsrc]
-+        [lg_en_d lg_b3_d lg_b2_d lg_b1_d lg_b0_d lg_bclk_d lg_data_d] lg_dac
+* Count the nodes: bridge vectors of unequal length crash ngspice
+* without a message.
+Alg_out  [lg_drz lg_darm lg_dq3 lg_dq2 lg_dq1 lg_dq0 lg_dbclk lg_dsrc]
++        [lg_en_d lg_arm_d lg_b3_d lg_b2_d lg_b1_d lg_b0_d lg_bclk_d lg_data_d] lg_dac
 .model lg_dac dac_bridge out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=80p t_fall=80p
 Xlg_en   en       lg_en_d   vddd 0 sg13g2_buf_2
+Xlg_arm  arm      lg_arm_d  vddd 0 sg13g2_buf_2
 Xlg_b3   b3       lg_b3_d   vddd 0 sg13g2_buf_2
 Xlg_b2   b2       lg_b2_d   vddd 0 sg13g2_buf_2
 Xlg_b1   b1       lg_b1_d   vddd 0 sg13g2_buf_2
@@ -126,6 +126,7 @@ Xlg_b0   b0       lg_b0_d   vddd 0 sg13g2_buf_2
 Xlg_bclk bclk_pin lg_bclk_d vddd 0 sg13g2_buf_2
 Xlg_data lg_data  lg_data_d vddd 0 sg13g2_buf_2
 Xlg_cen   en       0 cparasitic c=10f                        ; route to the macro
+Xlg_carm  arm      0 cparasitic c=10f
 Xlg_cb3   b3       0 cparasitic c=10f
 Xlg_cb2   b2       0 cparasitic c=10f
 Xlg_cb1   b1       0 cparasitic c=10f

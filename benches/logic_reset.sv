@@ -3,7 +3,7 @@
 // ------------------------------------------------------------------
 // Every input driven from time 0; RST_N low, then released, then a
 // PD cycle. At each REF edge from the clear on, counts the output
-// bits (rz, bclk, code_q) that are X or Z.
+// bits (rz, bclk, arm, code_q) that are X or Z.
 `timescale 1ns / 1ps
 
 module logic_reset;
@@ -13,11 +13,11 @@ module logic_reset;
   logic       refclk = 1'b0, rst_n = 1'b0, pd = 1'b0, data = 1'b1;
   logic [4:0] m      = 5'd2;
   logic [3:0] code   = 4'd10;
-  logic       rz, bclk;
+  logic       rz, bclk, arm;
   logic [3:0] code_q;
   int         unknown = 0, edges = 0;
 
-  serpa_rz dut (.refclk, .rst_n, .pd, .data, .m, .code, .rz, .code_q, .bclk);
+  serpa_rz dut (.refclk, .rst_n, .pd, .data, .m, .code, .rz, .code_q, .bclk, .arm);
 
   always #(T / 2.0) refclk = ~refclk;
   always @(posedge bclk) data = ~data;
@@ -26,7 +26,7 @@ module logic_reset;
     #0.01;
     edges++;
     foreach (code_q[i]) unknown += $isunknown(code_q[i]);
-    unknown += $isunknown(rz) + $isunknown(bclk);
+    unknown += $isunknown(rz) + $isunknown(bclk) + $isunknown(arm);
   end
 
   initial begin

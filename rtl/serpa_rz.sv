@@ -4,7 +4,9 @@
 // Every register is on REF rising edges; PD and RST_N clear at once.
 // Inputs CODE, M and DATA may change only on a BCLK rise or before
 // release: each is taken a whole REF period or more later, at an edge
-// where rz is low (CODE) or at a bit boundary (M, DATA).
+// where rz is low (CODE) or at a bit boundary (M, DATA). arm reads
+// DATA one REF period before the sample edge, which that input rule
+// makes safe.
 `timescale 1ns / 1ps
 
 module serpa_rz (
@@ -16,7 +18,8 @@ module serpa_rz (
     input  logic [3:0] code,        // group code
     output logic       rz,          // one REF period high a one
     output logic [3:0] code_q,      // code to the group lines
-    output logic       bclk         // bit strobe, rises at each sample
+    output logic       bclk,        // bit strobe, rises at each sample
+    output logic       arm          // bias and buffer on, covers rz
 );
 
   localparam logic [4:0] M_MIN = 5'd2;
@@ -70,6 +73,20 @@ module serpa_rz (
       rz   <= wrap & data;
       bclk <= wrap;
     end
+
+  // arm
+  // Raised with the synchroniser's second flip-flop, three REF periods
+  // before the first sample, and then from the edge before each one's
+  // sample edge to the edge where its rz falls. At M = 2 that edge is
+  // also the next bit's edge before its sample, so ones in a row keep
+  // arm high.
+  logic settle, ahead;
+  assign settle = sync_q[0] & ~live & ~start;
+  assign ahead  = live & (cnt_q == m_q - 5'd2);
+
+  always_ff @(posedge refclk or negedge clr_n)
+    if (!clr_n) arm <= 1'b0;
+    else        arm <= settle | (data & (wrap | ahead));
 
   // code: in hold-off, and where rz falls
   always_ff @(posedge refclk or negedge clr_n)

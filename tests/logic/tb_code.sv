@@ -16,13 +16,13 @@ module tb_code;
   logic       refclk = 1'b0, rst_n = 1'b1, pd = 1'b0;
   logic [4:0] m      = 5'd2;
   logic [3:0] code   = 4'd3;
-  logic       data, rz, bclk;
+  logic       data, rz, bclk, arm;
   logic [3:0] code_q;
   int         fails  = 0, total_fails = 0;
   bit         live   = 1'b0, free = 1'b0;
   real        t_moved = 0.0;
 
-  serpa_rz  dut (.refclk, .rst_n, .pd, .data, .m, .code, .rz, .code_q, .bclk);
+  serpa_rz  dut (.refclk, .rst_n, .pd, .data, .m, .code, .rz, .code_q, .bclk, .arm);
   serpa_src src (.bclk, .rst_n, .pd, .sel(2'd0), .data);
 
   always #(T / 2.0) refclk = ~refclk;

@@ -15,13 +15,13 @@ module tb_release;
   logic       refclk = 1'b0, rst_n = 1'b1, pd = 1'b0;
   logic [4:0] m      = 5'd2;
   logic [3:0] code   = 4'd9;
-  logic       data, rz, bclk;
+  logic       data, rz, bclk, arm;
   logic [3:0] code_q;
   logic [7:0] want   = 8'b1011_0010;
   int         fails  = 0, total_fails = 0;
   real        t_edge = -1.0, t_clr = -1.0;
 
-  serpa_rz  dut (.refclk, .rst_n, .pd, .data, .m, .code, .rz, .code_q, .bclk);
+  serpa_rz  dut (.refclk, .rst_n, .pd, .data, .m, .code, .rz, .code_q, .bclk, .arm);
   serpa_src src (.bclk, .rst_n, .pd, .sel(2'd3), .data);
 
   always #(T / 2.0) refclk = ~refclk;
@@ -35,7 +35,7 @@ module tb_release;
   endtask
 
   // outputs move only at a REF edge or at a clear
-  always @(rz, bclk, code_q)
+  always @(rz, bclk, arm, code_q)
     if ($realtime > 0.0)
       check($realtime == t_edge || $realtime == t_clr, "output moved between REF edges");
 
@@ -44,7 +44,8 @@ module tb_release;
     if (use_pd) pd = 1'b1;
     else        rst_n = 1'b0;
     #0.001;
-    check(rz === 1'b0 && bclk === 1'b0 && code_q === 4'd0, "not cleared at once");
+    check(rz === 1'b0 && bclk === 1'b0 && arm === 1'b0 && code_q === 4'd0,
+          "not cleared at once");
     repeat (3) begin
       @(posedge refclk); #TOL;
       check(rz === 1'b0 && bclk === 1'b0, "rz or bclk in clear");

@@ -14,13 +14,13 @@ module tb_width;
   logic       refclk = 1'b0, rst_n = 1'b1, pd = 1'b0;
   logic [4:0] m      = 5'd2;
   logic [3:0] code   = 4'd15;
-  logic       data, rz, bclk;
+  logic       data, rz, bclk, arm;
   logic [3:0] code_q;
   int         fails  = 0, total_fails = 0;
   real        t_rise = 0.0, t_fall = 0.0, t_prev = 0.0;
   real        widths[$], periods[$];
 
-  serpa_rz  dut (.refclk, .rst_n, .pd, .data, .m, .code, .rz, .code_q, .bclk);
+  serpa_rz  dut (.refclk, .rst_n, .pd, .data, .m, .code, .rz, .code_q, .bclk, .arm);
   serpa_src src (.bclk, .rst_n, .pd, .sel(2'd0), .data);
 
   always #(T / 2.0) refclk = ~refclk;
