@@ -5,11 +5,13 @@
 # measure.
 
 namespace eval model {
-    variable t_settle  400e-9        ;# end of char.sp's wake-up run
-    variable t_idle    {60e-9 135e-9}
-    variable t_pulse   140e-9        ;# the single enable
-    variable t_energy  {135e-9 415e-9}
-    variable t_steps   420e-9        ;# enable held
+    variable t_ref     [expr {1.0 / 6e6}]
+    variable t_settle  700e-9        ;# end of char.sp's wake-up run
+    variable t_idle    {45e-9 130e-9}
+    variable t_arm     130e-9        ;# search for the single armed window
+    variable t_lead    40e-9         ;# buffer start-up after arm
+    variable t_tail    50e-9         ;# burst and turn-off after arm falls
+    variable t_steps   690e-9        ;# enable held
     variable order     {15 14 12 13 9 8 10 11 3 2 6 4 5 7 1}
     variable holds     {10 200e-9 6 200e-9 7 150e-9}
     variable t_hold    70e-9         ;# every other code
@@ -77,13 +79,71 @@ proc model::edge_after {time values threshold direction t0} {
     error "model: no $direction edge after $t0"
 }
 
+# The armed window of one burst after t0: {arm_rise en_rise en_fall
+# arm_fall}. arm must rise one REF period before the enable and fall
+# with it, as the logic drives them.
+proc model::armed_window {time arm en threshold t0} {
+    variable t_ref
+    set arm_rise [edge_after $time $arm $threshold rise $t0]
+    set en_rise  [edge_after $time $en  $threshold rise $t0]
+    set en_fall  [edge_after $time $en  $threshold fall $en_rise]
+    set arm_fall [edge_after $time $arm $threshold fall $arm_rise]
+    set lead [expr {$en_rise - $arm_rise}]
+    if {abs($lead - $t_ref) > 0.05 * $t_ref} {
+        error "model: arm rises [format %.1f [expr {1e9 * $lead}]] ns before the enable,\
+               not one REF period"
+    }
+    if {abs($arm_fall - $en_fall) > 0.05 * $t_ref} {
+        error "model: arm falls [format %.1f [expr {1e9 * ($arm_fall - $en_fall)}]] ns after\
+               the enable, not with it"
+    }
+    return [list $arm_rise $en_rise $en_fall $arm_fall]
+}
+
+# Supply power while armed with the enable still low: from the buffer's
+# start-up to 5 ns before the enable
+proc model::armed_power {time i_vdda vdda arm_rise en_rise} {
+    variable t_lead
+    set t0 [expr {$arm_rise + $t_lead}]
+    set t1 [expr {$en_rise - 5e-9}]
+    if {$t1 - $t0 < 50e-9} {
+        error "model: the armed period before the enable is too short to measure"
+    }
+    return [expr {$vdda * [wave::mean $time $i_vdda $t0 $t1]}]
+}
+
+# Supply energy above the floor over [t0, t1]
+proc model::window_energy {time i_vdda vdda p_floor t0 t1} {
+    return [expr {($vdda * [wave::mean $time $i_vdda $t0 $t1] - $p_floor) * ($t1 - $t0)}]
+}
+
+# The first armed window after t0: a dict of its edges, the armed power,
+# the whole window's energy above the floor and the burst's energy, which
+# is what is left once the armed power is taken off over arm's time high
+proc model::armed_energy {time i_vdda en arm vdda vddd p_idle t0} {
+    variable t_tail
+    lassign [armed_window $time $arm $en [expr {0.5 * $vddd}] $t0] \
+        arm_rise en_rise en_fall arm_fall
+    set p_armed [armed_power $time $i_vdda $vdda $arm_rise $en_rise]
+    if {$p_armed <= $p_idle} {
+        error "model: arm draws no power above the floor"
+    }
+    set e_window [window_energy $time $i_vdda $vdda $p_idle [expr {$arm_rise - 5e-9}] \
+                      [expr {$arm_fall + $t_tail}]]
+    set e_burst [expr {$e_window - ($p_armed - $p_idle) * ($arm_fall - $arm_rise)}]
+    if {$e_burst <= 0} {
+        error "model: the burst draws no energy above the armed power"
+    }
+    return [dict create arm_rise $arm_rise en_rise $en_rise en_fall $en_fall arm_fall $arm_fall \
+                p_armed $p_armed e_window $e_window e_burst $e_burst]
+}
+
 # Parameters from char.sp's wake.txt and char.txt: a dict of the
 # parameter file's names
 proc model::characterise {wake_path path vdda vddd} {
     variable t_settle
     variable t_idle
-    variable t_pulse
-    variable t_energy
+    variable t_arm
     variable t_steps
     variable order
     variable holds
@@ -91,9 +151,11 @@ proc model::characterise {wake_path path vdda vddd} {
     set half [expr {0.5 * $vddd}]
     set params [dict create]
 
-    # wake-up: PD release to the 8-leg line within 1% of its settled value
-    lassign [wave::read $wake_path 3] time pd line3
+    # wake-up: arm's rise after PD release to the 8-leg line within 1%
+    # of its settled value
+    lassign [wave::read $wake_path 4] time pd arm line3
     set t_release [edge_after $time $pd $half fall 0]
+    set t_arm_rise [edge_after $time $arm $half rise $t_release]
     set settled [wave::mean $time $line3 [expr {$t_settle - 20e-9}] $t_settle]
     if {$settled <= 0.1} {
         error "model: the 8-leg line does not rise after release ($settled V)"
@@ -105,23 +167,32 @@ proc model::characterise {wake_path path vdda vddd} {
     if {$t_last eq "" || $t_last > $t_settle - 30e-9} {
         error "model: the 8-leg line has not settled by the end of the wake-up run"
     }
-    dict set params t_wake_ns [expr {1e9 * ($t_last - $t_release)}]
+    dict set params t_settle_ns [expr {1e9 * max(0.0, $t_last - $t_arm_rise)}]
 
-    set columns [wave::read $path 8]
-    lassign $columns time rfout i_vdda en b3 b2 b1 b0
+    set columns [wave::read $path 9]
+    lassign $columns time rfout i_vdda en arm b3 b2 b1 b0
 
-    # floor
+    # floor, arm low
     lassign $t_idle t0 t1
+    foreach t [list $t0 $t1] {
+        if {[wave::value_at $time $arm $t] >= $half} {
+            error "model: arm is high in the idle window"
+        }
+    }
     set p_idle [expr {$vdda * [wave::mean $time $i_vdda $t0 $t1]}]
     if {$p_idle <= 0} {
         error "model: idle supply power $p_idle W is not positive"
     }
     dict set params p_idle_w $p_idle
 
-    # one code-15 pulse: edges, delays and energy above the floor
-    set t_en_rise [edge_after $time $en $half rise [expr {$t_pulse - 5e-9}]]
-    set t_en_fall [edge_after $time $en $half fall $t_en_rise]
-    lassign [slice $columns [expr {$t_pulse - 40e-9}] [expr {$t_en_fall + 80e-9}]] \
+    # one armed window with a code-15 burst: powers, energies, edges, delays
+    set armed [armed_energy $time $i_vdda $en $arm $vdda $vddd $p_idle $t_arm]
+    set p_armed   [dict get $armed p_armed]
+    set e_burst   [dict get $armed e_burst]
+    set t_en_rise [dict get $armed en_rise]
+    set t_en_fall [dict get $armed en_fall]
+    dict set params p_armed_w $p_armed
+    lassign [slice $columns [expr {$t_en_rise - 40e-9}] [expr {$t_en_fall + 40e-9}]] \
         p_time p_rfout
     lassign [pulse $p_time $p_rfout] t_rise t_fall amplitude - - p_pulse envelope
     lassign [edges $envelope $amplitude $t_rise $t_fall] t_10_90 t_90_10
@@ -129,11 +200,6 @@ proc model::characterise {wake_path path vdda vddd} {
     dict set params t_fall_ns [expr {1e9 * $t_90_10}]
     dict set params t_on_ns   [expr {1e9 * ($t_rise - $t_en_rise)}]
     dict set params t_off_ns  [expr {1e9 * ($t_fall - $t_en_fall)}]
-    lassign $t_energy e0 e1
-    set e_one [expr {($vdda * [wave::mean $time $i_vdda $e0 $e1] - $p_idle) * ($e1 - $e0)}]
-    if {$e_one <= 0} {
-        error "model: the pulse draws no energy above the floor"
-    }
 
     # codes 1 to 15 under continuous enable, last 35 ns of each hold
     set cycles [expr {int(floor(35e-9 * $wave::f_carrier))}]
@@ -161,17 +227,18 @@ proc model::characterise {wake_path path vdda vddd} {
             error "model: code $code gives no more power than code [expr {$code - 1}]"
         }
     }
-    if {$p_on(15) <= $p_idle} {
-        error "model: code 15 draws no supply power above the floor"
+    if {$p_on(15) <= $p_armed} {
+        error "model: code 15 draws no supply power above the armed power"
     }
 
-    # each code's pulse energy scales with its supply power above the floor
+    # each code's burst energy scales with its supply power above the
+    # armed power, the steps being armed throughout
     for {set code 1} {$code <= 15} {incr code} {
         dict set params p_code${code}_w $p_rf($code)
     }
     for {set code 1} {$code <= 15} {incr code} {
-        set share [expr {max(0.0, $p_on($code) - $p_idle) / ($p_on(15) - $p_idle)}]
-        dict set params e_code${code}_j [expr {$e_one * $share}]
+        set share [expr {max(0.0, $p_on($code) - $p_armed) / ($p_on(15) - $p_armed)}]
+        dict set params e_code${code}_j [expr {$e_burst * $share}]
     }
     dict set params p_pulse15_w $p_pulse
     return $params

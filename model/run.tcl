@@ -165,9 +165,13 @@ proc model_main {root} {
     wave::print chan_share_pct [dict get $figures chan_share_pct]
     wave::print p_avg_3mbps_mw $p_fast
     wave::print p_avg_0p3mbps_mw $p_slow
-    wave::print p_idle_mw  [expr {1e3 * [dict get $params p_idle_w]}]
-    wave::print e_one_nj   [expr {1e9 * [dict get $params e_code15_j]}]
-    wave::print t_wake_ns  [dict get $params t_wake_ns]
+    set p_idle  [dict get $params p_idle_w]
+    set p_armed [dict get $params p_armed_w]
+    set e_one   [expr {2.0 * $model::t_ref * ($p_armed - $p_idle) + [dict get $params e_code15_j]}]
+    wave::print p_idle_mw   [expr {1e3 * $p_idle}]
+    wave::print p_armed_mw  [expr {1e3 * $p_armed}]
+    wave::print e_one_nj    [expr {1e9 * $e_one}]
+    wave::print t_settle_ns [dict get $params t_settle_ns]
     wave::print t_rise_ns  [dict get $params t_rise_ns]
     wave::print t_fall_ns  [dict get $params t_fall_ns]
 }

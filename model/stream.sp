@@ -6,18 +6,21 @@
 .include benches/fixture.inc
 .include spice/serpa_tx.spice
 
-* one 166.67 ns enable a bit from 70 ns, past the buffer's start-up;
-* each code changes as the pulse before ends, where the logic applies
-* a new code
+* One 166.67 ns enable a bit from 70 ns, past the buffer's start-up.
+* Each code changes as the pulse before ends, where the logic applies a
+* new code. Three ones in a row at M = 2 keep arm high from the start to
+* the last enable's end.
 Ven   en_a  0     pwl(0 0 70n 0 70.1n {vddd} 236.67n {vddd} 236.77n 0
 + 403.33n 0 403.43n {vddd} 570n {vddd} 570.1n 0
 + 736.67n 0 736.77n {vddd} 903.33n {vddd} 903.43n 0)
+Varm  arm_a 0     pwl(0 {vddd} 903.33n {vddd} 903.43n 0)
 Vpd   pd_a  0     dc 0
 Vb3   b3_a  0     pwl(0 0 236.67n 0 236.77n {vddd})
 Vb2   b2_a  0     pwl(0 0 570n 0 570.1n {vddd})
 Vb1   b1_a  0     pwl(0 0 570n 0 570.1n {vddd})
 Vb0   b0_a  0     pwl(0 {vddd} 236.67n {vddd} 236.77n 0 570n 0 570.1n {vddd})
 Xben  en    en_a  vddd 0 sg13g2_buf_2
+Xbarm arm   arm_a vddd 0 sg13g2_buf_2
 Xbpd  pd    pd_a  vddd 0 sg13g2_buf_2
 Xb3   b3    b3_a  vddd 0 sg13g2_buf_2
 Xb2   b2    b2_a  vddd 0 sg13g2_buf_2

@@ -4,8 +4,11 @@
 // The RF output is an envelope A(t) on the 922 MHz carrier into 50 ohm,
 // so its power is A^2 / 2R. Every pulse holds the power P(k) of its
 // code k, with straight edges whose 10-90% times are the transistors'.
-// The analog supply draws the idle floor, plus E(k) spread over each
-// pulse, so P_avg = P_idle + E(k) * (ones per second).
+// The analog supply draws P_idle while arm is low and P_armed while it
+// is high, plus the burst energy E(k) spread over each pulse. A one is
+// armed for two REF periods, so
+//   P_avg = P_idle + E_one * (ones per second)
+//   E_one = 2 T_REF (P_armed - P_idle) + E(k)
 `timescale 1ns / 1ps
 
 module serpa_model #(
@@ -34,9 +37,10 @@ module serpa_model #(
 
   // ---- parameters, from the characterisation ------------------------
   real p_code_w [0:15];     // settled pulse power, code k
-  real e_code_j [0:15];     // supply energy of one pulse, code k
-  real p_idle_w;            // floor, PD low
-  real t_wake_analog_ns;    // PD release to settled group lines
+  real e_code_j [0:15];     // burst energy above the armed power, code k
+  real p_idle_w;            // floor, PD and arm low
+  real p_armed_w;           // arm high, no burst
+  real t_settle_ns;         // first arm rise to settled group lines
   real t_rise_ns;           // envelope 10-90%
   real t_fall_ns;           // envelope 90-10%
   real t_on_ns;             // enable rise to envelope 50%
@@ -46,12 +50,13 @@ module serpa_model #(
 
   function automatic void set_value(string name, real value);
     int k;
-    if      (name == "p_idle_w")   p_idle_w         = value;
-    else if (name == "t_wake_ns")  t_wake_analog_ns = value;
-    else if (name == "t_rise_ns")  t_rise_ns        = value;
-    else if (name == "t_fall_ns")  t_fall_ns        = value;
-    else if (name == "t_on_ns")    t_on_ns          = value;
-    else if (name == "t_off_ns")   t_off_ns         = value;
+    if      (name == "p_idle_w")    p_idle_w    = value;
+    else if (name == "p_armed_w")   p_armed_w   = value;
+    else if (name == "t_settle_ns") t_settle_ns = value;
+    else if (name == "t_rise_ns")   t_rise_ns   = value;
+    else if (name == "t_fall_ns")   t_fall_ns   = value;
+    else if (name == "t_on_ns")     t_on_ns     = value;
+    else if (name == "t_off_ns")    t_off_ns    = value;
     else if ($sscanf(name, "p_code%d_w", k) == 1 && k >= 1 && k <= 15) p_code_w[k] = value;
     else if ($sscanf(name, "e_code%d_j", k) == 1 && k >= 1 && k <= 15) e_code_j[k] = value;
   endfunction
@@ -66,7 +71,7 @@ module serpa_model #(
       p_code_w[k] = -1.0;
       e_code_j[k] = -1.0;
     end
-    p_idle_w = -1.0; t_wake_analog_ns = -1.0; t_rise_ns = -1.0;
+    p_idle_w = -1.0; p_armed_w = -1.0; t_settle_ns = -1.0; t_rise_ns = -1.0;
     t_fall_ns = -1.0; t_on_ns = -1.0; t_off_ns = -1.0;
 
     fd = $fopen(path, "r");
@@ -87,8 +92,8 @@ module serpa_model #(
     for (int k = 1; k <= 15; k++)
       if (p_code_w[k] <= 0.0 || e_code_j[k] < 0.0)
         $fatal(1, "serpa_model: %s lacks code %0d", path, k);
-    if (p_idle_w < 0.0 || t_wake_analog_ns < 0.0 || t_rise_ns <= 0.0 || t_fall_ns <= 0.0 ||
-        t_on_ns < 0.0 || t_off_ns < 0.0)
+    if (p_idle_w < 0.0 || p_armed_w < 0.0 || t_settle_ns < 0.0 || t_rise_ns <= 0.0 ||
+        t_fall_ns <= 0.0 || t_on_ns < 0.0 || t_off_ns < 0.0)
       $fatal(1, "serpa_model: %s lacks a timing or floor parameter", path);
     ramp_rise = t_rise_ns / 0.8;
     ramp_fall = t_fall_ns / 0.8;
@@ -97,25 +102,34 @@ module serpa_model #(
   end
 
   // ---- RZ logic, the synthesisable one ------------------------------
-  logic       rz;
+  logic       rz, arm;
   logic [3:0] code_q;
 
-  serpa_rz logic_core (.refclk, .rst_n, .pd, .data, .m, .code, .rz, .code_q, .bclk);
+  serpa_rz logic_core (.refclk, .rst_n, .pd, .data, .m, .code, .rz, .code_q, .bclk, .arm);
 
   // ---- wake-up ------------------------------------------------------
-  // The analog is ready t_wake after PD falls; a pulse before that is
-  // not emitted.
+  // The bias and buffer start with arm's first rise after PD falls and
+  // are ready t_settle later; a pulse before that is not emitted.
   realtime t_release     = 0;
+  realtime t_first_arm   = 0;
   bit      first_pending = 1;
+  bit      arm_seen      = 0;
 
   always @(negedge pd) begin
     t_release     = $realtime;
     first_pending = 1;
+    arm_seen      = 0;
     t_wake_ns     = -1.0;
   end
 
+  always @(posedge arm)
+    if (!arm_seen) begin
+      t_first_arm = $realtime;
+      arm_seen    = 1;
+    end
+
   function automatic bit awake();
-    return !pd && ($realtime - t_release >= t_wake_analog_ns);
+    return !pd && arm_seen && ($realtime - t_first_arm >= t_settle_ns);
   endfunction
 
   // ---- pulse --------------------------------------------------------
@@ -191,14 +205,17 @@ module serpa_model #(
   end
 
   // ---- power --------------------------------------------------------
-  // The pulse's energy is drawn evenly between its 50% crossings, one
-  // REF period apart plus the difference of the two delays.
-  real t_draw_ns;
+  // The burst's energy is drawn evenly between its 50% crossings, one
+  // REF period apart plus the difference of the two delays, on top of
+  // the armed power.
+  real t_draw_ns, p_standing_w, p_burst_w;
 
   always @* begin
-    t_draw_ns = 1.0e3 / 6.0 + t_off_eff - t_on_eff;
-    pout_w    = env_v * env_v / (2.0 * R_LOAD);
-    p_vdda_w  = pd ? 0.0 : p_idle_w + (drawing ? e_pulse / (t_draw_ns * 1e-9) : 0.0);
+    t_draw_ns    = 1.0e3 / 6.0 + t_off_eff - t_on_eff;
+    p_standing_w = arm ? p_armed_w : p_idle_w;
+    p_burst_w    = drawing ? e_pulse / (t_draw_ns * 1e-9) : 0.0;
+    pout_w       = env_v * env_v / (2.0 * R_LOAD);
+    p_vdda_w     = pd ? 0.0 : p_standing_w + p_burst_w;
   end
 
   initial begin

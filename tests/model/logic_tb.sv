@@ -11,6 +11,7 @@ module logic_tb;
   localparam real T        = 166.666;   // REF period, whole ps
   localparam real HOLD_OFF = 3.0 * T;   // release to the first sample, at least
   localparam int  FIRST_RISE = 5;       // REF rises, release to the first BCLK
+  localparam int  ARM_RISE   = 2;       // REF rises, release to arm
   localparam real WAKE_MAX = 2000.0;    // the specification's wake-up limit
   localparam real TOL_NS   = 0.5;       // envelope steps are 0.25 ns
   localparam real TOL_DB   = 0.01;
@@ -41,7 +42,7 @@ module logic_tb;
   // ---- expected values, read on their own from the parameter file ------
   real p_code_w [0:15];
   real e_code_j [0:15];
-  real p_idle_w;
+  real p_idle_w, p_armed_w;
 
   initial begin : load
     string path, line, name;
@@ -56,6 +57,7 @@ module logic_tb;
         if ($sscanf(name, "p_code%d_w", k) == 1) p_code_w[k] = value;
         if ($sscanf(name, "e_code%d_j", k) == 1) e_code_j[k] = value;
         if (name == "p_idle_w") p_idle_w = value;
+        if (name == "p_armed_w") p_armed_w = value;
       end
     $fclose(fd);
   end
@@ -75,8 +77,23 @@ module logic_tb;
   int       ref_rises = 0;
 
   // The first sample is taken on the fifth REF rise after release: two
-  // rises through the release synchroniser, then three of hold-off.
+  // rises through the release synchroniser, then three of hold-off. arm
+  // rises with the second.
+  int arm_rise_at = -1;
+
   always @(posedge refclk) ref_rises++;
+  always @(posedge dut.arm) if (arm_rise_at < 0) arm_rise_at = ref_rises;
+
+  // supply power while no burst is drawn
+  task automatic check_standing(input string name, input int n, input int k, input bit armed);
+    real want;
+    want = armed ? p_armed_w : p_idle_w;
+    check(dut.arm === armed,
+          $sformatf("%s: bit %0d, REF period %0d, arm %b, not %b", name, n, k, dut.arm, armed));
+    check($abs(p_vdda_w - want) <= 1e-6 * want,
+          $sformatf("%s: bit %0d, REF period %0d, supply %g W, not %g W", name, n, k, p_vdda_w,
+                    want));
+  endtask
 
   always @(env_v) if (in_slot) begin
     if (env_v > slot_peak) slot_peak = env_v;
@@ -92,9 +109,10 @@ module logic_tb;
 
   task automatic run_case(input string name, input int seed, input int mm, input int count,
                           input int change_pct);
-    int      state, n, c, fails_before, rises_at_release;
+    int      state, n, c, fails_before, rises_at_release, armed_periods;
     real     t_release, t_bclk, t_first, e0, t0, e_expected, p_watch;
     real     mid_w, width;
+    bit      next_bit;
 
 
     fails_before = failures;
@@ -119,6 +137,8 @@ module logic_tb;
     #5.0 pd = 1'b0;
     t_release = $realtime;
     rises_at_release = ref_rises;
+    arm_rise_at = -1;
+    armed_periods = 0;
 
     e_expected = 0.0;
     for (n = 0; n < count; n++) begin
@@ -131,6 +151,9 @@ module logic_tb;
         check(ref_rises - rises_at_release == FIRST_RISE,
               $sformatf("%s: first sample on REF rise %0d after release, not %0d", name,
                         ref_rises - rises_at_release, FIRST_RISE));
+        check(arm_rise_at - rises_at_release == ARM_RISE,
+              $sformatf("%s: arm rose on REF rise %0d after release, not %0d", name,
+                        arm_rise_at - rises_at_release, ARM_RISE));
         e0 = meter.joules();
         t0 = t_bclk;
       end else begin
@@ -139,12 +162,15 @@ module logic_tb;
                         t_bclk - t0, n * mm));
       end
 
-      // next bit and code, one bit ahead
+      // next bit and code, one bit ahead; the last stays presented
       #1.0;
       if (n + 1 < count) begin
         data = bits[n + 1];
         code = codes[n + 1];
       end
+      next_bit = (n + 1 < count) ? bits[n + 1] : bits[count - 1];
+      check(dut.arm === bits[n],
+            $sformatf("%s: bit %0d, arm %b at its sample", name, n, dut.arm));
 
       // watch this slot
       slot_peak       = 0.0;
@@ -156,7 +182,16 @@ module logic_tb;
       in_slot         = 1;
       #(T / 2.0);
       mid_w = pout_w;
-      #(mm * T - T / 2.0 - 2.0);
+      if (!bits[n]) check_standing(name, n, 0, 1'b0);
+
+      // arm is high in the bit's last REF period only for a next one
+      for (int k = 1; k < mm; k++) begin
+        @(posedge refclk);
+        #(T / 2.0);
+        check_standing(name, n, k, (k == mm - 1) && next_bit);
+      end
+      armed_periods += bits[n] * ((n == 0) ? 1 : 2);
+      #(T / 2.0 - 2.0);
       in_slot = 0;
 
       if (bits[n]) begin
@@ -181,10 +216,13 @@ module logic_tb;
       end
     end
 
-    // average power over the whole stream against floor + energy * rate
+    // average power over the whole stream against the floor, the armed
+    // periods and the bursts; the bit after the last is the last again
     @(posedge bclk);
+    armed_periods += bits[count - 1];
     p_watch = (meter.joules() - e0) / (($realtime - t0) * 1e-9);
-    e_expected = p_idle_w + e_expected / (($realtime - t0) * 1e-9);
+    e_expected = p_idle_w + (armed_periods * T * 1e-9 * (p_armed_w - p_idle_w) + e_expected)
+                 / (($realtime - t0) * 1e-9);
     check($abs(p_watch / e_expected - 1.0) < TOL_AVG,
           $sformatf("%s: average power %g W, not %g W", name, p_watch, e_expected));
     $display("TEST %s %s  (M = %0d, %0d bits, %0d checks failed, %0.4f mW)", name,
