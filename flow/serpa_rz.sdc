@@ -20,7 +20,8 @@ set_load 0.01 [all_outputs]
 # Delays count from the REF edge that raises BCLK, as the registers see it
 # (the mean arrival once the tree is built). DATA, CODE and M change only
 # after a BCLK rise, so never before that edge, and their source is given
-# half a REF period. CODE is taken at the next edge, DATA and M later.
+# half a REF period. CODE is taken at the next edge, and so is DATA by
+# arm at M = 2. M is taken later.
 set registers  [at_mean_arrival ref]
 set bit_inputs [get_ports {data m[*] code[*]}]
 set_input_delay {*}$registers -max [expr {$ref_period / 2}] $bit_inputs

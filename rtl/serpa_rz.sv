@@ -75,11 +75,12 @@ module serpa_rz (
     end
 
   // arm
-  // Raised with the synchroniser's second flip-flop, three REF periods
-  // before the first sample, and then from the edge before each one's
-  // sample edge to the edge where its rz falls. At M = 2 that edge is
-  // also the next bit's edge before its sample, so ones in a row keep
-  // arm high.
+  // arm samples the synchroniser's first stage beside the second, so it
+  // rises with run, three REF periods before the first sample. That node
+  // has had a whole REF period to resolve. arm then covers each one from
+  // the edge before its sample edge to the edge where its rz falls. At
+  // M = 2 that edge is also the next bit's edge before its sample, so
+  // ones in a row keep arm high.
   logic settle, ahead;
   assign settle = sync_q[0] & ~live & ~start;
   assign ahead  = live & (cnt_q == m_q - 5'd2);

@@ -125,6 +125,7 @@ OpenROAD's help. None of those runs is kept.
 | R5 | The model read code 8 0.41 dB below the transistor stream at slow_cold, then code 1 0.28 dB below once code 8 was mended | Under continuous enable a group line that turns on from 0 settles for well over 50 ns at slow_cold, and the steps held 90 ns, then 70 ns | The steps never turn the 8-leg line on, reach code 1 by turning lines off, and hold longer the codes that turn on the 2- and 4-leg lines |
 | R6 | One model run took 422 CPU seconds at fast_hot, over its 400 | Both decks ran the carrier for 3.1 us in all, 0.5 us of it waiting for the bias after release | The wake-up run has no carrier, the steps hold 70 ns where no large line turns on, and the time step may reach 30 ps, which moves no pulse power by more than 0.03 dB; a run takes 364 CPU seconds at fast_hot |
 | R7 | The logic's bench passed with the planted slip rz_holdoff_short (hold-off one REF period short) | It checked only that the first sample came 500 ns or more after release, and the logic samples first on the fifth REF rise (two through the synchroniser, three of hold-off), so the fourth still cleared 500 ns | The bench counts REF rises from release to the first BCLK and requires exactly five; the slip now gives one miss in each case |
+| R8 | A known-answer test of the armed window stopped tests/model/measure.tcl with a Tcl error in place of a counted failure, when the armed power was read over the enable to try the test | Its message named the second window's result, which was never set once the first read had been refused | Both windows are read before the verdict, so a refusal is counted and its message printed |
 
 ## 9. Idle floor
 
