@@ -12,26 +12,26 @@
 * earliest, and follows the bias, which settled about 300 ns after
 * release on the first plan. The second starts settled and armed with
 * PD low and the carrier on. arm falls at 5 ns for the floor, rises at
-* 135 ns, one REF period before a single code-15 enable, and falls with
-* it. arm rises again at 523.33 ns, and enable is held from 690 ns with
+* 90 ns, one REF period before a single code-15 enable, and falls with
+* it. arm rises again at 453.33 ns, and enable is held from 620 ns with
 * the codes 15 14 12 13 9 8 10 11 3 2 6 4 5 7 1, 70 ns each. A group
 * line that turns on from 0 settles slowly at slow_cold (0.4 dB short
 * 50 ns after code 8, 0.3 dB at code 1), so the 8-leg line is never
 * turned on, code 1 is reached by turning lines off, and codes 10, 6
 * and 7, which turn on the 2- and 4-leg lines, hold 200, 200 and 150 ns.
-.param t_arm1 = {wake_run ? 176.67 : 135}             ; arm rises, ns
-Ven   en_a  0     pwl(0 0 301.67n 0 301.77n {vddd * (1 - wake_run)} 468.33n {vddd * (1 - wake_run)}
-+ 468.43n 0 690n 0 690.1n {vddd * (1 - wake_run)})
+.param t_arm1 = {wake_run ? 176.67 : 90}              ; arm rises, ns
+Ven   en_a  0     pwl(0 0 256.67n 0 256.77n {vddd * (1 - wake_run)} 423.33n {vddd * (1 - wake_run)}
++ 423.43n 0 620n 0 620.1n {vddd * (1 - wake_run)})
 Varm  arm_a 0     pwl(0 {vddd * (1 - wake_run)} 5n {vddd * (1 - wake_run)} 5.1n 0
-+ {t_arm1 * 1n} 0 {t_arm1 * 1n + 0.1n} {vddd} 468.33n {vddd} 468.43n {vddd * wake_run}
-+ 523.33n {vddd * wake_run} 523.43n {vddd})
++ {t_arm1 * 1n} 0 {t_arm1 * 1n + 0.1n} {vddd} 423.33n {vddd} 423.43n {vddd * wake_run}
++ 453.33n {vddd * wake_run} 453.43n {vddd})
 Vpd   pd_a  0     pwl(0 {vddd * wake_run} 10n {vddd * wake_run} 10.1n 0)
-Vb3   b3_a  0     pwl(0 {vddd} 1380n {vddd} 1380.1n 0)
-Vb2   b2_a  0     pwl(0 {vddd} 970n {vddd} 970.1n 0 1520n 0 1520.1n {vddd} 2010n {vddd} 2010.1n 0)
-Vb1   b1_a  0     pwl(0 {vddd} 830n {vddd} 830.1n 0 1110n 0 1110.1n {vddd} 1720n {vddd} 1720.1n 0
-+ 1860n 0 1860.1n {vddd} 2010n {vddd} 2010.1n 0)
-Vb0   b0_a  0     pwl(0 {vddd} 760n {vddd} 760.1n 0 900n 0 900.1n {vddd} 1040n {vddd} 1040.1n 0 1310n
-+ 0 1310.1n {vddd} 1450n {vddd} 1450.1n 0 1790n 0 1790.1n {vddd})
+Vb3   b3_a  0     pwl(0 {vddd} 1310n {vddd} 1310.1n 0)
+Vb2   b2_a  0     pwl(0 {vddd} 900n {vddd} 900.1n 0 1450n 0 1450.1n {vddd} 1940n {vddd} 1940.1n 0)
+Vb1   b1_a  0     pwl(0 {vddd} 760n {vddd} 760.1n 0 1040n 0 1040.1n {vddd} 1650n {vddd} 1650.1n 0
++ 1790n 0 1790.1n {vddd} 1940n {vddd} 1940.1n 0)
+Vb0   b0_a  0     pwl(0 {vddd} 690n {vddd} 690.1n 0 830n 0 830.1n {vddd} 970n {vddd} 970.1n 0 1240n
++ 0 1240.1n {vddd} 1380n {vddd} 1380.1n 0 1720n 0 1720.1n {vddd})
 Xben  en    en_a  vddd 0 sg13g2_buf_2
 Xbarm arm   arm_a vddd 0 sg13g2_buf_2
 Xbpd  pd    pd_a  vddd 0 sg13g2_buf_2
@@ -58,7 +58,7 @@ wrdata wake.txt v(pd) v(arm) line3
 * settled macro, carrier on
 alterparam wake_run = 0
 reset
-tran 5p 2.08u 0 30p
+tran 5p 2.01u 0 30p
 let i_supply = -i(vdda)
 wrdata char.txt v(rfout) i_supply v(en) v(arm) v(b3) v(b2) v(b1) v(b0)
 .endc

@@ -7,11 +7,11 @@
 namespace eval model {
     variable t_ref     [expr {1.0 / 6e6}]
     variable t_settle  700e-9        ;# end of char.sp's wake-up run
-    variable t_idle    {45e-9 130e-9}
-    variable t_arm     130e-9        ;# search for the single armed window
+    variable t_idle    {25e-9 85e-9}  ;# arm low from 5 ns
+    variable t_arm     85e-9         ;# search for the single armed window
     variable t_lead    40e-9         ;# buffer start-up after arm
-    variable t_tail    50e-9         ;# burst and turn-off after arm falls
-    variable t_steps   690e-9        ;# enable held
+    variable t_tail    30e-9         ;# burst and turn-off after arm falls
+    variable t_steps   620e-9        ;# enable held
     variable order     {15 14 12 13 9 8 10 11 3 2 6 4 5 7 1}
     variable holds     {10 200e-9 6 200e-9 7 150e-9}
     variable t_hold    70e-9         ;# every other code

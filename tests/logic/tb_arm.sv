@@ -1,11 +1,8 @@
 // ------------------------------------------------------------------
 // tb_arm.sv  arm against its REF edge count
 // ------------------------------------------------------------------
-// The bench drives DATA and M itself, one bit ahead, 1 ns after each
-// bclk rise. Counting REF rises from release, the first sample is rise
-// 5 and bit n lasts M'(n) rises. After every rise arm must be high at
-// rises 2 to 4 (the hold-off) and at the rise before each one's sample
-// and at that sample, and low at every other rise.
+// DATA and M come from the bench, not from serpa_src, so that each
+// pattern and M change is set bit by bit.
 `timescale 1ns / 1ps
 
 module tb_arm;
@@ -82,7 +79,8 @@ module tb_arm;
     #0.001;
     check(arm === 1'b0, "arm not cleared by PD");
 
-    // sample rises, counted from release
+    // REF rises counted from release: the first sample is rise 5, and bit
+    // n lasts M'(n) rises
     samples.push_back(5);
     for (int n = 1; n < bits.size(); n++) samples.push_back(samples[n - 1] + clamp(ms[n - 1]));
     last = samples[bits.size() - 1] + clamp(ms[bits.size() - 1]);
@@ -98,6 +96,8 @@ module tb_arm;
     pulses     = 0;
     for (int e = 1; e <= last; e++) begin
       @(posedge refclk); #TOL;
+
+      // hold-off, then the rise before each one's sample and the sample
       want_arm = (e >= 2 && e <= 4);
       want_rz  = 1'b0;
       foreach (bits[n])
