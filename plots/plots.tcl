@@ -108,6 +108,13 @@ proc need {numbers names where} {
     return $values
 }
 
+# Supply energy of one code-15 one: its burst above the armed power, and
+# two armed REF periods above the floor
+proc energy_per_one {par} {
+    lassign [need [read_numbers $par] {p_idle_w p_armed_w e_code15_j} $par] p_idle p_armed e_burst
+    return [expr {2.0 / 6e6 * ($p_armed - $p_idle) + $e_burst}]
+}
+
 # The model's figures, its spectrum table and its parameter file from
 # one model run: {par figures lines}, lines a list of MHz and dBm
 proc model_run {corner} {
@@ -129,7 +136,8 @@ proc model_run {corner} {
                spectrum lines, not 17"
     }
     set par [file join $dir serpa_model.par]
-    lassign [need [read_numbers $par] {p_idle_w e_code15_j} $par] p_idle e_one
+    set e_one [energy_per_one $par]
+    set p_idle [lindex [need [read_numbers $par] {p_idle_w} $par] 0]
     if {$p_idle <= 0 || $e_one <= 0} {
         error "plots: $par gives a floor of $p_idle W and $e_one J a one"
     }
@@ -255,7 +263,8 @@ set spectrum {}
 foreach {corner vddd} $corners {
     lassign [model_run $corner] par figures lines
     set rates [model_rates $par]
-    lassign [need [read_numbers $par] {p_idle_w e_code15_j} $par] p_idle e_one
+    set e_one [energy_per_one $par]
+    set p_idle [lindex [need [read_numbers $par] {p_idle_w} $par] 0]
 
     # rate_tb must give the model bench's own figures, and every rate the
     # floor plus one pulse's energy for each one
