@@ -21,23 +21,24 @@ switched on by one bit of the code through its cascode gate, and a bias mirror t
 current to (VDDA - V_D) / R_ref.
 
 ```
- REF 6 MHz --+                                      VDDA (analog, counted in average power)
- DATA -------+-> serpa_rz --rz, code_q--> kit buffers --en, b3..b0--+
- M[4:0] -----+   divider /M, one-period gate,                       |
- CODE[3:0] --+   hold-off, code register                            v
- RST_N, PD --+   --> BCLK (bit strobe)                +-----------+  g   +-----------+ drain
+ REF 6 MHz --+                                              VDDA (analog, counted in average power)
+ DATA -------+-> serpa_rz --rz, arm, code_q--> kit buffers --en, b3..b0------------+
+ M[4:0] -----+   divider /M, one-period gate,          |                            |
+ CODE[3:0] --+   hold-off, arm, code register          +--pd, arm--> serpa_ls       |
+ RST_N, PD --+   --> BCLK (bit strobe)                               |  pdh, armh   v
+                                                      +-----------+  g   +-----------+ drain
                                                       | predriver |----->| serpa_pa  |---+-- 12.7 nH (off-core) -- VDDA
  RFIN 922 MHz, 50 ohm --> serpa_buf ---clk----------->| NAND3 and |      | 8:4:2:1   |   |
-                          self-biased inverter        | inverters |      | legs,bias |   +-- C1 --+-- RFOUT, 50 ohm
+                          self-biased, on while armed | inverters |      | legs,bias |   +-- C1 --+-- RFOUT, 50 ohm
                                                       +-----------+      +-----------+            C2
                                                                                                    VSSA
 ```
-
 The blocks are listed below with their sources.
 
 | Block | Source | View in the figures |
 |---|---|---|
 | RZ logic | rtl/serpa_rz.sv | SystemVerilog, in the transient through d_cosim and Verilator |
+| Level shifters | spice/serpa_ls.spice | schematic |
 | Carrier buffer | spice/serpa_buf.spice | schematic |
 | Pre-driver | spice/serpa_predrv.spice | schematic |
 | Output array and bias | spice/serpa_pa.spice, layout/serpa_pa.tcl | extracted layout (doc/layout.md) |
@@ -52,7 +53,7 @@ buffers. The logic pins are on VDDD and the RF pins on VDDA.
 |---|---|---|---|
 | REF | in | refclk | 6 MHz reference, 50% duty |
 | RST_N | in | rst_n | Asynchronous clear, active low |
-| PD | in | pd | Power-down, active high: clears the logic, turns off the buffer header and the bias, holds g and the group lines low |
+| PD | in | pd | Power-down, active high: clears the logic, turns off the buffer headers and the bias, holds g and the group lines low |
 | DATA | in | data | Bit to send, sampled at a bit boundary |
 | M[4:0] | in | m | Reference periods a bit, clamped to 2..20 |
 | CODE[3:0] | in | code | Output power code, 0 (off) to 15 |
@@ -61,10 +62,14 @@ buffers. The logic pins are on VDDD and the RF pins on VDDA.
 | RFOUT | out | rfout | RF output into 50 ohm |
 | DRAIN | analog | drain | Array drain, for the off-core 12.7 nH coil (TopMetal2) |
 | VDDA, VSSA | supply | vdda, vssa | Analog supply, 1.08 to 1.32 V |
-| VDDD | supply | vddd | Logic and kit buffer supply, equal to VDDA at every simulated corner |
+| VDDD | supply | vddd | Logic, kit buffer and level shifter input supply, 1.08 to 1.32 V whatever VDDA is; with VDDD off the analog blocks stay in power-down |
 
-Inside the macro the logic's rz drives en, code_q[3:0] drives b3..b0, and PD reaches the analog
-blocks through its own kit buffer.
+Inside the macro the logic's rz drives en, code_q[3:0] drives b3..b0, and arm and PD reach the
+level shifters (serpa_ls) through kit buffers. The shifters bring PD and arm into VDDA with no
+static current, and the buffer's headers, the bias switches and the clamps take their VDDA-level
+outputs, so a VDDD below VDDA leaves no PMOS of the analog blocks half on. arm is high through the
+hold-off and, for each one, from the REF edge one period before its sample to the end of its
+burst. The carrier buffer and the bias's replica feed run only while arm is high.
 
 ## 3. Operating conditions
 
@@ -72,11 +77,12 @@ The macro is specified over the conditions below.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| VDDA, VDDD | 1.08 | 1.2 | 1.32 | V |
+| VDDA | 1.08 | 1.2 | 1.32 | V |
+| VDDD, independent of VDDA | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -20 | 27 | 85 | C |
 | REF frequency | | 6 | | MHz |
 | RFIN frequency | | 922 | | MHz |
-| RFIN available power from 50 ohm | | -10 | | dBm |
+| RFIN available power from 50 ohm | -16 | -10 | -4 | dBm |
 | RFOUT load | | 50 | | ohm |
 | M | 2 | | 20 | |
 | Data rate, 6 MHz / M | 0.3 | | 3 | Mb/s |
