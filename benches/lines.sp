@@ -5,13 +5,26 @@
 * them, between pulses. Enable stays low as it does between pulses, so
 * g is held low and the carrier reaches no node of the array: the
 * carrier is left off, and the run can take long steps.
-.param t_rf_on = 1e6
-.include benches/fixture.inc
-.include spice/serpa_tx.spice
 
-* pins through kit buffers
+* supplies, carrier off
+Vdda  vdda  0     {vdd}
+Vddd  vddd  0     {vddd}
+Vrf   rfin  0     dc 0
+
+* transmitter, as wired in serpa_tx, and antenna load
+Xbuf  rfin  clk   armb  vdda  0                           serpa_buf
+Xdrv  clk   en    pd    g     vdda  0                     serpa_predrv
+Xpa   drain g     b3    b2    b1    b0    pd  arm vdda 0  serpa_pa
+Xm    drain rfout vdda  0                                 serpa_match
+Rl    rfout 0     50
+
+* pins through kit buffers, armed throughout; PD and arm at VDDA level
+Vlo   lo_a  0     dc 0
+Vhi   hi_a  0     dc {vdd}
+Xbpd  pd    lo_a  vdda 0 sg13g2_buf_2
+Xbarm arm   hi_a  vdda 0 sg13g2_buf_2
+Xbab  armb  lo_a  vdda 0 sg13g2_buf_2
 Ven   en_a  0     dc 0
-Vpd   pd_a  0     dc 0
 Vb3   b3_a  0     pwl(0 0 433.33n 0 433.43n {vddd} 766.67n {vddd} 766.77n 0
 +                     1433.33n 0 1433.43n {vddd} 1766.67n {vddd} 1766.77n 0 2100n 0 2100.1n {vddd})
 Vb2   b2_a  0     pwl(0 0 433.33n 0 433.43n {vddd} 766.67n {vddd} 766.77n 0
@@ -21,18 +34,17 @@ Vb1   b1_a  0     pwl(0 0 433.33n 0 433.43n {vddd} 766.67n {vddd} 766.77n 0
 Vb0   b0_a  0     pwl(0 {vddd} 433.33n {vddd} 433.43n 0 766.67n 0 766.77n {vddd}
 +                     1100n {vddd} 1100.1n 0 1433.33n 0 1433.43n {vddd})
 Xben  en    en_a  vddd 0 sg13g2_buf_2
-Xbpd  pd    pd_a  vddd 0 sg13g2_buf_2
 Xb3   b3    b3_a  vddd 0 sg13g2_buf_2
 Xb2   b2    b2_a  vddd 0 sg13g2_buf_2
 Xb1   b1    b1_a  vddd 0 sg13g2_buf_2
 Xb0   b0    b0_a  vddd 0 sg13g2_buf_2
 
 .save v(b3) v(b2) v(b1) v(b0)
-+ v(xtx.xpa.line3) v(xtx.xpa.line2) v(xtx.xpa.line1) v(xtx.xpa.line0)
++ v(xpa.line3) v(xpa.line2) v(xpa.line1) v(xpa.line0)
 .control
 tran 100p 2.433u 0 500p
 set wr_singlescale
 set wr_vecnames
-wrdata lines.txt v(b3) v(b2) v(b1) v(b0) v(xtx.xpa.line3) v(xtx.xpa.line2) v(xtx.xpa.line1) v(xtx.xpa.line0)
+wrdata lines.txt v(b3) v(b2) v(b1) v(b0) v(xpa.line3) v(xpa.line2) v(xpa.line1) v(xpa.line0)
 .endc
 .end

@@ -9,8 +9,8 @@ Vghi  ghi   0     {vdd}
 Vglo  glo   0     0
 Vdhi  dhi   0     dc {vdd} ac 1
 Vdlo  dlo   0     dc {vdd} ac 1
-Xhi   dhi   ghi   code code code code pd vdda 0 serpa_pa
-Xlo   dlo   glo   code code code code pd vdda 0 serpa_pa
+Xhi   dhi   ghi   code code code code pd code vdda 0 serpa_pa   ; armed
+Xlo   dlo   glo   code code code code pd code vdda 0 serpa_pa
 
 * match with the array's capacitance, 1 A into the drain, VDDA at AC ground
 Vsup  sup   0     dc {vdd}

@@ -13,16 +13,18 @@ Vhi   hi_a  0     dc {vddd}
 Vlo   lo_a  0     dc 0
 Xbhi  hi    hi_a  vddd 0 sg13g2_buf_2
 Xblo  lo    lo_a  vddd 0 sg13g2_buf_2
+Varm  arm_a 0     dc {vdd}
+Xbarm arm   arm_a vdda 0 sg13g2_buf_2
 
 * one array a group, drain current read at its own source
 Vd3   vdda  d3    0
 Vd2   vdda  d2    0
 Vd1   vdda  d1    0
 Vd0   vdda  d0    0
-Xpa3  d3    hi    hi    lo    lo    lo    lo    vdda  0     serpa_pa
-Xpa2  d2    hi    lo    hi    lo    lo    lo    vdda  0     serpa_pa
-Xpa1  d1    hi    lo    lo    hi    lo    lo    vdda  0     serpa_pa
-Xpa0  d0    hi    lo    lo    lo    hi    lo    vdda  0     serpa_pa
+Xpa3  d3    hi    hi    lo    lo    lo    lo    arm   vdda  0     serpa_pa
+Xpa2  d2    hi    lo    hi    lo    lo    lo    arm   vdda  0     serpa_pa
+Xpa1  d1    hi    lo    lo    hi    lo    lo    arm   vdda  0     serpa_pa
+Xpa0  d0    hi    lo    lo    lo    hi    lo    arm   vdda  0     serpa_pa
 
 .control
 op

@@ -21,11 +21,16 @@ array set size {
     pdi     {8      1     2}
     pout    {120    1     30}
     pgu     {0.5    0.13  1}
+    fsw     {24     0.13  6}
+    amp     {1      0.13  1}
+    amn     {0.5    0.13  1}
     voff    {0.5    0.13  1}
     nand_p  {0.5    0.13  1}
     nand_n  {0.5    0.13  1}
     inv_p   {1      0.13  1}
     inv_n   {0.5    0.13  1}
+    nor_p   {1      0.13  1}
+    nor_n   {0.5    0.13  1}
 }
 set ref_w        0.5
 set ref_l        165
@@ -49,7 +54,7 @@ set array_x      24.0
 set peak_ma      11.7   ;# code 15 at fast_hot, 15 legs of 0.78 mA (bias bench)
 
 # gate buses below the source bus, nearest first
-set buses        {vdda line3 line2 line1 line0 vcas g}
+set buses        {vdda line3 line2 line1 line0 vcas g arm}
 set bus_pitch    1.4
 
 # array heights: source bus, devices, channels, drain bus
@@ -66,7 +71,7 @@ set drain_bus    {28.8 36.8}
 # periphery: tracks below the gate buses, devices below the tracks
 set track_top    -1.0
 set track_pitch  0.7
-set device_top   -25.0
+set device_top   -35.5
 
 # ---- kit rules used here ---------------------------------------------------
 # sheet resistance (ohm/sq) and resistance of a Via2 to Via4 cut (ohm),
@@ -337,7 +342,7 @@ foreach kind $row {
         R {
             stack [lindex $drops 3] $top_y 3 4
             rect m3 [lindex $drops 3] [expr {$top_y - 0.25}] $bar_x0 [expr {$top_y + 0.25}]
-            set targets {vdda vcas vdda vcas}
+            set targets {vdda vcas arm vcas}
         }
         default {
             set targets [list vdda $group_line($kind) g {}]
@@ -393,9 +398,9 @@ puts "array: $unit_count legs, [expr {$array_right - $array_x}] um wide"
 # and sources rise to their tracks on metal 2; each gate leaves its
 # contact on metal 1 to the right of the device and rises beside it.
 
-set tracks {vdda vcas line3 line2 line1 line0 vssa pdn pd rtop vd pg}
+set tracks {vdda vcas line3 line2 line1 line0 vssa pdn pd rtop vd pg arm armb feed}
 foreach k {3 2 1 0} {
-    lappend tracks b$k enb$k nx$k en$k cpk$k
+    lappend tracks b$k enb$k nx$k en$k cpk$k sh$k shb$k sy$k
 }
 proc track_y {net} {
     global tracks track_top track_pitch
@@ -487,21 +492,28 @@ set line_devices {
     nmos nand_n enb  bit  nx
     nmos nand_n nx   pdn  vssa
     nmos inv_n  en   enb  vssa
+    nmos nor_n  sh   enb  vssa
+    nmos nor_n  sh   armb vssa
+    nmos inv_n  shb  sh   vssa
     nmos pass   vcas en   line
     nmos pull   line enb  vssa
-    nmos pass   cpk  en   line
+    nmos pass   cpk  sh   line
     pmos nand_p enb  bit  vdda
     pmos nand_p enb  pdn  vdda
     pmos inv_p  en   enb  vdda
+    pmos nor_p  sy   enb  vdda
+    pmos nor_p  sh   armb sy
+    pmos inv_p  shb  sh   vdda
     pmos pass   vcas enb  line
-    pmos pull   cpk  en   vdda
-    pmos pass   cpk  enb  line
+    pmos pull   cpk  sh   vdda
+    pmos pass   cpk  shb  line
 }
 proc line_switch {k} {
     global line line_devices cursor mim_x
     set cursor [expr {max($cursor, $mim_x($k) + 1.0)}]
     lassign $line($k) pass pull
-    set names [list bit b$k enb enb$k nx nx$k en en$k line line$k cpk cpk$k]
+    set names [list bit b$k enb enb$k nx nx$k en en$k line line$k cpk cpk$k \
+        shb shb$k sh sh$k sy sy$k]
     foreach type {nmos pmos} tap_net {vssa vdda} {
         if {$type eq "pmos"} {
             set cursor [expr {$cursor + 2.0}]
@@ -527,6 +539,7 @@ proc bias_nmos {} {
     tap vssa
     place sg13_lv_nmos pdn  pdn  pd   vssa
     place sg13_lv_nmos voff vcas pd   vssa
+    place sg13_lv_nmos amn  armb arm  vssa
 
     # reference diode and its copy, each in two halves as A B B A between
     # dummies; a tap between long devices keeps every diffusion within the
@@ -574,17 +587,19 @@ proc bias_pmos {} {
     place sg13_lv_pmos pdp  pdn  pd   vdda
     place sg13_lv_pmos pds  rtop pd   vdda
     place sg13_lv_pmos pgu  pg   pdn  vdda
+    place sg13_lv_pmos amp  armb arm  vdda
+    place sg13_lv_pmos fsw  feed armb vcas
 
     # mirror: half the output each side of the diode, dummies at the ends
     lassign $size(pout) pout_w pout_l pout_nf
     set half_out [list [expr {$pout_w / 2.0}] $pout_l [expr {$pout_nf / 2}]]
     set mirror_dummy [list [expr {$pout_w / $pout_nf}] $pout_l 1]
     place sg13_lv_pmos $mirror_dummy vdda vdda vdda
-    place sg13_lv_pmos $half_out     vcas pg   vdda
+    place sg13_lv_pmos $half_out     feed pg   vdda
     tap vdda
     place sg13_lv_pmos pdi           pg   pg   vdda
     tap vdda
-    place sg13_lv_pmos $half_out     vcas pg   vdda
+    place sg13_lv_pmos $half_out     feed pg   vdda
     place sg13_lv_pmos $mirror_dummy vdda vdda vdda
     tap vdda
     well $well_x0 [expr {$cursor - 0.2}]
@@ -651,7 +666,7 @@ foreach net $tracks {
 
 # array buses down to their tracks at the left end
 set x 2.0
-foreach net {vdda vcas line3 line2 line1 line0 vssa} {
+foreach net {vdda vcas line3 line2 line1 line0 vssa arm} {
     set track [track_y $net]
     if {$net eq "vssa"} {
         set y [expr {($sb0 + $sb1) / 2.0}]
@@ -668,7 +683,7 @@ foreach net {vdda vcas line3 line2 line1 line0 vssa} {
 set array_centre [expr {($array_x + $array_right) / 2.0}]
 label_port drain m7 $array_centre [expr {$db1 - 0.3}]
 label_port g     m5 [expr {$bus_left + 0.5}] [bus_y g]
-foreach net {b3 b2 b1 b0 pd} {
+foreach net {b3 b2 b1 b0 pd arm} {
     label_port $net m3 1.8 [track_y $net]
 }
 label_port vdda  m5 [expr {$bus_left + 0.5}] [bus_y vdda]

@@ -17,10 +17,13 @@ Xsw   src   g     vssa vssa sg13_lv_nmos w=8u    l=0.13u ng=6   ; triode, about 
 * group line switch
 * ------------------------------------------------------------------
 * Part of the line's decoupling (cpk) waits at VDDA while the group is
-* off and is shared onto the line as it turns on, so the mirror has
-* only the remainder to supply. The share, 0.62, keeps the slow corner
-* short of vcas and lets the others overshoot, which the replica sinks fast.
-.subckt serpa_pa_line bit pdn line vcas vdda vssa
+* off or disarmed and is shared onto the line as it turns on or arm
+* rises, so the mirror has only the remainder to supply. The share,
+* 0.62, keeps the slow corner short of vcas and lets the others
+* overshoot, which the replica sinks fast. Sharing again at each arm
+* lifts a line that leaked towards 0 over a long idle to near vcas
+* before the feed has to.
+.subckt serpa_pa_line bit pdn armb line vcas vdda vssa
 .param wtg=1u wpd=0.5u sa=10u sb=10u
 Xnp1  enb   bit   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; NAND2(bit, pdn), static, small
 Xnp2  enb   pdn   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; static, small
@@ -28,6 +31,14 @@ Xnn1  enb   bit   nx   vssa sg13_lv_nmos w=0.5u  l=0.13u         ; stack of two,
 Xnn2  nx    pdn   vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; stack of two, static
 Xip   en    enb   vdda vdda sg13_lv_pmos w=1u    l=0.13u         ; drives the 4u pass gates of the 8-leg line
 Xin   en    enb   vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; equal edges with Xip
+
+* share enable, on and armed
+Xsp1  sy    enb   vdda vdda sg13_lv_pmos w=1u    l=0.13u         ; NOR2(enb, armb), stack of two
+Xsp2  sh    armb  sy   vdda sg13_lv_pmos w=1u    l=0.13u         ; stack of two
+Xsn1  sh    enb   vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; static, small
+Xsn2  sh    armb  vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; static, small
+Xhp   shb   sh    vdda vdda sg13_lv_pmos w=1u    l=0.13u         ; drives the share PMOS
+Xhn   shb   sh    vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; equal edges with Xhp
 
 * line to vcas, or to 0 when off
 Xtn   vcas  en    line vssa sg13_lv_nmos w={wtg} l=0.13u         ; pass, scaled to the group
@@ -37,19 +48,21 @@ Xoff  line  enb   vssa vssa sg13_lv_nmos w={wpd} l=0.13u         ; empties the l
 * decoupling, 0.38 fixed and 0.62 precharged
 Xca   line  vssa  cap_cmim w={sa}  l={sa}                        ; RF ground of the cascode gates
 Xcb   cpk   vssa  cap_cmim w={sb}  l={sb}                        ; precharged share
-Xpk   cpk   en    vdda vdda sg13_lv_pmos w={wpd} l=0.13u         ; to VDDA when off
-Xsn   cpk   en    line vssa sg13_lv_nmos w={wtg} l=0.13u         ; onto the line when on
-Xsp   cpk   enb   line vdda sg13_lv_pmos w={wtg} l=0.13u         ; full transfer near VDDA
+Xpk   cpk   sh    vdda vdda sg13_lv_pmos w={wpd} l=0.13u         ; to VDDA when off or disarmed
+Xsn   cpk   sh    line vssa sg13_lv_nmos w={wtg} l=0.13u         ; onto the line when on and armed
+Xsp   cpk   shb   line vdda sg13_lv_pmos w={wtg} l=0.13u         ; full transfer near VDDA
 .ends serpa_pa_line
 
 * ------------------------------------------------------------------
 * array, bias and group lines
 * ------------------------------------------------------------------
-.subckt serpa_pa drain g b3 b2 b1 b0 pd vdda vssa
+.subckt serpa_pa drain g b3 b2 b1 b0 pd arm vdda vssa
 
-* power-down inverter
+* power-down and arm inverters
 Xpdp  pdn   pd    vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; static, small
 Xpdn  pdn   pd    vssa vssa sg13_lv_nmos w=0.3u  l=0.13u         ; static, least size
+Xamp  armb  arm   vdda vdda sg13_lv_pmos w=1u    l=0.13u         ; drives the feed switch and four share gates
+Xamn  armb  arm   vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; equal edges with Xamp
 
 * reference, I_ref = (VDDA - V_D) / R_ref
 * V_D sits near the diode's zero-temperature point, about 0.40 V at
@@ -61,22 +74,27 @@ Xdio  vd    vd    vssa vssa sg13_lv_nmos w=15u   l=16u           ; near the zero
 Xcpy  pg    vd    vssa vssa sg13_lv_nmos w=15u   l=16u           ; 1:1 copy, 16 um long for its drain at pg
 
 * copy into replica
+* Between bursts only the reference's two branches draw current. The
+* feed and the replica open while arm is low, and vcas holds on the
+* lines that are on. The armed period before a burst restores it from
+* either rail.
 Xpdi  pg    pg    vdda vdda sg13_lv_pmos w=8u    l=1u    ng=2    ; I_ref diode
-Xpout vcas  pg    vdda vdda sg13_lv_pmos w=120u  l=1u    ng=30   ; 15x, about 150 uA into replica at tt
+Xpout feed  pg    vdda vdda sg13_lv_pmos w=120u  l=1u    ng=30   ; 15x, about 150 uA into replica at tt
+Xfsw  feed  armb  vcas vdda sg13_lv_pmos w=24u   l=0.13u ng=6    ; feed switch, 40 to 50 mV across it
 Xpgu  pg    pdn   vdda vdda sg13_lv_pmos w=0.5u  l=0.13u         ; mirror off in PD
 
 * replica of one unit, about 1/4 of its fingers, protection device included
 * so that its cascode sees about the unit's mid voltage at every corner
 Xrpr  vcas  vdda  rmid rmid sg13_lv_nmos w=4u    l=0.13u ng=2   ; 1/4 of the protection device
 Xrcas rmid  vcas  rsrc vssa sg13_lv_nmos w=4u    l=0.2u  ng=3   ; three cascode fingers
-Xrsw  rsrc  vdda  vssa vssa sg13_lv_nmos w=2u    l=0.13u ng=2   ; switch on, as g high
+Xrsw  rsrc  arm   vssa vssa sg13_lv_nmos w=2u    l=0.13u ng=2   ; on while armed, as g high
 Xvoff vcas  pd    vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; vcas to 0 in PD
 
 * group lines, 10 pF split 8:4:2:1, switches scaled to the group
-Xl3   b3    pdn   line3 vcas vdda vssa serpa_pa_line wtg=4u   wpd=2u   sa=36.8u sb=46.9u ; 5.33 pF
-Xl2   b2    pdn   line2 vcas vdda vssa serpa_pa_line wtg=2u   wpd=1u   sa=26u   sb=33.2u ; 2.67 pF
-Xl1   b1    pdn   line1 vcas vdda vssa serpa_pa_line wtg=1u   wpd=0.5u sa=18.4u sb=23.5u ; 1.33 pF
-Xl0   b0    pdn   line0 vcas vdda vssa serpa_pa_line wtg=0.5u wpd=0.3u sa=13u   sb=16.6u ; 0.67 pF
+Xl3   b3    pdn   armb  line3 vcas vdda vssa serpa_pa_line wtg=4u   wpd=2u   sa=36.8u sb=46.9u ; 5.33 pF
+Xl2   b2    pdn   armb  line2 vcas vdda vssa serpa_pa_line wtg=2u   wpd=1u   sa=26u   sb=33.2u ; 2.67 pF
+Xl1   b1    pdn   armb  line1 vcas vdda vssa serpa_pa_line wtg=1u   wpd=0.5u sa=18.4u sb=23.5u ; 1.33 pF
+Xl0   b0    pdn   armb  line0 vcas vdda vssa serpa_pa_line wtg=0.5u wpd=0.3u sa=13u   sb=16.6u ; 0.67 pF
 
 * unit legs, 8:4:2:1
 Xu0   drain g line3 vdda vssa serpa_pa_unit

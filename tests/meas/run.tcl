@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 set meas [file join $here .. .. meas]
-foreach script {pulse steps width avgpwr buf_start tx wake codechg lines floor} {
+foreach script {pulse steps width avgpwr buf_start tx wake codechg lines floor first} {
     source [file join $meas $script.tcl]
 }
 source [file join $here synth.tcl]
@@ -434,6 +434,49 @@ puts $fh "[join $names " "]\n0 5e-5 0 1.5e-4 1e-9 0 0.6\n1e-11 5e-5 0 1.5e-4 1e-
 close $fh
 refuses "floor: garbled number" "*not a number*" { floor_figures $work/floor_garbled.txt 1.2 30e-9 }
 refuses "floor: a column missing" "*columns*" { floor_figures $work/avg.txt 1.2 30e-9 }
+
+# ---- first pulse after idle ------------------------------------------------
+# Two bursts one bit apart at 3 Mb/s, each with its own drain swing; the
+# first may start weak for its first 30 ns, as after a slow restore.
+proc first_row {a1 a2 s1 s2 weak t} {
+    set w [expr {2 * $::synth::pi * $::synth::f}]
+    set a1 [expr {$t < 206.67e-9 ? $weak * $a1 : $a1}]
+    set v [synth::bursts $t [list [list $a1 176.67e-9 343.33e-9] [list $a2 510e-9 676.67e-9]]]
+    set swing 0.0
+    if {$t >= 176.67e-9 && $t < 343.33e-9} { set swing [expr {-$s1 * sin($w * $t)}] }
+    if {$t >= 510e-9 && $t < 676.67e-9} { set swing [expr {-$s2 * sin($w * $t)}] }
+    list $v $swing 0.68
+}
+set names {time v(rfout) swing v(xpa.vcas)}
+set low [expr {0.5 * pow(10, -0.1 / 20.0)}]
+set path [synth::write $work/first_low.txt $names 690e-9 10e-12 [list first_row $low 0.5 0.8 0.6 1]]
+set figures [first_figures $path]
+test "first: 0.1 dB low reads 0.1 dB" { near [dict get $figures first_err_db] 0.1 0.005 }
+test "first: 0.1 dB low is negative" { near [dict get $figures first_delta_db] -0.1 0.005 }
+test "first: run pulse of 0.5 V is 3.98 dBm" { near [dict get $figures run_dbm] 3.979 0.05 }
+test "first: swing of the first pulse" { near [dict get $figures first_swing_v] 0.8 0.005 }
+test "first: swing of the run pulse" { near [dict get $figures run_swing_v] 0.6 0.005 }
+set high [expr {0.5 * pow(10, 0.2 / 20.0)}]
+set path [synth::write $work/first_high.txt $names 690e-9 10e-12 [list first_row $high 0.5 0.6 0.8 1]]
+set figures [first_figures $path]
+test "first: 0.2 dB high reads 0.2 dB" { near [dict get $figures first_err_db] 0.2 0.005 }
+test "first: 0.2 dB high is positive" { near [dict get $figures first_delta_db] 0.2 0.005 }
+test "first: smaller swing first" { near [dict get $figures first_swing_v] 0.6 0.005 }
+# 30 ns at 0.8 of the amplitude, 20 ns of it inside the 146 ns window:
+# 10 log10(1 - 0.36 x 20 / 146) = -0.22 dB
+set path [synth::write $work/first_slow.txt $names 690e-9 10e-12 [list first_row 0.5 0.5 0.7 0.7 0.8]]
+test "first: a slow restore shows in the first cycles" {
+    near [dict get [first_figures $path] first_delta_db] -0.22 0.02
+}
+proc first_single_row {t} { list [synth::burst $t 0.5 176.67e-9 343.33e-9] 0.0 0.68 }
+set path [synth::write $work/first_single.txt $names 690e-9 10e-12 first_single_row]
+refuses "first: one pulse only" "*expected two pulses*" { first_figures $path }
+refuses "first: missing file" "*no waveform file*" { first_figures $work/none.txt }
+set fh [open $work/first_garbled.txt w]
+puts $fh "[join $names " "]\n0 0 0 0.68\n1e-11 0.1 0 0.6a8\n2e-11 0 0 0.68"
+close $fh
+refuses "first: garbled number" "*not a number*" { first_figures $work/first_garbled.txt }
+refuses "first: a column missing" "*columns*" { first_figures $work/floor.txt }
 
 # ---- environment -----------------------------------------------------------
 refuses "env: a missing variable" "*not set*" { wave::env_number SERPA_NO_SUCH_VARIABLE }

@@ -1,0 +1,57 @@
+* first.sp  first pulse after the longest idle, code 15
+* ------------------------------------------------------------------
+* The idle is not simulated. vcas, the group lines and their precharged
+* shares start at one rail, as the longest run of zeros may leave them,
+* with arm low. arm rises one REF period before the enable, and a
+* second enable one bit later at 3 Mb/s gives a pulse inside a run of
+* ones to hold the first against.
+.param held = 0                                              ; start of vcas and lines, 0 or 1 of VDDA
+.param t_arm = 10n                                           ; arm's rise
+.param t_en1 = {t_arm + 166.67n}                             ; first enable, one REF period later
+.param t_en2 = {t_en1 + 333.33n}                             ; second enable, next bit at 3 Mb/s
+
+* supplies
+Vdda  vdda   0     {vdd}
+Vddd  vddd   0     {vddd}
+
+* carrier, -10 dBm available from 50 ohm
+Vrf   rf_src 0     dc 0 sin(0 0.2 922e6)
+Rrf   rf_src rfin  50
+Xrf   rfin   0     cparasitic c=50f                      ; pad and route
+
+* transmitter, placed block by block so that the array's inner nets keep their names
+Xls   pd     arm   vddd  vdda  0     pdh   armh  armhb    serpa_ls
+Xbuf  rfin   clk   armhb vdda  0                          serpa_buf
+Xdrv  clk    en    pdh   g     vdda  0                    serpa_predrv
+Xpa   drain  g     b3    b2    b1    b0    pdh armh vdda 0 serpa_pa
+Xm    drain  rfout vdda  0                                serpa_match
+Rl    rfout  0     50
+
+* pins through kit buffers on vddd: code 15, arm, two enables
+Varm  arm_a  0     pwl(0 0 {t_arm} 0 {t_arm + 0.1n} {vddd})
+Ven   en_a   0     pwl(0 0 {t_en1} 0 {t_en1 + 0.1n} {vddd} {t_en1 + 166.67n} {vddd} {t_en1 + 166.77n} 0
++                      {t_en2} 0 {t_en2 + 0.1n} {vddd} {t_en2 + 166.67n} {vddd} {t_en2 + 166.77n} 0)
+Vpd   pd_a   0     dc 0
+Vcode cd_a   0     dc {vddd}
+Xbarm arm    arm_a vddd 0 sg13g2_buf_2
+Xben  en     en_a  vddd 0 sg13g2_buf_2
+Xbpd  pd     pd_a  vddd 0 sg13g2_buf_2
+Xb3   b3     cd_a  vddd 0 sg13g2_buf_2
+Xb2   b2     cd_a  vddd 0 sg13g2_buf_2
+Xb1   b1     cd_a  vddd 0 sg13g2_buf_2
+Xb0   b0     cd_a  vddd 0 sg13g2_buf_2
+
+* drooped state, every line on at code 15
+.ic v(xpa.vcas)={held * vdd}
++   v(xpa.line3)={held * vdd} v(xpa.line2)={held * vdd}
++   v(xpa.line1)={held * vdd} v(xpa.line0)={held * vdd}
+
+.save v(rfout) v(drain) v(vdda) v(xpa.vcas)
+.control
+tran 5p 690n 0 20p
+set wr_singlescale
+set wr_vecnames
+let swing = v(drain) - v(vdda)
+wrdata first.txt v(rfout) swing v(xpa.vcas)
+.endc
+.end

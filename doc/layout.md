@@ -1,7 +1,7 @@
 # serpa_pa layout
 
-serpa_pa, the output array with its cascode switches, group-line switches, line decoupling and
-bias mirror, is drawn by layout/serpa_pa.tcl from the IHP SG13G2 device generators of Magic. The
+serpa_pa, the output array with its cascode switches, group-line switches, line decoupling, bias
+mirror and arm switches, is drawn by layout/serpa_pa.tcl from the IHP SG13G2 device generators of Magic. The
 script places every device, draws the straps and buses, labels the ports and writes the GDS.
 layout/extblock.py then adds the EXTBlock layer over the rppd bodies, which Magic leaves out.
 `make layout` builds build/layout/serpa_pa.gds (never committed), and `make layout-png` draws
@@ -12,12 +12,12 @@ equal those of spice/serpa_pa.spice.
 
 ## 1. Floorplan
 
-The cell is 351.4 um by 141.8 um (49,823 um2). It is built in three bands, from the top:
+The cell is 402.8 um by 152.3 um (61,343 um2). It is built in three bands, from the top:
 
 | Band | Contents | Height |
 |---|---|---|
-| Array | drain bus, 18 columns of 11 um (15 legs, the replica, 2 dummies), source bus, 7 gate buses | 37 um |
-| Switches and bias | one row of devices under a channel of 32 metal-3 tracks, one a net, with R_ref's segments below the bias devices | 57 um |
+| Array | drain bus, 18 columns of 11 um (15 legs, the replica, 2 dummies), source bus, 8 gate buses | 37 um |
+| Switches and bias | one row of devices under a channel of 47 metal-3 tracks, one a net, with R_ref's segments below the bias devices | 67 um |
 | Decoupling | the eight line MIMs, each line's pair under its own switch | 48 um |
 
 The bias row is wider than the array, since the reference diode and its copy are 15/16 um each and
@@ -64,7 +64,7 @@ The ports are labelled in the top cell as follows.
 | g | Metal5 | g bus, left end |
 | vdda | Metal5 | vdda bus, left end |
 | vssa | Metal5 | source bus, array centre |
-| b3, b2, b1, b0, pd | Metal3 | their tracks, left end |
+| b3, b2, b1, b0, pd, arm | Metal3 | their tracks, left end |
 
 ## 2. Matching
 
@@ -89,7 +89,18 @@ tap (LU.b). R_ref (Xref, 0.5/165 um) is six series rppd segments of 0.5/27.5 um,
 'bar 0'. The mirror's and the diodes' dummies have all their terminals on one supply, so LVS drops
 them.
 
-## 3. Buses
+## 3. Arm switches
+
+The replica's switch Xrsw takes its gate from a gate bus of its own, arm, the lowest of the eight
+under the source bus, which reaches the arm track at the left end as the other buses do. The arm
+inverter (Xamp, Xamn) stands beside the PD inverter, and the feed switch Xfsw (24/0.13 um in 6
+fingers of 4 um, the mirror's finger width, so that it fits the row's NWell) stands after it in the
+same well as the mirror. Both halves of Xpout drain onto the feed track, and Xfsw joins feed to
+vcas. Each line switch gains its share gate, a NOR2 of enb and armb and an inverter, placed with
+the NAND2 and inverter of that line and wired through three tracks of its own (sh, shb and the
+NOR's inner node).
+
+## 4. Buses
 
 The drain and source buses are sized for the code-15 peak at fast_hot, 11.7 mA (15 legs of 0.78 mA
 in the bias bench), by the current
@@ -104,12 +115,12 @@ Each layer alone carries the peak. A leg reaches the drain bus through a 7 um by
 of 34 cuts (13.6 mA at 0.4 mA a cut, against 0.78 mA) and its five Metal2 drain straps (0.6 mA each at
 0.2 um). The switch sources join the source bus on Metal2 itself, with no via in between.
 
-## 4. Ground return
+## 5. Ground return
 
 The worst drop between the replica's source and any leg's switch source at the code-15 peak is
 1.38 mV, against 3 mV (design review R11). The script computes it on every build from the drawn
-straps and prints it as ground_drop_mv. The figures below are from `make layout` at commit f96d441
-(ground_drop_mv = 1.377).
+straps and prints it as ground_drop_mv. The figures below are from `make layout`
+(ground_drop_mv = 1.377), which the arm switches left unchanged.
 
 | Quantity | Value |
 |---|---|
@@ -129,18 +140,17 @@ through which its whole current is taken to climb from Metal2 to Metal5, add its
 the maximum sheet and cut resistances (103 mohm/sq, 20 ohm) the drop is 1.69 mV. The contacts and
 Via1 cuts inside each device are part of the device and are not counted.
 
-## 5. Checks
+## 6. Checks
 
 The layout is signed off by `signoff run signoff/pa_core.toml` (kind analog, corners tt, slow_cold
-and fast_hot). Its results in the clean-clone CI run of commit afca4cc (verdict SIGNOFF PASS) are
-listed below.
+and fast_hot). Its results with the arm switches drawn (verdict SIGNOFF PASS) are listed below.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout decks | no violation |
-| LVS | 120 devices and 9 ports match, sizes within 1%, each protection device's bulk on its mid (rmid) |
-| Extraction | capacitance only, 2654 fF of wiring |
-| group_weights_extracted (max 2%) | 0.14% at fast_hot, 0.003% at tt |
+| LVS | 147 devices and 10 ports match, sizes within 1%, each protection device's bulk on its mid (rmid) |
+| Extraction | capacitance only, 3965 fF of wiring |
+| group_weights_extracted (max 2%) | 0.14% at fast_hot |
 | Fault layout_line_swap | caught by LVS |
 | Fault pa_group_swap | caught by LVS |
 
