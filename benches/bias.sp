@@ -16,14 +16,13 @@ Rs    src   rfin  50
 * armed; PD and arm at VDDA level
 Ven   en_a  0     dc 0
 Vb3   b3_a  0     pwl(0 0 30n 0 30.1n {vddd})
-Vpd   pd_a  0     dc 0
-Varm  arm_a 0     dc {vdd}
-Varmb armb_a 0    dc 0
+Vlo   lo_a  0     dc 0
+Vhi   hi_a  0     dc {vdd}
 Vcode cd_a  0     dc {vddd}
 Xben  en    en_a  vddd 0 sg13g2_buf_2
-Xbpd  pd    pd_a  vdda 0 sg13g2_buf_2
-Xbarm arm   arm_a vdda 0 sg13g2_buf_2
-Xbab  armb  armb_a vdda 0 sg13g2_buf_2
+Xbpd  pd    lo_a  vdda 0 sg13g2_buf_2
+Xbarm arm   hi_a  vdda 0 sg13g2_buf_2
+Xbab  armb  lo_a  vdda 0 sg13g2_buf_2
 Xb3   b3    b3_a  vddd 0 sg13g2_buf_2
 Xb2   b2    cd_a  vddd 0 sg13g2_buf_2
 Xb1   b1    cd_a  vddd 0 sg13g2_buf_2
@@ -32,7 +31,7 @@ Xb0   b0    cd_a  vddd 0 sg13g2_buf_2
 * transmitter
 Xbuf  rfin  clk   armb  vdda  0                           serpa_buf
 Xdrv  clk   en    pd    g     vdda  0                     serpa_predrv
-Xpa   drain g     b3    b2    b1    b0   pd   arm   vpa   0     serpa_pa
+Xpa   drain g     b3    b2    b1    b0   pd   arm  vpa  0  serpa_pa
 Xm    drain rfout vdda  0                                 serpa_match
 Rl    rfout 0     50
 

@@ -47,6 +47,7 @@ extracted array (A16 to A18, 2026-12-23); the signed figures are in README.md, s
 | A9 | The copy cascode of A2 had no headroom once V_D was 0.6 V | It must hold its node above the PMOS mirror's gate | Removed; the copy is 8 um long instead (found by hand before simulation) |
 | A10 | Two design runs of one bench stopped with "another run is using" its folder | Runs of one configuration share a folder per bench | Each design run gets its own --out folder |
 | A7 | A design run of the steps bench started ten mismatch samples at once | `signoff sim` runs a row's samples too | `--samples 0` while designing |
+| A19 | With the feed switched by arm, a 4 um feed switch dropped 170 mV at slow_cold, and the first pulse after a long idle came out 0.55 dB low there (first bench, lines from 0 V) | The switch's gate drive is only the feed node's 0.85 V, which pushed Xpout towards triode. With the switch widened, the lines still lagged vcas by 40 mV at the enable, since the feed charges the 10 pF of line decoupling through the pass gates, with a time constant of about 70 ns at slow_cold | A 24 um switch in six fingers (40 to 50 mV across it), and each line's precharged share now waits at VDDA while arm is low and is shared onto the line as arm rises (a NOR2 of enb and armb a line), so a line that leaked to 0 V starts near vcas. The first pulse is within 0.021 dB of the next on the schematic and 0.014 dB on the extracted array, at every corner from either rail |
 
 ## 4. Bias over corners and mismatch
 
@@ -67,6 +68,7 @@ were run with `signoff sim signoff/serpa.toml BENCH --corner C [--at temp=T] -j 
 | A16 | The array drawn and extracted, R_ref 163 um | pulse over ten samples at slow_cold -1.54 dBm worst; swing at fast_hot 0.860 V nominal and 0.827 to 0.872 V over ten samples (`signoff sim signoff/serpa.toml pulse swing lines bias weights -j 7`, extracted array) | Missed by 2 mV: the extracted array swings 21 mV more than its schematic at fast_hot (0.838 V), and gives 0.3 dB more at slow_cold |
 | A17 | R_ref 163 to 165 um, drawn and extracted again | swing at fast_hot 0.854 V nominal, over ten samples 0.829 to 0.873 V; pulse over ten samples -1.76 dBm worst at slow_cold | Missed by 3 mV. The samples were dealt out afresh, since Magic numbered the devices in a new order and the kit draws mismatch in netlist order |
 | A18 | The extracted devices written in the order of their nets (layout/merge_fingers.tcl), R_ref 165 um | swing at fast_hot over ten samples 0.834 to 0.866 V; pulse over ten samples -1.57 dBm worst at slow_cold and -1.40 dBm at slow-hot; pulse at tt +1.90 dBm, drain efficiency 35.0% (`signoff sim signoff/serpa.toml pulse swing -j 5`, commit d9f16ff) | Met, with 4 mV and 0.43 dB to spare. A redrawing that keeps the circuit now keeps every device's draw |
+| A20 | The replica feed (Xpout) and the replica's switch follow arm, the reference stays on | The array's VDDA current with arm low, code 15 and the enable low, on the extracted array: 18.9 uA at tt, 14.6 uA at slow_cold, 24.1 uA at fast_hot and 25.3 uA there with VDDD at 1.08 V; armed it draws 163, 122 and 209 uA | The bias's share of the idle floor is 22.7, 15.7 and 31.9 uW (33.4 uW at the split supplies), against 196 and 276 uW before at tt and fast_hot. The reference's two branches draw about 23 uA of it at fast_hot, and leakage the rest |
 
 The swing's spread over the ten samples at fast_hot was split by switching the kit's mismatch off
 (mm_ok=0) in all devices but one group, in copies of the sample decks of A17 run by hand (not
