@@ -1,10 +1,11 @@
 * first.sp  first pulse after the longest idle, code 15
 * ------------------------------------------------------------------
-* The idle is not simulated. vcas, the group lines and their precharged
-* shares start at one rail, as the longest run of zeros may leave them,
-* with arm low. arm rises one REF period before the enable, and a
-* second enable one bit later at 3 Mb/s gives a pulse inside a run of
-* ones to hold the first against.
+* The idle is not simulated. vcas and the group lines start at one
+* rail, as the longest run of zeros may leave them, with arm low, and
+* the lines' precharged shares wait at VDDA as they do while disarmed.
+* arm rises one REF period before the enable, and a second enable one
+* bit later at 3 Mb/s gives a pulse inside a run of ones to hold the
+* first against.
 .param held = 0                                              ; start of vcas and lines, 0 or 1 of VDDA
 .param t_arm = 10n                                           ; arm's rise
 .param t_en1 = {t_arm + 166.67n}                             ; first enable, one REF period later
@@ -41,17 +42,18 @@ Xb2   b2     cd_a  vddd 0 sg13g2_buf_2
 Xb1   b1     cd_a  vddd 0 sg13g2_buf_2
 Xb0   b0     cd_a  vddd 0 sg13g2_buf_2
 
-* drooped state, every line on at code 15
+* drooped state, every line on at code 15, and its level for the check
+Vheld held_v 0     {held * vdd}
 .ic v(xpa.vcas)={held * vdd}
 +   v(xpa.line3)={held * vdd} v(xpa.line2)={held * vdd}
 +   v(xpa.line1)={held * vdd} v(xpa.line0)={held * vdd}
 
-.save v(rfout) v(drain) v(vdda) v(xpa.vcas)
+.save v(rfout) v(drain) v(vdda) v(xpa.vcas) v(held_v)
 .control
 tran 5p 690n 0 20p
 set wr_singlescale
 set wr_vecnames
 let swing = v(drain) - v(vdda)
-wrdata first.txt v(rfout) swing v(xpa.vcas)
+wrdata first.txt v(rfout) swing v(xpa.vcas) v(held_v)
 .endc
 .end

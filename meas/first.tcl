@@ -29,9 +29,15 @@ proc first_peak {time values t0 t1} {
     return $peak
 }
 
-# Columns: time, rfout, drain less VDDA, vcas
+# Columns: time, rfout, drain less VDDA, vcas, the rail it was set to.
+# A failed operating point falls back to a transient one that drops the
+# initial conditions, so a run whose vcas starts off the rail is refused.
 proc first_figures {path} {
-    lassign [wave::read $path 4] time rfout swing vcas
+    lassign [wave::read $path 5] time rfout swing vcas held
+    set start [lindex $vcas 0]
+    if {abs($start - [lindex $held 0]) > 0.02} {
+        error "first: vcas starts at [format %.3f $start] V, not at the drooped [format %.3f [lindex $held 0]] V"
+    }
 
     set envelope  [wave::envelope $time $rfout]
     set reference [wave::envelope_max $envelope [lindex $time 0] [lindex $time end]]

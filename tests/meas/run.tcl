@@ -445,9 +445,9 @@ proc first_row {a1 a2 s1 s2 weak t} {
     set swing 0.0
     if {$t >= 176.67e-9 && $t < 343.33e-9} { set swing [expr {-$s1 * sin($w * $t)}] }
     if {$t >= 510e-9 && $t < 676.67e-9} { set swing [expr {-$s2 * sin($w * $t)}] }
-    list $v $swing 0.68
+    list $v $swing [expr {$t < 10e-9 ? 0.0 : 0.68}] 0.0
 }
-set names {time v(rfout) swing v(xpa.vcas)}
+set names {time v(rfout) swing v(xpa.vcas) v(held_v)}
 set low [expr {0.5 * pow(10, -0.1 / 20.0)}]
 set path [synth::write $work/first_low.txt $names 690e-9 10e-12 [list first_row $low 0.5 0.8 0.6 1]]
 set figures [first_figures $path]
@@ -468,14 +468,21 @@ set path [synth::write $work/first_slow.txt $names 690e-9 10e-12 [list first_row
 test "first: a slow restore shows in the first cycles" {
     near [dict get [first_figures $path] first_delta_db] -0.22 0.02
 }
-proc first_single_row {t} { list [synth::burst $t 0.5 176.67e-9 343.33e-9] 0.0 0.68 }
+proc first_single_row {t} { list [synth::burst $t 0.5 176.67e-9 343.33e-9] 0.0 0.0 0.0 }
 set path [synth::write $work/first_single.txt $names 690e-9 10e-12 first_single_row]
 refuses "first: one pulse only" "*expected two pulses*" { first_figures $path }
 refuses "first: missing file" "*no waveform file*" { first_figures $work/none.txt }
 set fh [open $work/first_garbled.txt w]
-puts $fh "[join $names " "]\n0 0 0 0.68\n1e-11 0.1 0 0.6a8\n2e-11 0 0 0.68"
+puts $fh "[join $names " "]\n0 0 0 0 0\n1e-11 0.1 0 0.6a8 0\n2e-11 0 0 0.68 0"
 close $fh
 refuses "first: garbled number" "*not a number*" { first_figures $work/first_garbled.txt }
+proc first_settled_row {t} {
+    set row [first_row 0.5 0.5 0.7 0.7 1 $t]
+    lset row 2 0.68
+    return $row
+}
+set path [synth::write $work/first_settled.txt $names 690e-9 10e-12 first_settled_row]
+refuses "first: vcas not at the drooped rail" "*not at the drooped*" { first_figures $path }
 refuses "first: a column missing" "*columns*" { first_figures $work/floor.txt }
 
 # ---- environment -----------------------------------------------------------
