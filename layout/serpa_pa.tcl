@@ -409,7 +409,21 @@ proc track_y {net} {
     return [expr {$track_top - $index * $track_pitch}]
 }
 
+# Each track runs only between the first and last points that join it,
+# so that a line's own nets do not lie beside every other net of the
+# row: a full-width track coupled about 40 fF into each neighbour.
+proc reach {net x} {
+    global span
+    if {[info exists span($net)]} {
+        lassign $span($net) x0 x1
+        set span($net) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    } else {
+        set span($net) [list $x $x]
+    }
+}
+
 proc rise {x y0 net} {
+    reach $net $x
     set y [track_y $net]
     rect m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] [expr {$y + 0.15}]
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -448,6 +462,7 @@ proc place {kind dims drain gate source} {
     rect m1 [lindex [dict get $dev contacts] 0] [expr {$y - 0.08}] [expr {$gate_x + 0.1}] [expr {$y + 0.08}]
     rect m1 [expr {$gate_x - 0.1}] [expr {$y - 0.08}] [expr {$gate_x + 0.1}] [track_y $gate]
     stack $gate_x [track_y $gate] 1 3
+    reach $gate $gate_x
     set cursor [expr {$gate_x + 0.7}]
     return $dev
 }
@@ -650,6 +665,7 @@ foreach k {3 2 1 0} {
 }
 foreach drop $drops {
     lassign $drop x y net
+    reach $net $x
     set track [track_y $net]
     rect m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$track + 0.3}]
     rect via3 [expr {$x - 0.1}] [expr {$track - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.1}]
@@ -658,15 +674,10 @@ foreach drop $drops {
 # ======================================================================
 # Tracks, links to the array, ports
 # ======================================================================
-set track_right [expr {max($periphery_right, $mim_right, $bus_right) + 0.5}]
-foreach net $tracks {
-    set y [track_y $net]
-    rect m3 1.5 [expr {$y - 0.15}] $track_right [expr {$y + 0.15}]
-}
-
 # array buses down to their tracks at the left end
 set x 2.0
 foreach net {vdda vcas line3 line2 line1 line0 vssa arm} {
+    reach $net $x
     set track [track_y $net]
     if {$net eq "vssa"} {
         set y [expr {($sb0 + $sb1) / 2.0}]
@@ -684,7 +695,14 @@ set array_centre [expr {($array_x + $array_right) / 2.0}]
 label_port drain m7 $array_centre [expr {$db1 - 0.3}]
 label_port g     m5 [expr {$bus_left + 0.5}] [bus_y g]
 foreach net {b3 b2 b1 b0 pd arm} {
+    reach $net 1.8
     label_port $net m3 1.8 [track_y $net]
+}
+foreach net $tracks {
+    if {![info exists span($net)]} {error "track $net joins nothing"}
+    lassign $span($net) x0 x1
+    set y [track_y $net]
+    rect m3 [expr {$x0 - 0.3}] [expr {$y - 0.15}] [expr {$x1 + 0.3}] [expr {$y + 0.15}]
 }
 label_port vdda  m5 [expr {$bus_left + 0.5}] [bus_y vdda]
 label_port vssa  m5 [expr {$array_centre + 0.2}] [expr {$sb1 - 0.3}]

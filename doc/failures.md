@@ -102,6 +102,7 @@ idle floor.
 | D4 | The pulse bench found no mid or src node in the extracted array | Magic names the inner nets by their coordinates | Each leg's inner nets carry the schematic's names as labels (xu0_mid, xu0_src) |
 | D5 | A transient of the extracted array ran nearly four times slower than the schematic | Magic writes each gate finger as a MOS of its own (542 of them) | layout/merge_fingers.tcl writes the fingers of one device as one instance (113), which signoff's LVS holds to the schematic |
 | D6 | Mismatch samples of the extracted array changed with every redrawing (A17) | Magic numbers devices in an order that follows the geometry | The merge writes the devices in the order of their nets and sizes (A18) |
+| D7 | With the share gates drawn, the extracted lines settled from 0 to 15 in 98.9 ns at tt against 67.7 ns before, while the schematic's moved from 63.8 to 64.5 ns | Every track ran the whole 400 um of the row, so each line's cpk lay between its en and sh tracks, 42 and 43 fF to each, and both rising kicked cpk up; the shared line overshot to 0.78 V against 0.72 V | Each track runs only between the points that join it. Wiring fell from 3965 to 2174 fF, and the lines settle in 68.8 ns at tt and 86.8 ns at slow_cold |
 
 ## 7. Logic flow
 

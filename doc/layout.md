@@ -12,7 +12,7 @@ equal those of spice/serpa_pa.spice.
 
 ## 1. Floorplan
 
-The cell is 402.8 um by 152.3 um (61,343 um2). It is built in three bands, from the top:
+The cell is 400.1 um by 152.3 um (60,932 um2). It is built in three bands, from the top:
 
 | Band | Contents | Height |
 |---|---|---|
@@ -21,7 +21,9 @@ The cell is 402.8 um by 152.3 um (61,343 um2). It is built in three bands, from 
 | Decoupling | the eight line MIMs, each line's pair under its own switch | 48 um |
 
 The bias row is wider than the array, since the reference diode and its copy are 15/16 um each and
-the mirror's output device has 30 fingers.
+the mirror's output device has 30 fingers. Each track runs only between the first and last points
+that join it, so a line switch's own nets stay beside that switch, and only the nets that reach the
+array or a port run to the left end.
 
 Each array column stacks the switch, the code cascode and the protection device on one centre
 line. Sources run down and drains up on metal 2 into metal-2 and metal-3 bars between the devices
@@ -149,7 +151,7 @@ and fast_hot). Its results with the arm switches drawn (verdict SIGNOFF PASS) ar
 |---|---|
 | DRC, the kit's KLayout decks | no violation |
 | LVS | 147 devices and 10 ports match, sizes within 1%, each protection device's bulk on its mid (rmid) |
-| Extraction | capacitance only, 3965 fF of wiring |
+| Extraction | capacitance only, 2174 fF of wiring |
 | group_weights_extracted (max 2%) | 0.14% at fast_hot |
 | Fault layout_line_swap | caught by LVS |
 | Fault pa_group_swap | caught by LVS |
