@@ -69,7 +69,7 @@ were run with `signoff sim signoff/serpa.toml BENCH --corner C [--at temp=T] -j 
 | A17 | R_ref 163 to 165 um, drawn and extracted again | swing at fast_hot 0.854 V nominal, over ten samples 0.829 to 0.873 V; pulse over ten samples -1.76 dBm worst at slow_cold | Missed by 3 mV. The samples were dealt out afresh, since Magic numbered the devices in a new order and the kit draws mismatch in netlist order |
 | A18 | The extracted devices written in the order of their nets (layout/merge_fingers.tcl), R_ref 165 um | swing at fast_hot over ten samples 0.834 to 0.866 V; pulse over ten samples -1.57 dBm worst at slow_cold and -1.40 dBm at slow-hot; pulse at tt +1.90 dBm, drain efficiency 35.0% (`signoff sim signoff/serpa.toml pulse swing -j 5`, commit d9f16ff) | Met, with 4 mV and 0.43 dB to spare. A redrawing that keeps the circuit now keeps every device's draw |
 | A20 | The replica feed (Xpout) and the replica's switch follow arm, the reference stays on | The array's VDDA current with arm low, code 15 and the enable low, on the extracted array: 18.9 uA at tt, 14.6 uA at slow_cold, 24.1 uA at fast_hot and 25.3 uA there with VDDD at 1.08 V; armed it draws 163, 122 and 209 uA | The bias's share of the idle floor is 22.7, 15.7 and 31.9 uW (33.4 uW at the split supplies), against 196 and 276 uW before at tt and fast_hot. The reference's two branches draw about 23 uA of it at fast_hot, and leakage the rest |
-| A21 | The array redrawn with the arm switches and share gates, extracted | pulse at slow_cold -1.29 dBm against -1.16 dBm before, over ten samples -1.78 dBm worst at -20 C and -1.59 dBm at 85 C; swing at fast_hot 0.850 V nominal, 0.8358 to 0.8675 V over ten samples; the single leg's DC current 0.65% lower at slow_cold and 0.27% at fast_hot (weights bench, before and after) | Met, with 0.22 dB and 2.5 mV to spare, but short of 15 mV under the window at fast_hot and of -1.5 dBm at slow_cold in every sample. The feed switch's drop takes Xpout nearer the edge of saturation at slow_cold, and the added devices change the order of the mismatch draws |
+| A21 | The array redrawn with the arm switches and share gates, extracted | pulse at slow_cold -1.27 dBm against -1.16 dBm before, over ten samples -1.76 dBm worst at -20 C and -1.58 dBm at 85 C; swing at fast_hot 0.850 V nominal, 0.836 to 0.867 V over ten samples (after D7); the single leg's DC current 0.65% lower at slow_cold and 0.27% at fast_hot (weights bench, before and after) | Met, with 0.24 dB and 2.8 mV to spare, but short of 15 mV under the window at fast_hot and of -1.5 dBm at slow_cold in every sample. The feed switch's drop takes Xpout nearer the edge of saturation at slow_cold, and the added devices change the order of the mismatch draws |
 
 The swing's spread over the ten samples at fast_hot was split by switching the kit's mismatch off
 (mm_ok=0) in all devices but one group, in copies of the sample decks of A17 run by hand (not
