@@ -51,6 +51,7 @@ extracted array (A16 to A18, 2026-12-23); the signed figures are in README.md, s
 | A9 | The copy cascode of A2 had no headroom once V_D was 0.6 V | It must hold its node above the PMOS mirror's gate | Removed; the copy is 8 um long instead (found by hand before simulation) |
 | A10 | Two design runs of one bench stopped with "another run is using" its folder | Runs of one configuration share a folder per bench | Each design run gets its own --out folder |
 | A7 | A design run of the steps bench started ten mismatch samples at once | `signoff sim` runs a row's samples too | `--samples 0` while designing |
+| A19 | With the feed switched by arm, a 4 um feed switch dropped 170 mV at slow_cold, and the first pulse after a long idle came out 0.55 dB low there (first bench, lines from 0 V) | The switch's gate drive is only the feed node's 0.85 V, which pushed Xpout towards triode. With the switch widened, the lines still lagged vcas by 40 mV at the enable, since the feed charges the 10 pF of line decoupling through the pass gates, with a time constant of about 70 ns at slow_cold | A 24 um switch in six fingers (40 to 50 mV across it), and each line's precharged share now waits at VDDA while arm is low and is shared onto the line as arm rises (a NOR2 of enb and armb a line), so a line that leaked to 0 V starts near vcas. The first pulse is within 0.021 dB of the next on the schematic and 0.014 dB on the extracted array, at every corner from either rail |
 
 ## 4. Bias over corners and mismatch
 
@@ -71,6 +72,8 @@ were run with `signoff sim signoff/serpa.toml BENCH --corner C [--at temp=T] -j 
 | A16 | The array drawn and extracted, R_ref 163 um | pulse over ten samples at slow_cold -1.54 dBm worst; swing at fast_hot 0.860 V nominal and 0.827 to 0.872 V over ten samples (`signoff sim signoff/serpa.toml pulse swing lines bias weights -j 7`, extracted array) | Missed by 2 mV: the extracted array swings 21 mV more than its schematic at fast_hot (0.838 V), and gives 0.3 dB more at slow_cold |
 | A17 | R_ref 163 to 165 um, drawn and extracted again | swing at fast_hot 0.854 V nominal, over ten samples 0.829 to 0.873 V; pulse over ten samples -1.76 dBm worst at slow_cold | Missed by 3 mV. The samples were dealt out afresh, since Magic numbered the devices in a new order and the kit draws mismatch in netlist order |
 | A18 | The extracted devices written in the order of their nets (layout/merge_fingers.tcl), R_ref 165 um | swing at fast_hot over ten samples 0.834 to 0.866 V; pulse over ten samples -1.57 dBm worst at slow_cold and -1.40 dBm at slow-hot; pulse at tt +1.90 dBm, drain efficiency 35.0% (`signoff sim signoff/serpa.toml pulse swing -j 5`, commit d9f16ff) | Met, with 4 mV and 0.43 dB to spare. A redrawing that keeps the circuit now keeps every device's draw |
+| A20 | The replica feed (Xpout) and the replica's switch follow arm, the reference stays on | The array's VDDA current with arm low, code 15 and the enable low, on the extracted array: 18.9 uA at tt, 14.6 uA at slow_cold, 24.1 uA at fast_hot and 25.3 uA there with VDDD at 1.08 V; armed it draws 163, 122 and 209 uA | The bias's share of the idle floor is 22.7, 15.7 and 31.9 uW (33.4 uW at the split supplies), against 196 and 276 uW before at tt and fast_hot. The reference's two branches draw about 23 uA of it at fast_hot, and leakage the rest |
+| A21 | The array redrawn with the arm switches and share gates, extracted | pulse at slow_cold -1.27 dBm against -1.16 dBm before, over ten samples -1.76 dBm worst at -20 C and -1.58 dBm at 85 C; swing at fast_hot 0.850 V nominal, 0.836 to 0.867 V over ten samples (after D7); the single leg's DC current 0.65% lower at slow_cold and 0.27% at fast_hot (weights bench, before and after) | Met, with 0.24 dB and 2.8 mV to spare, but short of 15 mV under the window at fast_hot and of -1.5 dBm at slow_cold in every sample. The feed switch's drop takes Xpout nearer the edge of saturation at slow_cold, and the added devices change the order of the mismatch draws |
 
 The swing's spread over the ten samples at fast_hot was split by switching the kit's mismatch off
 (mm_ok=0) in all devices but one group, in copies of the sample decks of A17 run by hand (not
@@ -103,6 +106,7 @@ idle floor.
 | D4 | The pulse bench found no mid or src node in the extracted array | Magic names the inner nets by their coordinates | Each leg's inner nets carry the schematic's names as labels (xu0_mid, xu0_src) |
 | D5 | A transient of the extracted array ran nearly four times slower than the schematic | Magic writes each gate finger as a MOS of its own (542 of them) | layout/merge_fingers.tcl writes the fingers of one device as one instance (113), which signoff's LVS holds to the schematic |
 | D6 | Mismatch samples of the extracted array changed with every redrawing (A17) | Magic numbers devices in an order that follows the geometry | The merge writes the devices in the order of their nets and sizes (A18) |
+| D7 | With the share gates drawn, the extracted lines settled from 0 to 15 in 98.9 ns at tt against 67.7 ns before, while the schematic's moved from 63.8 to 64.5 ns | Every track ran the whole 400 um of the row, so each line's cpk lay between its en and sh tracks, 42 and 43 fF to each, and both rising kicked cpk up; the shared line overshot to 0.78 V against 0.72 V | Each track runs only between the points that join it. Wiring fell from 3965 to 2174 fF, and the lines settle in 68.8 ns at tt and 86.8 ns at slow_cold |
 
 ## 7. Logic flow
 
