@@ -15,10 +15,9 @@
 Vdda  vdda   0     {vdd}
 Vddd  vddd   0     {vddd}
 
-* carrier, -10 dBm available from 50 ohm
-Vrf   rf_src 0     dc 0 sin(0 0.2 922e6)
-Rrf   rf_src rfin  50
-Xrf   rfin   0     cparasitic c=50f                      ; pad and route
+* carrier, -10 dBm available
+.param t_rf_on = 0
+.include benches/carrier.inc
 
 * transmitter, placed block by block so that the array's inner nets keep their names
 Xls   pd     arm   vddd  vdda  0     pdh   armh  armhb    serpa_ls
@@ -47,6 +46,9 @@ Vheld held_v 0     {held * vdd}
 .ic v(xpa.vcas)={held * vdd}
 +   v(xpa.line3)={held * vdd} v(xpa.line2)={held * vdd}
 +   v(xpa.line1)={held * vdd} v(xpa.line0)={held * vdd}
+
+* twice ngspice's reltol, as in the other long benches
+.options reltol=2e-3
 
 .save v(rfout) v(drain) v(vdda) v(xpa.vcas) v(held_v)
 .control
