@@ -47,9 +47,6 @@ Vheld held_v 0     {held * vdd}
 +   v(xpa.line3)={held * vdd} v(xpa.line2)={held * vdd}
 +   v(xpa.line1)={held * vdd} v(xpa.line0)={held * vdd}
 
-* twice ngspice's reltol, as in the other long benches
-.options reltol=2e-3
-
 .save v(rfout) v(drain) v(vdda) v(xpa.vcas) v(held_v)
 .control
 tran 5p 690n 0 20p

@@ -16,6 +16,7 @@ set crossings {
 
 # block, bench
 set benches {
+    serpa_ls     ls
     serpa_buf    buf_loop
     serpa_predrv buf_start
     serpa_pa     weights
