@@ -6,6 +6,9 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 BENCH    ?= tx
 JOBS     ?= 2
+# Four sign-off runs at once at most: eight side by side share the memory
+# bus and each takes about a tenth more CPU time
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 
 # whole circuit at typical is the main job
@@ -65,7 +68,7 @@ test-model:
 signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
+	    $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; \
 	done
 
 # block benches at the crossings, outside CI; the table is committed

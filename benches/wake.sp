@@ -1,19 +1,19 @@
 * wake.sp  power-down release to a full pulse, M = 20, all ones
 * ------------------------------------------------------------------
-* PD is released just before a REF edge (162 ns), from the power-down
-* state of the operating point, set again at 1.13 us, and released just
-* after an edge (1505.5 ns). A second macro, with static code pins of its
+* PD is released just after a REF edge (5.5 ns), from the power-down
+* state of the operating point, set again at 0.97 us, once the first
+* pulse has settled, and released just before an edge (1328.8 ns). A second macro, with static code pins of its
 * own at code 15 and arm held high, leaves power-down at 10 ns, loads
 * its lines within 150 ns and sends one pulse at 1.8 us, which gives the
 * settled amplitude.
 .param m_div        = 20
 .param code         = 15
 .param pattern      = 0
-.param t_pd_release = 162
+.param t_pd_release = 5.5
 .param t_rf_on      = 0
 .include benches/logic.inc
-.param t_pd_again    = 1130
-.param t_pd_release2 = 1505.5
+.param t_pd_again    = 970
+.param t_pd_release2 = 1328.8
 .include benches/fixture.inc
 .include spice/serpa_tx.spice
 
@@ -37,7 +37,7 @@ Rlr   rfoutr  0      50
 
 .save v(rfout) v(pd) v(rfoutr) v(pdr)
 .control
-tran 20p 2.55u 0 100p
+tran 20p 2.19u 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(rfout) v(pd) v(rfoutr) v(pdr)
