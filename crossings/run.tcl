@@ -20,7 +20,6 @@ set benches {
     serpa_buf    buf_loop
     serpa_predrv buf_start
     serpa_pa     weights
-    serpa_pa     bias
     serpa_pa     pulse
     serpa_match  match
 }
