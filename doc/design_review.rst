@@ -9,7 +9,8 @@ The plan was reviewed against the specification before design work began, by rev
 no part in it, each working concrete cases through it. Findings R1 to R9 came from that round.
 S1 to S4 came from a second reading of the plan alone. R10 to R15 came from a review of the
 landed circuit at commit 43ce164, checked by runs on a clean clone, the pulse bench at the
-crossings with ten fixed-seed mismatch samples among them. Each finding has its failing case,
+crossings with ten fixed-seed mismatch samples among them. R16 to R23 came from runs of the
+landed macro at commit 480a9be and a reading of the second plan (arming and supply domains). Each finding has its failing case,
 the fix taken, and the test or run that covers it. The status column gives what the latest run
 named there showed, and a run that has not been made is marked so.
 
@@ -233,7 +234,85 @@ a clean clone. R15 is moderate and the others are serious.
        into power-down after a pulse. The current still falls by 5 to 6 nA between the bench's
        two windows, so the later one is taken as an upper bound (CI run of commit afca4cc, extracted array)
 
-5. Changes to the plan since the reviews
+5. Review of the landed macro and the second plan
+=================================================
+
+The landed macro (commit 480a9be) was run on a clean clone, then in cases the project had not
+run (split supplies, the carrier's level and frequency, another mismatch seed, other code
+changes), and the second plan (arming, supply domains, the drawn macro) was read against the
+specification by a reviewer who had no part in it. R16 and R17 are serious, R18 to R23 minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 20 20 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R16
+     - VDDA PMOS gates driven at VDDD level leak when VDDD is below VDDA: 6.98 uA in power-down
+       at ff, 85 C, VDDA 1.32 V and VDDD 1.08 V
+     - serious
+     - PD and arm enter VDDA through serpa_ls, two cross-coupled shifters with no static
+       current and a detector that forces power-down while VDDD is off
+     - rows pd_current_vddd_low, pd_current_vddd_high, pd_current_vddd_off (bench pdown), and
+       the bench ls at the crossings
+     - @R16@
+   * - R17
+     - The buffer had about 5 dB of input margin at slow_cold: code 15 fell to -6.16 dBm with
+       the carrier at -16 dBm
+     - serious
+     - The second stage is self-biased behind its own coupling capacitor, with a matched slicer
+       before the clk driver, so clk keeps full swing and its duty from -16 to -4 dBm
+     - rows pout_code15_rfin_range and pulse_width_rfin_range (bench pulse, carrier at -16 and
+       -4 dBm at every corner); datasheet, operating conditions
+     - @R17@
+   * - R18
+     - The standing reference has two branches, about 22.9 uA together at fast_hot, over a
+       budget that counted one
+     - minor
+     - Both branches budgeted at 25 uA together at fast_hot; the reference stays on between
+       bursts so that the mirror's gate does not slew at each arm
+     - bench floor, its split by block at every corner
+     - @R18@
+   * - R19
+     - The code-change bench never had arm low: all ones at M = 2 keep arm high
+     - minor
+     - codechg runs data 1010 at M = 2, so each change is applied as arm falls and held two
+       REF periods unarmed, and each first pulse is held against the next one at its code
+     - bench codechg (rows code_change_power and code_change_width, make long)
+     - @R19@
+   * - R20
+     - A 0.05 mW floor gives a ratio of 0.1507 at slow_cold with arming
+     - minor
+     - Floor budget of 0.04 mW at every corner
+     - rows idle_floor_armed and power_ratio_armed
+     - @R20@
+   * - R21
+     - A first pulse within 0.1 dB could still cross the fast_hot swing window
+     - minor
+     - The first-pulse bench prints that pulse's drain swing against 0.87 V
+     - bench first (rows first_pulse_error at every corner and both rails, first_pulse_swing
+       at fast_hot)
+     - @R21@
+   * - R22
+     - The ports could not carry the plan's nets (drain, arm, vddd; the match's vdda)
+     - minor
+     - serpa_tx gains drain, arm and vddd. serpa_match keeps its vdda port until the coil moves
+       to the benches, when the match is drawn
+     - LVS of every drawn leaf and of the macro
+     - @R22@
+   * - R23
+     - The direct en and b3..b0 lines leak about 0.2 uA per line NAND at VDDD 0.24 V under VDDA
+     - minor
+     - Counted in the split-supply floor
+     - rows idle_floor_vddd_low and idle_floor_vddd_high (bench floor)
+     - @R23@
+
+6. Changes to the plan since the reviews
 ========================================
 
 The output array's reference diode moved away from the plan. A low-density diode at a V_D of

@@ -95,6 +95,8 @@ idle floor.
 | M7 | CI took about 353 CPU-minutes on the extracted array, against 200 | Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), so the five benches with the logic took several times the steps of the others; the wake bench also ran 2.9 us with two macros | `set xtrtol=7` for every bench (signoff/serpa.toml), twice ngspice's reltol there and in steps, the KLU solver, shorter lead-ins and tails; the serpa.toml sign-off came to about 140 CPU-minutes by one tt run of each bench (`signoff sim signoff/serpa.toml BENCH --corner tt -j 1`) times the runs its rows need, and the clean-clone CI run of 9b60046 took 153 CPU-minutes in all |
 | M8 | A second `tran` in the wake bench, for its settled reference, left the data source stuck and en never rose | After alterparam and reset, or a second tran, the d_cosim output of the data source stays where it was | The reference macro stays in the same transient |
 | M9 | A 120 ns hold a code in the steps bench moved steps 7 and 8 by up to 0.1 dB at slow_cold | The 8-leg line had not settled; code 8 still rises 0.04 dB every 10 ns at the end of a 140 ns hold there | The hold stays 140 ns; the least step (0.62 dB at slow_cold) is far from its 0.2 dB limit |
+| M10 | The first-pulse bench stopped at tt with "timestep too small" on vddd's source as the enable rose, in both starting states | Twice ngspice's reltol, set to save CPU time (9% at slow_cold) | The bench keeps ngspice's own reltol |
+| M11 | A sign-off run of the armed macro took 273 CPU-minutes against 200 (`signoff run signoff/serpa.toml` at commit bd8ff7e, eight runs at once) | The level shifters, the buffer's new stages and the lines' share gates add 56 devices to the 166 of a macro, and each transistor bench's time per step grew with them (steps at tt, 269 against 364 CPU-seconds run side by side); the new rows added 17 runs | Four sign-off runs at once (eight side by side took about 14% more CPU a run), the pulse bench 35 ns shorter (code 15 within 0.001 dB at slow_cold), power-down read with 100 ps steps (within 0.01% at fast_hot), the wake-up bench's releases moved 0.36 us earlier, and the bias bench's settling row and the two rows over mismatch moved to make long. Holding each code 110 or 120 ns in the steps bench, ascending or descending, was tried and not kept: code 1 read 0.2 dB low at slow_cold after 120 ns (as M9) |
 
 ## 6. Layout
 
@@ -157,3 +159,13 @@ where the clean copy meets it. At commit 0458341, `signoff sim signoff/serpa.tom
 characterisation refused its record ("expected one pulse, found 0"), because the output carries
 code 15 from the start of its run, so p_ratio had no value and avg_power_ratio failed as not
 measured. The idle window of that record read 5.30 mW.
+
+Arming closed the floor. With the buffer's headers and the bias's replica feed and path on only
+while arm is high, the floor is the bias reference's two branches and leakage: 0.023 mW at tt,
+0.016 mW at slow_cold and 0.032 mW at fast_hot (0.034 mW with VDDD at 1.08 V), from
+`signoff run signoff/serpa.toml` at commit bd8ff7e. That run gave avg_power_ratio 0.118 at worst. With the buffer off between bursts the
+pre-driver's missing enable no longer shows in the floor, so predrv_no_enable is now caught by
+armed_power, the supply power in the armed period before a burst with the enable low: the
+faulty pre-driver drives the array through that period. On the model's stand-in circuit the
+characterisation read 5.36 mW there against 0.28 mW clean, and it still refuses the faulty
+record ("expected one pulse, found 0"), so the model's rows get no figure under that fault.
