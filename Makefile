@@ -7,7 +7,7 @@ CORNER   ?= tt
 BENCH    ?= tx
 JOBS     ?= 2
 # Four sign-off runs at once at most: eight side by side share the memory
-# bus and each takes about a tenth more CPU time
+# bus, and each took about 14% more CPU time (steps at tt)
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 

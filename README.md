@@ -10,23 +10,34 @@ current, and the macro wakes up within a specified time.
 ## 1. Block diagram
 
 ```
- REF 6 MHz --+                                      VDDA (analog, counted in average power)
- DATA -------+-> serpa_rz --rz, code_q--> kit buffers --en, b3..b0--+
- M[4:0] -----+   divider /M, one-period gate,                       |
- CODE[3:0] --+   hold-off, code register                            v
- RST_N, PD --+   --> BCLK (bit strobe)                +-----------+  g   +-----------+ drain
+ REF 6 MHz --+                                              VDDA (analog, counted in average power)
+ DATA -------+-> serpa_rz --rz, arm, code_q--> kit buffers --en, b3..b0------------+
+ M[4:0] -----+   divider /M, one-period gate,          |                            |
+ CODE[3:0] --+   hold-off, arm, code register          +--pd, arm--> serpa_ls       |
+ RST_N, PD --+   --> BCLK (bit strobe)                               |  pdh, armh   v
+                                                      +-----------+  g   +-----------+ drain
                                                       | predriver |----->| serpa_pa  |---+-- 12.7 nH (off-core) -- VDDA
  RFIN 922 MHz, 50 ohm --> serpa_buf ---clk----------->| NAND3 and |      | 8:4:2:1   |   |
-                          self-biased inverter        | inverters |      | legs,bias |   +-- C1 --+-- RFOUT, 50 ohm
+                          self-biased, on while armed | inverters |      | legs,bias |   +-- C1 --+-- RFOUT, 50 ohm
                                                       +-----------+      +-----------+            C2
                                                                                                    VSSA
 ```
 
-The blocks, one hand-written ngspice subcircuit each, are in spice/: the carrier buffer
-(serpa_buf), the pre-driver (serpa_predrv), the output array with its bias mirror and group lines
-(serpa_pa), and the tapped-capacitor match (serpa_match). spice/serpa_tx.spice wires them. The RZ
-gating logic is rtl/serpa_rz.sv, synthesisable SystemVerilog, which runs inside the transistor
-transients through ngspice's d_cosim with Verilator (benches/logic.inc).
+The blocks, one hand-written ngspice subcircuit each, are in spice/: the level shifters
+(serpa_ls), the carrier buffer (serpa_buf), the pre-driver (serpa_predrv), the output array with
+its bias mirror and group lines (serpa_pa), and the tapped-capacitor match (serpa_match).
+spice/serpa_tx.spice wires them. The RZ gating logic is rtl/serpa_rz.sv, synthesisable
+SystemVerilog, which runs inside the transistor transients through ngspice's d_cosim with
+Verilator (benches/logic.inc).
+
+The logic's arm output is high through the hold-off and, for each one, from the REF edge one period
+before its sample to the end of its burst. The carrier buffer and the bias's replica feed run only
+while arm is high, so between bursts the analog supply carries the bias reference and leakage
+alone, and each one costs the same two armed REF periods at every rate. vcas and the group lines
+hold on their capacitors while arm is low, and each line's precharged share is shared onto it
+again as arm rises, which restores a line that leaked to either rail within the REF period before
+the burst. PD and arm enter VDDA through serpa_ls, whose shifters draw no static current and read
+power-down while VDDD is off, so VDDD may sit anywhere in 1.08 to 1.32 V whatever VDDA is.
 
 ## 2. Results
 
