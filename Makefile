@@ -66,6 +66,7 @@ test-model:
 	tclsh tests/model/measure.tcl build/model-test
 
 signoff: cosim layout
+	@echo "== open items (signoff/pending)"; grep -v -e '^#' -e '^$$' signoff/pending || echo "none"
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; \
