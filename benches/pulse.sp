@@ -23,8 +23,8 @@ Rl    rfout  0     50
 * pins through kit buffers: one 166.67 ns enable inside a run of ones, code 15
 * arm is high from the start to the enable's end, so the bias and the
 * buffer are settled; the first pulse after an idle is bench first's.
-Ven   en_a  0     pwl(0 0 30n 0 30.1n {vddd} 196.67n {vddd} 196.77n 0)
-Varm  arm_a 0     pwl(0 {vddd} 196.67n {vddd} 196.77n 0)
+Ven   en_a  0     pwl(0 0 50n 0 50.1n {vddd} 216.67n {vddd} 216.77n 0)
+Varm  arm_a 0     pwl(0 {vddd} 216.67n {vddd} 216.77n 0)
 Vpd   pd_a  0     dc 0
 Vcode cd_a  0     dc {vddd}
 Xben  en    en_a  vddd 0 sg13g2_buf_2
@@ -47,7 +47,7 @@ Xb0   b0    cd_a  vddd 0 sg13g2_buf_2
 + v(xpa.xu12.src) v(xpa.xu13.src) v(xpa.xu14.src)
 
 .control
-tran 5p 225n 0 20p
+tran 5p 260n 0 20p
 
 * waveforms for meas/pulse.tcl
 set wr_singlescale
@@ -58,8 +58,8 @@ wrdata pulse.txt v(rfout) i_coil i_supply
 
 * settled part of the pulse, 93 whole cycles
 let p_inst = v(rfout) * v(rfout) / 50
-meas tran p_rf avg p_inst from=80n to=180.868n
-meas tran i_pa avg i_coil from=80n to=180.868n
+meas tran p_rf avg p_inst from=100n to=200.868n
+meas tran i_pa avg i_coil from=100n to=200.868n
 let pout_ngspice = 10 * log10(p_rf / 1m)
 let i_pa_pulse   = 1e3 * i_pa
 echo "pout_ngspice_dbm = $&pout_ngspice"

@@ -260,7 +260,9 @@ specification by a reviewer who had no part in it. R16 and R17 are serious, R18 
        current and a detector that forces power-down while VDDD is off
      - rows pd_current_vddd_low, pd_current_vddd_high, pd_current_vddd_off (bench pdown), and
        the bench ls at the crossings
-     - @R16@
+     - Met: power-down current @pd_current_vddd_low@ with VDDD at 1.08 V under VDDA at 1.32 V
+       (fast_hot), @pd_current_vddd_high@ with VDDD at 1.32 V over 1.08 V (slow_cold), and
+       @pd_current_vddd_off@ with VDDD off (CI run of commit 9b9fa9c, extracted array)
    * - R17
      - The buffer had about 5 dB of input margin at slow_cold: code 15 fell to -6.16 dBm with
        the carrier at -16 dBm
@@ -269,7 +271,9 @@ specification by a reviewer who had no part in it. R16 and R17 are serious, R18 
        before the clk driver, so clk keeps full swing and its duty from -16 to -4 dBm
      - rows pout_code15_rfin_range and pulse_width_rfin_range (bench pulse, carrier at -16 and
        -4 dBm at every corner); datasheet, operating conditions
-     - @R17@
+     - Met: code-15 pulse power @pout_code15_rfin_range@ at worst and width
+       @pulse_width_rfin_range_span@ with the carrier at -16 and -4 dBm at every corner (CI run of
+       commit 9b9fa9c, extracted array); the datasheet states -16 to -4 dBm
    * - R18
      - The standing reference has two branches, about 22.9 uA together at fast_hot, over a
        budget that counted one
@@ -277,40 +281,45 @@ specification by a reviewer who had no part in it. R16 and R17 are serious, R18 
      - Both branches budgeted at 25 uA together at fast_hot; the reference stays on between
        bursts so that the mirror's gate does not slew at each arm
      - bench floor, its split by block at every corner
-     - @R18@
+     - Met: the bias reference draws @bias_ref_fh@ of the idle floor at fast_hot, both
+       branches together (floor bench, CI run of commit 9b9fa9c)
    * - R19
      - The code-change bench never had arm low: all ones at M = 2 keep arm high
      - minor
      - codechg runs data 1010 at M = 2, so each change is applied as arm falls and held two
        REF periods unarmed, and each first pulse is held against the next one at its code
      - bench codechg (rows code_change_power and code_change_width, make long)
-     - @R19@
+     - @r19_status@
    * - R20
      - A 0.05 mW floor gives a ratio of 0.1507 at slow_cold with arming
      - minor
      - Floor budget of 0.04 mW at every corner
      - rows idle_floor_armed and power_ratio_armed
-     - @R20@
+     - Met: idle floor @idle_floor_armed@ at worst, ratio @power_ratio_armed@ at worst
+       (CI run of commit 9b9fa9c)
    * - R21
      - A first pulse within 0.1 dB could still cross the fast_hot swing window
      - minor
      - The first-pulse bench prints that pulse's drain swing against 0.87 V
      - bench first (rows first_pulse_error at every corner and both rails, first_pulse_swing
        at fast_hot)
-     - @R21@
+     - Met: the first pulse from either rail within @first_pulse_error@ of a pulse in a run
+       of ones, and its swing @first_pulse_swing@ at fast_hot (CI run of commit 9b9fa9c)
    * - R22
      - The ports could not carry the plan's nets (drain, arm, vddd; the match's vdda)
      - minor
      - serpa_tx gains drain, arm and vddd. serpa_match keeps its vdda port until the coil moves
        to the benches, when the match is drawn
      - LVS of every drawn leaf and of the macro
-     - @R22@
+     - Open: serpa_tx carries drain, arm and vddd. The leaves other than the array are not
+       drawn yet, so their LVS and the macro's stand in signoff/pending
    * - R23
      - The direct en and b3..b0 lines leak about 0.2 uA per line NAND at VDDD 0.24 V under VDDA
      - minor
      - Counted in the split-supply floor
      - rows idle_floor_vddd_low and idle_floor_vddd_high (bench floor)
-     - @R23@
+     - Met: idle floor @idle_floor_vddd_low@ with VDDD at 1.08 V under VDDA at 1.32 V
+       (fast_hot), where the lines' NANDs leak most (CI run of commit 9b9fa9c)
 
 6. Changes to the plan since the reviews
 ========================================
@@ -334,3 +343,13 @@ drain less the unit's mid node, and pa_stress is met.
 The extracted array is simulated with its devices in the order of their nets (layout/merge_fingers.tcl),
 so that the fixed-seed mismatch samples give each device the same draw after any change of the
 drawing that keeps the circuit.
+
+The second plan (arming) moved in four places while it was built. The lines' precharged shares
+wait at VDDA whenever arm is low and are shared onto their lines again as arm rises: without that,
+a line that had leaked to 0 V lagged vcas through its pass gates and the first pulse came 0.55 dB
+low at slow_cold. A feed switch sits in series with the replica's PMOS mirror output, and the
+replica's own switch takes arm as its gate. The carrier buffer's second stage is self-biased behind
+a coupling capacitor of its own, with a matched slicer before the clk driver, because the DC-coupled
+second stage sat 78 mV off its trip point and lost clk's duty below -13 dBm at slow_cold (R17). The
+logic raises arm on the second REF rise after a release, so the hold-off holds three armed periods
+before the first sample.

@@ -42,90 +42,110 @@ power-down while VDDD is off, so VDDD may sit anywhere in 1.08 to 1.32 V whateve
 ## 2. Results
 
 The figures below are the worst over the corners tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot
-(ff, 1.32 V, 85 C), from the clean-clone CI run of commit cce2181 (`.ci/run`, 2026-12-23, verdict
-SIGNOFF OPEN on signoff/serpa.toml and SIGNOFF PASS on signoff/pa_core.toml). Every bench there
-simulates serpa_pa from its drawn and extracted layout, and the carrier buffer, the pre-driver and
-the match from their schematics. signoff labels the rows "on the schematic", since three of the
-four blocks have no layout. The model rows run rtl/serpa_model.sv in Icarus with parameters that
-the same run characterised on the extracted array. The schematic column is the same benches with
-serpa_pa's schematic too, from `signoff sim signoff/serpa.toml pulse steps swing --schematic
---samples 0 -j 2` at commit afca4cc, whose circuits are those of cce2181; it is left empty where
-that run was not made.
+(ff, 1.32 V, 85 C), from the clean-clone CI run of commit 9b9fa9c (`.ci/run`, 2026-12-24, verdict
+SIGNOFF PASS on signoff/serpa.toml and on signoff/pa_core.toml). Every bench there simulates
+serpa_pa from its drawn and extracted layout, and the level shifters, the carrier buffer, the
+pre-driver and the match from their schematics. signoff labels the rows "on the schematic", since
+four of the five blocks have no layout. The model rows run rtl/serpa_model.sv in Icarus with
+parameters that the same run characterised on the extracted array.
 
-| Row | Limit | Extracted: worst (corner) | Range over corners | Schematic: worst | Status |
-|---|---|---|---|---|---|
-| Pulse output power, code 15 | >= -2 dBm | -1.16 dBm (slow_cold) | -1.16 to 4.21 dBm | -1.24 dBm | met |
-| Least code step, codes 1 to 15 | >= 0.2 dB | 0.50 dB (fast_hot) | 0.50 to 0.63 dB | 0.51 dB | met |
-| Least code step, ten mismatch samples at tt | >= 0.2 dB | 0.56 dB | 0.56 to 0.58 dB | | met |
-| Pulse width, M = 2 | 158.3 to 175.0 ns | 167.99 ns (tt) | 167.44 to 167.99 ns | | met |
-| Pulse width, M = 20 | 158.3 to 175.0 ns | 167.99 ns (tt) | 167.44 to 167.99 ns | | met |
-| Average power, 3 Mb/s, 1010, code 15 | <= 2.2 mW | 1.52 mW (tt) | | | met |
-| Average power ratio, 0.3 over 3 Mb/s (model) | <= 0.45 | 0.277 (slow_cold) | 0.266 to 0.277 | | met |
-| Power-down current | <= 2 uA | 0.45 uA (fast_hot) | 0.024 to 0.45 uA | | met |
-| Wake-up, M = 20, both REF phases | <= 2 us | 0.83 us (tt) | 0.83 us | | met |
-| Bit errors, whole circuit, 3 Mb/s | 0 | 0 | 0 at every corner | | met |
-| Buffer loop phase margin | >= 45 deg | 75.4 deg (slow_cold) | 75.4 to 83.1 deg | | met |
-| Buffer start-up | <= 1 us | 0.046 us (slow_cold) | 0.020 to 0.046 us | | met |
-| Logic outputs unknown after reset (Icarus) | 0 | 0 | | | met |
-| Model against the transistors, code 1 | <= 1 dB | 0.257 dB (slow_cold) | 0.006 to 0.257 dB | | met |
-| Model against the transistors, code 8 | <= 1 dB | 0.008 dB (slow_cold) | 0.000 to 0.008 dB | | met |
-| Model against the transistors, code 15 | <= 1 dB | 0.025 dB (slow_cold) | 0.006 to 0.025 dB | | met |
-| Failed checks in the logic's self-checking bench (Icarus) | 0 | 0 | | | met |
-| Divider through the OpenROAD flow: routing violations | 0 | 0 | | | met |
-| Divider slack at the slow and fast corners, 5% derate | >= 0 ns | 0.093 ns (fast) | 0.093 to 0.299 ns | | met |
-| Drain efficiency, tt (stretch) | >= 35% | 35.0% | | 33.9% | met |
-| Code 1 to 15 span (stretch) | >= 20 dB | 22.8 dB (fast_hot) | 22.8 to 23.1 dB | 23.05 dB | met |
-| 3 Mb/s 1010 spectrum inside 916 to 928 MHz (model, stretch) | printed | 90.7% | 90.7% | | printed |
-| Second and third harmonics at RFOUT, code 15 (pulse bench) | printed | -15.0 dBc (H2, slow_cold), -19.6 dBc (H3, fast_hot) | H2 -25.6 to -15.0, H3 -31.3 to -19.6 dBc | | printed |
+| Row | Limit | Worst (corner) | Range over corners | Status |
+|---|---|---|---|---|
+| Pulse output power, code 15 | >= -2 dBm | @pout_code15@ | @pout_code15_range@ | met |
+| Least code step, codes 1 to 15 | >= 0.2 dB | @code_steps@ | @code_steps_range@ | met |
+| Least code step, ten mismatch samples at tt | >= 0.2 dB | @code_steps_mismatch@ | @code_steps_mismatch_range@ | met |
+| Pulse width, M = 2 | 158.3 to 175.0 ns | @pulse_width_m2@ | @pulse_width_m2_range@ | met |
+| Pulse width, M = 20 | 158.3 to 175.0 ns | @pulse_width_m20@ | @pulse_width_m20_range@ | met |
+| Average power, 3 Mb/s, 1010, code 15 | <= 2.2 mW | @avg_power_3mbps@ | | met |
+| Average power ratio, 0.3 over 3 Mb/s (model) | <= 0.45 | @avg_power_ratio@ | @avg_power_ratio_range@ | met |
+| Power-down current | <= 2 uA | @pd_current@ | @pd_current_range@ | met |
+| Wake-up, M = 20, both REF phases | <= 2 us | @wake_time@ | @wake_time_range@ | met |
+| Bit errors, whole circuit, 3 Mb/s | 0 | 0 | 0 at every corner | met |
+| Buffer loop phase margin | >= 45 deg | @buf_stability@ | @buf_stability_range@ | met |
+| Buffer start-up, from arm | <= 1 us | @buf_startup@ | @buf_startup_range@ | met |
+| Logic outputs unknown after reset (Icarus) | 0 | 0 | | met |
+| Model against the transistors, code 1 | <= 1 dB | @model_agreement_code1@ | @model_agreement_code1_range@ | met |
+| Model against the transistors, code 8 | <= 1 dB | @model_agreement_code8@ | @model_agreement_code8_range@ | met |
+| Model against the transistors, code 15 | <= 1 dB | @model_agreement_code15@ | @model_agreement_code15_range@ | met |
+| Failed checks in the logic's self-checking bench (Icarus) | 0 | 0 | | met |
+| Divider through the OpenROAD flow: routing violations | 0 | 0 | | met |
+| Divider slack at the slow and fast corners, 5% derate | >= 0 ns | @flow_slack@ | | met |
+| Drain efficiency, tt (stretch) | >= 35% | @drain_eff@ | | not met (stretch, gates nothing) |
+| Code 1 to 15 span (stretch) | >= 20 dB | @code_span@ | @code_span_range@ | met |
+| 3 Mb/s 1010 spectrum inside 916 to 928 MHz (model, stretch) | printed | @model_channel_share@ | @model_channel_share_range@ | printed |
+| Second and third harmonics at RFOUT, code 15 (pulse bench) | printed | @harmonics@ | | printed |
+
+The drain efficiency reads @drain_eff@ at tt against the stretch row's 35%, which gates nothing.
+Before arming it read 35.0% (CI run of commit cce2181).
 
 The project's own rows guard the plan's budgets and the design review's findings.
 
-| Row | Limit | Extracted: worst (corner) | Schematic: worst | Status |
-|---|---|---|---|---|
-| Peak voltage across any two terminals of an array device | <= 1.5 V | 1.34 V (fast_hot) | 1.34 V | met |
-| Code-15 drain swing, slow_cold | 0.41 to 0.66 V | 0.484 V | 0.475 V | met |
-| Code-15 drain swing, fast_hot | <= 0.87 V | 0.854 V | 0.833 V | met |
-| Code-15 pulse power, ten mismatch samples, slow_cold at -20 and 85 C | >= -2 dBm | -1.57 dBm (-20 C) | | met |
-| Code-15 drain swing, ten mismatch samples, fast_hot | <= 0.87 V | 0.866 V | | met |
-| 8-leg group line settling, code 7 to 15 | <= 150 ns | 68.7 ns (slow_cold) | | met |
-| Group line settling, changes 1 to 14, 14 to 1, 0 to 15, 7 to 15 | <= 150 ns | 87.3 ns (slow_cold) | | met |
-| Group currents against 8:4:2:1 | <= 2% | 0.14% (fast_hot) | | met |
-| Drain load at 922 MHz, tt | 120 to 150 ohm | 123.5 ohm | | met |
-| Match resonance, tt | 903.6 to 940.4 MHz | 912.4 MHz | | met |
-| Idle floor, PD low (architecture budget) | <= 0.25 mW | 0.436 mW (fast_hot) | | not met (pending) |
-| Idle floor, PD low, against the ratio row's allowance | <= 0.47 mW | 0.436 mW (fast_hot) | | met |
+| Row | Limit | Worst (corner) | Status |
+|---|---|---|---|
+| Peak voltage across any two terminals of an array device | <= 1.5 V | @pa_stress@ | met |
+| Code-15 drain swing, slow_cold | 0.41 to 0.66 V | @swing_window_slow_cold@ | met |
+| Code-15 drain swing, fast_hot | <= 0.87 V | @swing_window_fast_hot@ | met |
+| Group line settling, changes 1 to 14, 14 to 1, 0 to 15, 7 to 15 | <= 150 ns | @line_settle_wide_changes@ | met |
+| Group currents against 8:4:2:1 | <= 2% | @group_weights@ | met |
+| Drain load at 922 MHz, tt | 120 to 150 ohm | @match_load@ | met |
+| Match resonance, tt | 903.6 to 940.4 MHz | @match_resonance@ | met |
+| Idle floor, arm and PD low | <= 0.04 mW | @idle_floor_armed@ | met |
+| Idle floor, VDDA 1.32 V and VDDD 1.08 V (fast_hot) | <= 0.04 mW | @idle_floor_vddd_low@ | met |
+| Idle floor, VDDA 1.08 V and VDDD 1.32 V (slow_cold) | <= 0.04 mW | @idle_floor_vddd_high@ | met |
+| Idle floor, the first plan's budget | <= 0.25 mW | @idle_floor@ | met |
+| Idle floor, against the first plan's ratio allowance | <= 0.47 mW | @idle_floor_ratio@ | met |
+| Armed power with the enable low, tt | <= 0.5 mW | @armed_power@ | met |
+| Average power ratio, 0.3 over 3 Mb/s (model), armed design | <= 0.15 | @power_ratio_armed@ | met |
+| First pulse after the longest idle, from either rail, against a run of ones | <= 0.1 dB | @first_pulse_error@ | met |
+| Drain swing of that first pulse, fast_hot | <= 0.87 V | @first_pulse_swing@ | met |
+| Power-down current, VDDA 1.32 V and VDDD 1.08 V (fast_hot) | <= 2 uA | @pd_current_vddd_low@ | met |
+| Power-down current, VDDA 1.08 V and VDDD 1.32 V (slow_cold) | <= 2 uA | @pd_current_vddd_high@ | met |
+| Analog supply current with VDDD off | <= 2 uA | @pd_current_vddd_off@ | met |
+| Code-15 pulse power, carrier at -16 and -4 dBm | >= -2 dBm | @pout_code15_rfin_range@ | met |
+| Code-15 pulse width, carrier at -16 and -4 dBm | 158.3 to 175.0 ns | @pulse_width_rfin_range@ | met |
 
-The idle floor is 0.280 mW at tt, 0.184 mW at slow_cold and 0.436 mW at fast_hot (floor bench).
-The bias reference, mirror and replica draw 0.196 mW of it at tt and 0.276 mW at fast_hot, so the
-0.25 mW budget is out of reach at fast_hot for the buffer and pre-driver alone, and the bias is in
-the drawn array. One buffer attempt is recorded in doc/failures.md, section 9; the row stays open
-in signoff/pending. The second row holds the floor under 0.47 mW, below the 0.479 mW at which the
-0.3 over 3 Mb/s ratio would reach 0.45 with slow_cold's energy of 0.502 nJ a one.
+The idle floor is now the bias reference's two branches and leakage: @floor_split@. The armed
+power, with the buffer and the replica feed on and the enable low, is @armed_split@.
 
-Four planted faults, each a patch applied to a copy by `signoff run`, are caught:
+Three project rows run outside CI, in make long (long/serpa_long.toml), to keep CI within its
+CPU budget, with the code-change rows. Their figures, from @long_run@, are in
+doc/long_rows.md.
+
+| Row | Limit | Worst (corner) | Status |
+|---|---|---|---|
+| 8-leg group line settling, code 7 to 15, enable low (bench bias) | <= 150 ns | @long_group_line_settle@ | @long_gls_status@ |
+| Code-15 pulse power, ten mismatch samples, slow_cold at -20 and 85 C | >= -2 dBm | @long_mismatch_slow@ | @long_mm_status@ |
+| Code-15 drain swing, ten mismatch samples, fast_hot | <= 0.87 V | @long_mismatch_swing@ | @long_sw_status@ |
+| First pulse after a code change, data 1010 at 3 Mb/s, six changes | <= 0.1 dB | @long_codechg@ | @long_cc_status@ |
+| Width of that first pulse | 158.3 to 175.0 ns | @long_codechg_width@ | @long_ccw_status@ |
+
+Two margins are aims rather than rows. The fast_hot swing over ten mismatch samples reads
+@long_mismatch_swing_v@ against the 0.87 V window, @swing_margin_mv@ mV under it where the aim is 15 mV,
+and the slow_cold pulse over ten samples at -20 and 85 C reads @long_mismatch_slow_dbm@ at worst
+against an aim of -1.5 dBm. The pre-driver's g rise at slow_cold is @g_rise_slow@ ps (buf_start,
+same CI run), over the plan's 80 ps budget for g's edges; no row holds it.
+
+Four planted faults, each a patch applied to a copy by `signoff run`, are caught.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | layout_line_swap (signoff/pa_core.toml) | a cascode gate of the drawn array on the wrong group line | LVS |
 | pa_group_swap (signoff/pa_core.toml) | a unit leg of the 8-leg group on the 4-leg group's line in the schematic | LVS |
-| predrv_no_enable (signoff/serpa.toml) | the pre-driver's NAND3 without its enable, so the switches follow the carrier between pulses | idle_floor_ratio (floor 3.2 to 7.7 mW) |
+| predrv_no_enable (signoff/serpa.toml) | the pre-driver's NAND3 without its enable, so the switches follow the carrier whenever the buffer runs | armed_power (the array drives through the armed period before each burst) |
 | rz_holdoff_short (signoff/serpa.toml) | the hold-off one REF period short | logic_bench (first sample on the fourth REF rise) |
 
-The pre-driver slip also stops the model's characterisation, whose record then holds no pulse, so
-avg_power_ratio gets no figure (doc/failures.md, section 9).
+With the pre-driver slip the model's characterisation also refuses its record, which then holds no
+settled pulse, so the model's rows get no figure (doc/failures.md, section 9).
 
-The match resonance moved from 925.0 MHz with the schematic's estimated wire loads (sign-off run of
-commit 9f036e5) to 912.4 MHz with the extracted drain capacitance (0.224 pF). The code-change rows
-run outside CI and are recorded in doc/long_rows.md, and the block benches at the crossings in
-doc/crossings.md, both met.
-The drawn array is described in doc/layout.md, the design review in doc/design_review.rst and the
-design failures in doc/failures.md.
+The CI run of 9b9fa9c took @ci_wall@ minutes of wall time on 8 cores and @ci_cpu@ CPU-minutes
+(@ci_user_sys@, as `time` printed it), against a budget of 200 CPU-minutes for a 2-core machine.
+signoff runs at most four benches at once (Makefile, SIGNOFF_JOBS).
+The match, the drawn array, the design review and the design failures are described in
+doc/datasheet.md, doc/layout.md, doc/design_review.rst and doc/failures.md. The block benches at
+the crossings are in doc/crossings.md.
 
-The CI run of cce2181 took 26.2 minutes of wall time on 8 cores and 189.1 CPU-minutes (user 188.1,
-sys 1.0, as `time` printed it), against a budget of 200 CPU-minutes for a 2-core machine. The
-model bench is about 17 of those minutes at three corners, and the OpenROAD flow's bench about 1.3.
-
-What is not met or not built yet is listed, with its reason, in signoff/pending.
+What is not built yet is listed, with its reason, in signoff/pending: the leaves other than the
+array are not drawn, and the hard macro has no layout, pins or LEF yet.
 
 ## 3. Commands
 
@@ -141,7 +161,7 @@ Three more run outside CI:
 ```
 make layout      # draws serpa_pa in Magic; GDS and extraction under build/layout
 make crossings   # block benches at the crossings, table in doc/crossings.md
-make long        # project rows whose benches are too long for CI (long/serpa_long.toml)
+make long        # rows too long for CI: code changes, bias settling, mismatch (long/serpa_long.toml)
 ```
 
 `make sim BENCH=pulse CORNER=slow_cold` runs one bench at one corner while designing.
@@ -158,6 +178,7 @@ and the OpenROAD flow scripts in $FLOW_HOME, KLayout, Tcl 8.6, gnuplot (for `mak
 and g++, a Python with the klayout module ($PYTHON_EXE), and the IHP SG13G2 kit under $PDK_ROOT.
 `signoff run` judges every row of signoff/serpa.toml at the three corners, and the drawn array's
 DRC, LVS and extraction in signoff/pa_core.toml. Only its last line SIGNOFF PASS means signed off.
-Rows and parts not met or not built yet stand in signoff/pending, with their reasons, and keep the
-verdict at SIGNOFF OPEN. .ci/run installs the system packages, checks the other tools and runs
+A row not met stands in signoff/pending under signoff's own key and keeps the verdict at SIGNOFF
+OPEN. Parts not built yet stand there too, under keys of the project's own, and `make test` prints
+them before the sign-off runs. .ci/run installs the system packages, checks the other tools and runs
 `make test`.

@@ -94,18 +94,14 @@ fast_hot (ff, 1.32 V, 85 C, best-case passives). The passives move with the tran
 
 The figures are the least, typical (tt) and greatest values over the three corners. Each row names
 its view and its run. "Extracted" means serpa_pa from its drawn and extracted layout with the
-other blocks from their schematics, "schematic" means every block from its schematic, and "model"
-means rtl/serpa_model.sv in Icarus with the parameters that the same run characterised on the
-extracted view. The runs are:
+other blocks from their schematics, and "model" means rtl/serpa_model.sv in Icarus with the
+parameters that the same run characterised on the extracted view. The runs are:
 
 | Run | What it is |
 |---|---|
-| CI | clean-clone CI run of commit afca4cc (`.ci/run`, `signoff run signoff/serpa.toml`), extracted |
-| CI-sch | `signoff sim signoff/serpa.toml pulse steps swing --schematic --samples 0 -j 2` at afca4cc |
-| plots | `make plots JOBS=2` at commit 8818b6a, whose circuits and benches equal afca4cc's, extracted, one run a corner without mismatch. Its steps and pulse figures equal those of the same target at 5068b49 |
-| long | `signoff run long/serpa_long.toml --only spec -j 3` at commit b7ae1bf, extracted (doc/long_rows.md) |
-| model | `signoff sim signoff/serpa.toml model --corner C -j 2 --out build/sheet/model-C` for each corner C at commit d29c784: characterisation on the extracted array, then the model in Icarus |
-| CI2 | clean-clone CI run of commit cce2181, extracted: the floor bench, the harmonics from the pulse bench, and the model rows again |
+| CI | clean-clone CI run of commit 9b9fa9c (`.ci/run`, `signoff run signoff/serpa.toml`), extracted |
+| long | @long_run_desc@ |
+| plots | @plots_run_desc@ |
 
 A blank typical value was not recorded at tt by the run named.
 
@@ -115,24 +111,24 @@ The output figures are taken at code 15 unless a code is given.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Pulse output power | code 15, settled part of one pulse | -1.16 | 1.90 | 4.21 | dBm | extracted, CI (typ: plots) |
-| Pulse output power | code 15 | -1.24 | 1.79 | 4.04 | dBm | schematic, CI-sch |
-| Pulse output power, ten mismatch samples | slow_cold at -20 C and 85 C | -1.57 | | | dBm | extracted, CI |
-| Output power | code 1, continuous enable | -24.29 | -21.13 | -18.59 | dBm | extracted, plots |
-| Output power | code 8, continuous enable | -6.72 | -3.48 | -0.82 | dBm | extracted, plots |
-| Least step between codes | codes 1 to 15 | 0.50 | 0.57 | 0.63 | dB | extracted, CI (typ: plots) |
-| Least step between codes | ten mismatch samples at tt | 0.56 | | 0.58 | dB | extracted, CI |
-| Span, code 1 to code 15 | | 22.8 | 23.0 | 23.1 | dB | extracted, CI (typ: plots) |
-| Drain efficiency | code 15, during a pulse | | 35.0 | | % | extracted, CI |
-| Drain efficiency | code 15, during a pulse | | 33.9 | | % | schematic, CI-sch |
-| Pulse width | M = 2 and M = 20 | 167.44 | 167.99 | 167.99 | ns | extracted, CI |
-| Pulse power after a code change | first pulse against the next, six changes | | 0.0004 | 0.006 | dB | extracted, long |
-| Pulse width after a code change | | 167.40 | 167.99 | 167.99 | ns | extracted, long |
+| Pulse output power | code 15, settled part of one pulse | @t_pout@ | dBm | extracted, CI |
+| Pulse output power | carrier at -16 and at -4 dBm available | @t_pout_range@ | dBm | extracted, CI |
+| Pulse output power, ten mismatch samples | slow_cold at -20 C and 85 C | @t_pout_mm@ | | | dBm | extracted, long |
+| Output power | code 1, continuous enable | @t_code1@ | dBm | extracted, CI |
+| Output power | code 8, continuous enable | @t_code8@ | dBm | extracted, CI |
+| Least step between codes | codes 1 to 15 | @t_steps@ | dB | extracted, CI |
+| Least step between codes | ten mismatch samples at tt | @t_steps_mm@ | dB | extracted, CI |
+| Span, code 1 to code 15 | | @t_span@ | dB | extracted, CI |
+| Drain efficiency | code 15, during a pulse | | @t_eff@ | | % | extracted, CI |
+| Pulse width | M = 2 and M = 20 | @t_width@ | ns | extracted, CI |
+| Pulse width | carrier at -16 and at -4 dBm available | @t_width_range@ | ns | extracted, CI |
+| First pulse after the longest idle, against a run of ones | vcas and lines from 0 V or VDDA | @t_first@ | dB | extracted, CI |
+| Pulse power after a code change | data 1010 at 3 Mb/s, first pulse against the next, six changes | @t_codechg@ | dB | extracted, long |
 | Bit errors, whole circuit | M = 2, code 15, pattern 1011 0010 | | 0 | 0 | | extracted, CI |
-| Drain load | 922 MHz | | 123.5 | | ohm | extracted, CI |
-| Match resonance | | | 912.4 | | MHz | extracted, CI |
-| Second harmonic at RFOUT | code 15, settled part of one pulse | -25.6 | -20.7 | -15.0 | dBc | extracted, CI2 |
-| Third harmonic at RFOUT | code 15, settled part of one pulse | -31.3 | -22.0 | -19.6 | dBc | extracted, CI2 |
+| Drain load | 922 MHz | | @t_rd@ | | ohm | extracted, CI |
+| Match resonance | | | @t_f0@ | | MHz | extracted, CI |
+| Second harmonic at RFOUT | code 15, settled part of one pulse | @t_h2@ | dBc | extracted, CI |
+| Third harmonic at RFOUT | code 15, settled part of one pulse | @t_h3@ | dBc | extracted, CI |
 
 The pulse output power is the mean of v(RFOUT)^2 / 50 ohm over whole carrier cycles from 40 ns
 after the envelope's rising 50% crossing to 10 ns before its falling one. Code 1 and code 8 are
@@ -146,25 +142,29 @@ meas/steps.tcl.
 ![Output power against code](plot_power_code.png)
 
 One code-15 pulse at tt is plotted below with its envelope, the peak of |v(RFOUT)| in each carrier
-cycle, from the pulse bench on the extracted array. It is 167.1 ns wide at half its settled
-amplitude.
+cycle, from the pulse bench on the extracted array.
 
 ![One code-15 pulse](plot_pulse.png)
 
 Both plots are drawn by `make plots` (plots/plots.tcl), which runs
 `signoff sim signoff/serpa.toml steps --corner C --samples 0 -j 1` at each corner and the pulse
-bench at tt, and prints the command and the commit in each image. Every plot in this datasheet
-was made at commit 8818b6a.
+bench at tt, and prints the command and the commit in each image. @plots_sentence@
 
 ### 4.2 Supply
 
-The supply figures count VDDA alone. VDDD, which feeds the logic and the kit buffers, is not counted.
+The supply figures count VDDA alone. VDDD, which feeds the logic, the kit buffers and the level
+shifters' inputs, is not counted.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Average power | 3 Mb/s, data 1010, code 15 | | 1.52 | | mW | extracted, CI (plots: 1.523) |
-| VDDA power during a pulse | code 15, settled part | | 5.29 | | mW | extracted, plots |
-| Power-down current | 2.25 to 2.9 us into power-down, carrier and REF running | 0.024 | 0.036 | 0.45 | uA | extracted, CI |
+| Average power | 3 Mb/s, data 1010, code 15 | | @t_avg@ | | mW | extracted, CI |
+| VDDA power during a pulse | code 15, settled part | @t_pvdda@ | mW | extracted, CI |
+| Idle floor | arm, PD and enable low, code 15 | @t_floor@ | mW | extracted, CI |
+| Idle floor, split supplies | VDDA 1.32 V with VDDD 1.08 V (fast_hot), VDDA 1.08 V with VDDD 1.32 V (slow_cold) | @t_floor_split@ | | mW | extracted, CI |
+| Armed power | arm high, enable low, the REF period before a burst | @t_armed@ | mW | extracted, CI |
+| Power-down current | 1.23 to 1.88 us into power-down, carrier and REF running | @t_pd@ | uA | extracted, CI |
+| Power-down current, split supplies | as for the idle floor | @t_pd_split@ | | uA | extracted, CI |
+| VDDA current with VDDD off | every logic pin low | @t_pd_off@ | uA | extracted, CI |
 
 ### 4.3 Carrier buffer and internal limits
 
@@ -173,55 +173,54 @@ the rows above.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Buffer loop phase margin | | 75.4 | | 83.1 | deg | schematic buffer, CI |
-| Buffer start-up, PD release to full-swing clk | | 0.020 | | 0.046 | us | schematic buffer, CI |
-| Peak voltage across two terminals of an array device | code 15 pulse | 1.12 | 1.23 | 1.34 | V | extracted, CI |
-| Code-15 drain swing | slow_cold, fast_hot | 0.484 | | 0.854 | V | extracted, CI |
-| Group line settling, changes 1 to 14, 14 to 1, 0 to 15, 7 to 15 | to 1% | 48.9 | 67.7 | 87.3 | ns | extracted, CI |
-| Group currents against 8:4:2:1 | | | | 0.14 | % | extracted, CI |
+| Buffer loop phase margin | | @t_pm@ | deg | schematic buffer, CI |
+| Buffer start-up, arm to full-swing clk | | @t_start@ | us | schematic buffer, CI |
+| Buffer supply current while armed | -10 dBm carrier | @t_ibuf@ | uA | schematic buffer, CI |
+| g rise and fall, 10 to 90% | into the extracted array | @t_gedge@ | ps | schematic pre-driver, CI |
+| Peak voltage across two terminals of an array device | code 15 pulse | @t_stress@ | V | extracted, CI |
+| Code-15 drain swing | slow_cold, fast_hot | @t_swing@ | V | extracted, CI |
+| Code-15 drain swing, ten mismatch samples | fast_hot | | | @t_swing_mm@ | V | extracted, long |
+| Group line settling, changes 1 to 14, 14 to 1, 0 to 15, 7 to 15 | to 1% | @t_lines@ | ns | extracted, CI |
+| Group currents against 8:4:2:1 | | | | @t_weights@ | % | extracted, CI |
 
 The block benches were also run at the crossings that the ranges allow (slow and hot, fast and
-cold, fast and hot at 1.08 V, and the passives crossed against the transistors). The code-15 pulse
-power there reads -1.12 dBm at the least (slow and hot) and 4.46 dBm at the most (fast and cold),
-and every row is met (doc/crossings.md, commit b7ae1bf, schematic blocks around the extracted
-array).
+cold, fast and hot at 1.08 V, and the passives crossed against the transistors). @crossings_sentence@
 
 ### 4.4 Real-number model
 
-The model (rtl/serpa_model.sv) holds the RZ logic itself. It draws each pulse as an RF envelope at
-its code's characterised power, with the transistors' edge times and delays, and the analog supply
-as the idle floor plus each pulse's energy. The model bench (model/run.tcl) characterises it at one
-corner from model/char.sp (wake-up, idle floor, one code-15 pulse and every code under continuous
-enable), runs it in Icarus (model/model_tb.sv) and holds its pulse power at codes 1, 8 and 15
-against a separate 3 Mb/s transient of the whole transmitter (model/stream.sp). Both decks simulate
-the extracted array with the other blocks from their schematics.
+The model (rtl/serpa_model.sv) holds the RZ logic itself, arm included. It draws each pulse as an
+RF envelope at its code's characterised power, with the transistors' edge times and delays, and
+the analog supply as the idle floor while arm is low, the armed power while arm is high, and each
+burst's energy above it. The model bench (model/run.tcl) characterises it at one corner from
+model/char.sp (wake-up, idle floor, the armed period and one code-15 pulse, and every code under
+continuous enable), runs it in Icarus (model/model_tb.sv) and holds its pulse power at codes 1, 8
+and 15 against a separate 3 Mb/s transient of the whole transmitter (model/stream.sp). Both decks
+simulate the extracted array with the other blocks from their schematics.
 
 The model's figures over the three corners are listed below. An agreement figure is the magnitude
 of the difference between the model's pulse power and the transistors'.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Average power at 0.3 Mb/s over that at 3 Mb/s | code 15, data 1010 | 0.266 | 0.266 | 0.277 | | model, model |
-| Pulse power, model against transistors | code 1 | 0.006 | 0.113 | 0.257 | dB | model and extracted, model |
-| Pulse power, model against transistors | code 8 | 0.0002 | 0.006 | 0.008 | dB | model and extracted, model |
-| Pulse power, model against transistors | code 15 | 0.006 | 0.014 | 0.025 | dB | model and extracted, model |
-| Share of the 3 Mb/s spectrum inside 916 to 928 MHz | code 15, data 1010 | 90.70 | 90.71 | 90.74 | % | model, model |
+| Average power at 0.3 Mb/s over that at 3 Mb/s | code 15, data 1010 | @t_ratio@ | | model, CI |
+| Pulse power, model against transistors | code 1 | @t_err1@ | dB | model and extracted, CI |
+| Pulse power, model against transistors | code 8 | @t_err8@ | dB | model and extracted, CI |
+| Pulse power, model against transistors | code 15 | @t_err15@ | dB | model and extracted, CI |
+| Share of the 3 Mb/s spectrum inside 916 to 928 MHz | code 15, data 1010 | @t_share@ | % | model, CI |
 
-The specification's limits are 0.45 for the ratio and 1 dB for each agreement. The channel share
-is a stretch figure with no limit. The pulse powers behind the agreement figures are listed below,
-in dBm, from the same runs.
+The specification's limits are 0.45 for the ratio and 1 dB for each agreement, and the project
+holds the ratio to 0.15. The channel share is a stretch figure with no limit. The pulse powers
+behind the agreement figures are listed below, in dBm, from the same run.
 
 | Corner | Code 1, model | Code 1, transistors | Code 8, model | Code 8, transistors | Code 15, model | Code 15, transistors |
 |---|---|---|---|---|---|---|
-| tt | -21.25 | -21.14 | -3.49 | -3.48 | 1.87 | 1.88 |
-| slow_cold | -24.57 | -24.31 | -6.66 | -6.65 | -1.23 | -1.20 |
-| fast_hot | -18.57 | -18.57 | -0.81 | -0.81 | 4.20 | 4.21 |
+@t_model_rows@
 
 The model's spectrum at RFOUT for 1010 at 3 Mb/s and code 15 is plotted below at tt, from the
 table that the model bench prints in the plots run. It is taken over four repeats of the pattern,
-so its lines are 1.5 MHz apart. Each burst lasts 166.67 ns, so
-its first nulls fall 6 MHz either side of the carrier, on the channel's edges, and about 91% of the
-power stays inside the channel at every corner. The plot is the model's, not the transistors'.
+so its lines are 1.5 MHz apart. Each burst lasts 166.67 ns, so its first nulls fall 6 MHz either
+side of the carrier, on the channel's edges, and about 91% of the power stays inside the channel
+at every corner. The plot is the model's, not the transistors'.
 
 ![Model spectrum, 3 Mb/s 1010, code 15, tt](plot_spectrum.png)
 
@@ -243,74 +242,73 @@ each input from the REF edge that raises BCLK, as listed below.
 | Input or output | Min | Max | Unit | Note |
 |---|---|---|---|---|
 | DATA, CODE[3:0], M[4:0] valid after the BCLK edge | 0 | 83.3 | ns | half a REF period; CODE is taken at the next edge, DATA and M at the next bit boundary |
-| BCLK, rz and code_q after the REF edge | 0 | 83.3 | ns | to the kit buffers and the data source |
+| BCLK, rz, arm and code_q after the REF edge | 0 | 83.3 | ns | to the kit buffers and the data source |
 | PD and RST_N to every register | | 83.3 | ns | asynchronous clear, released at any phase of REF, no hold check |
 
-The divider meets these with 0.299 ns of slack at the slow corner and 0.093 ns at the fast corner,
-with a 5% derate, 0.2 ns of setup and 0.05 ns of hold uncertainty, and no routing violation
-(`signoff sim signoff/serpa.toml flow` at commit 5068b49, the flow bench that runs `make flow`'s
-script).
+The divider meets these with @t_slack_slow@ ns of slack at the slow corner and @t_slack_fast@ ns at the fast
+corner, with a 5% derate, 0.2 ns of setup and 0.05 ns of hold uncertainty, and no routing
+violation (the flow bench of run CI, which runs `make flow`'s script).
 
-### 5.2 Reference and power-down
+### 5.2 Reference, power-down and arm
 
 REF must run while PD is low. PD and RST_N clear the logic at once. Their release passes through
 two REF flip-flops, and a hold-off of three REF periods (500 ns) then keeps rz and BCLK low while
 the buffer, the bias and the group lines settle. CODE is loaded during the hold-off, so the first
 pulse is sent at the code presented before release.
 
+arm rises on the second REF rise after release and stays high to the first sample, so the bias
+settles with its replica fed. After that it is high, for each one, from the REF rise one period
+before the one's sample to the rise where its rz falls: two REF periods a one at every M. At M = 2
+two ones in a row keep arm high without a gap. The buffer starts within the first period, and the
+armed period before each burst restores vcas and the group lines from wherever leakage has left
+them over a long run of zeros.
+
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
 | PD or RST_N release to the first sample | Icarus release tests | 0.67 | | 0.83 | us | RZ logic, CI |
-| Wake-up, PD release to a pulse within 1 dB of settled | M = 20, code 15, all ones, worst REF phase | 0.83 | 0.83 | 0.83 | us | extracted, CI |
+| Wake-up, PD release to a pulse within 1 dB of settled | M = 20, code 15, all ones, worst REF phase | @t_wake@ | us | extracted, CI |
+| Armed time a one | every M | | 333.3 | | ns | RZ logic, CI |
+| Level shifter delay, PD and arm into VDDA | both supplies 1.08 to 1.32 V | @t_ls@ | ns | schematic, @ls_run@ |
 
-The wake-up bench releases PD 5 ns before and 5 ns after a REF edge, which gives 0.67 and 0.83 us,
-and the longer is listed. The first pulse is within 1 dB of the settled amplitude at every corner.
-The specification's limit is 2 us.
+The wake-up bench releases PD 5 ns after and 5 ns before a REF edge, which gives @t_wake_first@ and
+@t_wake_second@ us, and the longer is listed. The first pulse is within 1 dB of the settled amplitude at
+every corner. The specification's limit is 2 us.
 
 ## 6. Power against data rate
 
-Because each one costs the same burst at every rate, the average VDDA power follows
+Because each one costs the same burst and the same two armed REF periods at every rate, the
+average VDDA power follows
 
 P_avg = P_floor + E_one x (rate of ones),
 
-where P_floor is the standing power while no one is sent (buffer, bias and array leakage) and
-E_one is the supply energy of one code-15 burst above the floor. Data 1010 sends a one every other
-bit, so its rate of ones is half the data rate. P_floor and E_one come from the characterisation
-at each corner, and the average power at 0.3 and 3 Mb/s from the model with those parameters. They
-are listed below for code 15 and data 1010, from the model run of section 4.
+where P_floor is the standing power while arm is low (the bias reference and leakage) and E_one
+is the supply energy of one code-15 one above the floor: its burst, and two REF periods of the
+armed buffer and replica feed. Data 1010 sends a one every other bit, so its rate of ones is half
+the data rate. P_floor, the armed power and E_one come from the characterisation at each corner,
+and the average power at 0.3 and 3 Mb/s from the model with those parameters. They are listed
+below for code 15 and data 1010, from the model bench of run CI.
 
-| Corner | P_floor | E_one | P_avg, 3 Mb/s | P_avg, 0.3 Mb/s | Ratio, 0.3 over 3 Mb/s |
-|---|---|---|---|---|---|
-| tt | 0.281 mW | 0.827 nJ | 1.522 mW | 0.405 mW | 0.266 |
-| slow_cold | 0.184 mW | 0.502 nJ | 0.937 mW | 0.259 mW | 0.277 |
-| fast_hot | 0.437 mW | 1.204 nJ | 2.243 mW | 0.618 mW | 0.275 |
+| Corner | P_floor | Armed power | E_one | P_avg, 3 Mb/s | P_avg, 0.3 Mb/s | Ratio, 0.3 over 3 Mb/s |
+|---|---|---|---|---|---|---|
+@t_rate_rows@
 
-The specification's limit on the ratio is 0.45 at every corner. At 3 Mb/s and tt the transistors
-give 1.52 mW (avgpwr bench, extracted, CI) and 1.523 mW (the same bench in the plots run) beside
-the model's 1.522 mW, and the specification's
-limit there is 2.2 mW at the typical corner alone. At fast_hot the model gives 2.24 mW at 3 Mb/s,
-which no row limits. The VDDA power during the burst itself is given in section 4.2.
+The specification's limit on the ratio is 0.45 at every corner, and the project's own row holds it
+to 0.15. At 3 Mb/s and tt the transistors give @t_avg@ mW (avgpwr bench, extracted, CI) beside the
+model's @t_avg_model@ mW, and the specification's limit there is 2.2 mW at the typical corner alone.
 
-The floor bench (benches/floor.sp, run CI2) splits the idle floor by block. The bias is over
-its own 80 uA budget because of the replica current that its matching needed (design review R10),
-so the floor is above the 0.25 mW that the design plan budgets for it (Serpa architecture,
-Budgets) at tt and fast_hot.
+The floor bench (benches/floor.sp, run CI) splits the idle floor by block, and reads the armed
+period with the enable low that comes before each burst.
 
-| Corner | Buffer | Pre-driver gates on clk | Bias, replica and line logic | Leakage | Floor |
-|---|---|---|---|---|---|
-| tt | 77.7 uW | 6.4 uW | 196.2 uW | under 0.01 uW | 0.280 mW |
-| slow_cold | 47.0 uW | 4.9 uW | 132.0 uW | under 0.01 uW | 0.184 mW |
-| fast_hot | 151.6 uW | 8.0 uW | 276.0 uW | 0.29 uW | 0.436 mW |
-
-The floor stays under the 0.479 mW at which the 0.3 over 3 Mb/s ratio would reach its limit of
-0.45 with the least energy a one (slow_cold), and the ratio row is met with 0.277 at worst.
+| Corner | Bias (reference) | Buffer | Level shifters | Pre-driver | Array leakage | Floor | Armed power |
+|---|---|---|---|---|---|---|---|
+@t_floor_rows@
 
 Average power against data rate at the three corners is plotted below, from the model with each
 corner's parameter file, with the transistor figure at 3 Mb/s and tt. `make plots` runs the model
 bench at each corner, then rtl/serpa_model.sv in Icarus at M = 2 to 20 (plots/rate_tb.sv) with
 that corner's serpa_model.par, and the avgpwr bench at tt for the transistor point. It stops if
 the model's 0.3 and 3 Mb/s figures differ from the model bench's, or if any point differs from
-P_floor + E_one x (rate of ones) by more than 0.1%. Its model figures equal the model run's.
+P_floor + E_one x (rate of ones) by more than 0.1%. @plots_rate_sentence@
 
 ![Average power against data rate](plot_power_rate.png)
 
@@ -330,18 +328,22 @@ The match presents 123.5 ohm to the array at 922 MHz and resonates at 912.4 MHz 
 array's 0.224 pF at the drain (tt). The coil's loss costs 0.38 dB at tt, and a coil of lower Q
 costs more. The DRAIN pad and its route to the coil are allowed 30 fF, and more capacitance there
 moves the resonance down. The network is designed for a loaded Q of about 1.6, so it filters the
-harmonics little. The second harmonic at RFOUT is -20.7 dBc at tt and -15.0 dBc at worst
-(slow_cold), and the third -22.0 dBc at tt and -19.6 dBc at worst (fast_hot), from the settled
-part of a code-15 pulse (pulse bench, run CI2). An antenna filter is needed where a regulation
+harmonics little. The second harmonic at RFOUT is @h2_tt@ dBc at tt and @h2_worst@ dBc at worst
+(@h2_corner@), and the third @h3_tt@ dBc at tt and @h3_worst@ dBc at worst (@h3_corner@), from the
+settled part of a code-15 pulse (pulse bench, run CI). An antenna filter is needed where a regulation
 limits them. The carrier is fed to RFIN from a
-50 ohm source, and RFIN is AC-coupled inside the buffer.
+50 ohm source at -16 to -4 dBm available, and RFIN is AC-coupled inside the buffer.
 
 ## 8. Not met or not built
 
-One item is open, and signoff/pending holds it with its reason, so the verdict of
-`signoff run signoff/serpa.toml` stays SIGNOFF OPEN. The idle floor is above the design plan's
-0.25 mW budget at tt (0.280 mW) and fast_hot (0.436 mW), met at slow_cold (0.184 mW), from run
-CI2. One of three attempts on the buffer is recorded (doc/failures.md, section 9). The bias draws
-0.276 mW of the floor at fast_hot by itself and is in the drawn array, so the buffer and the
-pre-driver cannot bring that corner within budget. No row of the specification limits the floor,
-and the ratio row that it feeds is met.
+Every row of signoff/serpa.toml and signoff/pa_core.toml is met in run CI, and both end SIGNOFF
+PASS. The stretch row of drain efficiency reads @t_eff@% at tt against 35% and gates nothing. The
+hard macro is not drawn yet. Only the output array has a layout, so the level shifters, the
+buffer, the pre-driver and the match are simulated from their schematics, and the macro has no
+assembled layout, pins on metal or LEF abstract. signoff/pending lists it.
+
+Two margins the design aims at are not reached, and neither is a row. The code-15 drain swing at
+fast_hot reads @t_swing_mm_max@ V at worst over ten mismatch samples, @swing_margin_mv@ mV under the 0.87 V
+window where 15 mV is aimed at, and the code-15 pulse power at slow_cold reads @t_pout_mm_min@ dBm at worst
+over ten samples at -20 and 85 C, where -1.5 dBm is aimed at (run long). The pre-driver's g rise
+reads @g_rise_slow@ ps at slow_cold, over the plan's 80 ps budget for g's edges.
