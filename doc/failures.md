@@ -96,7 +96,7 @@ idle floor.
 | M8 | A second `tran` in the wake bench, for its settled reference, left the data source stuck and en never rose | After alterparam and reset, or a second tran, the d_cosim output of the data source stays where it was | The reference macro stays in the same transient |
 | M9 | A 120 ns hold a code in the steps bench moved steps 7 and 8 by up to 0.1 dB at slow_cold | The 8-leg line had not settled; code 8 still rises 0.04 dB every 10 ns at the end of a 140 ns hold there | The hold stays 140 ns; the least step (0.62 dB at slow_cold) is far from its 0.2 dB limit |
 | M10 | The first-pulse bench stopped at tt with "timestep too small" on vddd's source as the enable rose, in both starting states | Twice ngspice's reltol, set to save CPU time (9% at slow_cold) | The bench keeps ngspice's own reltol |
-| M11 | A sign-off run of the armed macro took 273 CPU-minutes against 200 (`signoff run signoff/serpa.toml` at commit bd8ff7e, eight runs at once) | The level shifters, the buffer's new stages and the lines' share gates add 56 devices to the 166 of a macro, and each transistor bench's time per step grew with them (steps at tt, 269 against 364 CPU-seconds run side by side); the new rows added 17 runs | Four sign-off runs at once (eight side by side took about 14% more CPU a run), the pulse bench 35 ns shorter (code 15 within 0.001 dB at slow_cold), power-down read with 100 ps steps (within 0.01% at fast_hot), the wake-up bench's releases moved 0.36 us earlier, and the bias bench's settling row and the two rows over mismatch moved to make long. Holding each code 110 or 120 ns in the steps bench, ascending or descending, was tried and not kept: code 1 read 0.2 dB low at slow_cold after 120 ns (as M9) |
+| M11 | A sign-off run of the armed macro took 273 CPU-minutes against 200 (`signoff run signoff/serpa.toml` at commit bd8ff7e, eight runs at once) | The level shifters, the buffer's new stages and the lines' share gates add 56 devices to the 166 of a macro, and each transistor bench's time per step grew with them (steps at tt, 269 against 364 CPU-seconds run side by side); the new rows added 17 runs | Four sign-off runs at once (eight side by side took about 14% more CPU a run), the pulse bench 35 ns shorter (code 15 within 0.001 dB at slow_cold), power-down read with 100 ps steps (within 0.01% at fast_hot), the wake-up bench's releases moved 0.36 us earlier, and the bias bench's settling row and the two rows over mismatch moved to make long. That run of CI at commit 9b9fa9c still took 210 CPU-minutes, so the first-pulse rows moved to make long too. Holding each code 110 or 120 ns in the steps bench, ascending or descending, was tried and not kept: code 1 read 0.2 dB low at slow_cold after 120 ns (as M9) |
 
 ## 6. Layout
 
