@@ -260,9 +260,9 @@ specification by a reviewer who had no part in it. R16 and R17 are serious, R18 
        current and a detector that forces power-down while VDDD is off
      - rows pd_current_vddd_low, pd_current_vddd_high, pd_current_vddd_off (bench pdown), and
        the bench ls at the crossings
-     - Met: power-down current @pd_current_vddd_low@ with VDDD at 1.08 V under VDDA at 1.32 V
-       (fast_hot), @pd_current_vddd_high@ with VDDD at 1.32 V over 1.08 V (slow_cold), and
-       @pd_current_vddd_off@ with VDDD off (CI run of commit 9b9fa9c, extracted array)
+     - Met: power-down current 0.498 uA with VDDD at 1.08 V under VDDA at 1.32 V
+       (fast_hot), 0.034 uA with VDDD at 1.32 V over 1.08 V (slow_cold), and
+       0.468 uA (fast_hot) with VDDD off (CI run of commit 9b50991, extracted array)
    * - R17
      - The buffer had about 5 dB of input margin at slow_cold: code 15 fell to -6.16 dBm with
        the carrier at -16 dBm
@@ -271,9 +271,9 @@ specification by a reviewer who had no part in it. R16 and R17 are serious, R18 
        before the clk driver, so clk keeps full swing and its duty from -16 to -4 dBm
      - rows pout_code15_rfin_range and pulse_width_rfin_range (bench pulse, carrier at -16 and
        -4 dBm at every corner); datasheet, operating conditions
-     - Met: code-15 pulse power @pout_code15_rfin_range@ at worst and width
-       @pulse_width_rfin_range_span@ with the carrier at -16 and -4 dBm at every corner (CI run of
-       commit 9b9fa9c, extracted array); the datasheet states -16 to -4 dBm
+     - Met: code-15 pulse power -1.16 dBm (slow_cold) at worst and width
+       167.31 to 168.10 ns with the carrier at -16 and -4 dBm at every corner (CI run of
+       commit 9b50991, extracted array); the datasheet states -16 to -4 dBm
    * - R18
      - The standing reference has two branches, about 22.9 uA together at fast_hot, over a
        budget that counted one
@@ -281,30 +281,32 @@ specification by a reviewer who had no part in it. R16 and R17 are serious, R18 
      - Both branches budgeted at 25 uA together at fast_hot; the reference stays on between
        bursts so that the mirror's gate does not slew at each arm
      - bench floor, its split by block at every corner
-     - Met: the bias reference draws @bias_ref_fh@ of the idle floor at fast_hot, both
-       branches together (floor bench, CI run of commit 9b9fa9c)
+     - Met: the bias reference draws 31.6 uW (23.9 uA at 1.32 V) of the idle floor at fast_hot, both
+       branches together (floor bench, CI run of commit 9b50991)
    * - R19
      - The code-change bench never had arm low: all ones at M = 2 keep arm high
      - minor
      - codechg runs data 1010 at M = 2, so each change is applied as arm falls and held two
        REF periods unarmed, and each first pulse is held against the next one at its code
      - bench codechg (rows code_change_power and code_change_width, make long)
-     - @r19_status@
+     - Open: the bench runs data 1010 at M = 2, and make long has not been run with it yet
+       (signoff/pending)
    * - R20
      - A 0.05 mW floor gives a ratio of 0.1507 at slow_cold with arming
      - minor
      - Floor budget of 0.04 mW at every corner
      - rows idle_floor_armed and power_ratio_armed
-     - Met: idle floor @idle_floor_armed@ at worst, ratio @power_ratio_armed@ at worst
-       (CI run of commit 9b9fa9c)
+     - Met: idle floor 0.032 mW (fast_hot) at worst, ratio 0.118 (slow_cold) at worst
+       (CI run of commit 9b50991)
    * - R21
      - A first pulse within 0.1 dB could still cross the fast_hot swing window
      - minor
      - The first-pulse bench prints that pulse's drain swing against 0.87 V
      - bench first (rows first_pulse_error at every corner and both rails, first_pulse_swing
-       at fast_hot)
-     - Met: the first pulse from either rail within @first_pulse_error@ of a pulse in a run
-       of ones, and its swing @first_pulse_swing@ at fast_hot (CI run of commit 9b9fa9c)
+       at fast_hot, make long)
+     - Met: the first pulse from either rail within 0.015 dB of a pulse in a run of ones
+       (slow_cold, from 0 V), and its swing 0.851 V at fast_hot (CI run of commit 9b9fa9c).
+       The rows now run in make long
    * - R22
      - The ports could not carry the plan's nets (drain, arm, vddd; the match's vdda)
      - minor
@@ -318,8 +320,8 @@ specification by a reviewer who had no part in it. R16 and R17 are serious, R18 
      - minor
      - Counted in the split-supply floor
      - rows idle_floor_vddd_low and idle_floor_vddd_high (bench floor)
-     - Met: idle floor @idle_floor_vddd_low@ with VDDD at 1.08 V under VDDA at 1.32 V
-       (fast_hot), where the lines' NANDs leak most (CI run of commit 9b9fa9c)
+     - Met: idle floor 0.034 mW with VDDD at 1.08 V under VDDA at 1.32 V
+       (fast_hot), where the lines' NANDs leak most (CI run of commit 9b50991)
 
 6. Changes to the plan since the reviews
 ========================================

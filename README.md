@@ -42,7 +42,7 @@ power-down while VDDD is off, so VDDD may sit anywhere in 1.08 to 1.32 V whateve
 ## 2. Results
 
 The figures below are the worst over the corners tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot
-(ff, 1.32 V, 85 C), from the clean-clone CI run of commit 9b9fa9c (`.ci/run`, 2026-12-24, verdict
+(ff, 1.32 V, 85 C), from the clean-clone CI run of commit 9b50991 (`.ci/run`, 2026-12-24, verdict
 SIGNOFF PASS on signoff/serpa.toml and on signoff/pa_core.toml). Every bench there simulates
 serpa_pa from its drawn and extracted layout, and the level shifters, the carrier buffer, the
 pre-driver and the match from their schematics. signoff labels the rows "on the schematic", since
@@ -51,78 +51,82 @@ parameters that the same run characterised on the extracted array.
 
 | Row | Limit | Worst (corner) | Range over corners | Status |
 |---|---|---|---|---|
-| Pulse output power, code 15 | >= -2 dBm | @pout_code15@ | @pout_code15_range@ | met |
-| Least code step, codes 1 to 15 | >= 0.2 dB | @code_steps@ | @code_steps_range@ | met |
-| Least code step, ten mismatch samples at tt | >= 0.2 dB | @code_steps_mismatch@ | @code_steps_mismatch_range@ | met |
-| Pulse width, M = 2 | 158.3 to 175.0 ns | @pulse_width_m2@ | @pulse_width_m2_range@ | met |
-| Pulse width, M = 20 | 158.3 to 175.0 ns | @pulse_width_m20@ | @pulse_width_m20_range@ | met |
-| Average power, 3 Mb/s, 1010, code 15 | <= 2.2 mW | @avg_power_3mbps@ | | met |
-| Average power ratio, 0.3 over 3 Mb/s (model) | <= 0.45 | @avg_power_ratio@ | @avg_power_ratio_range@ | met |
-| Power-down current | <= 2 uA | @pd_current@ | @pd_current_range@ | met |
-| Wake-up, M = 20, both REF phases | <= 2 us | @wake_time@ | @wake_time_range@ | met |
+| Pulse output power, code 15 | >= -2 dBm | -1.17 dBm (slow_cold) | -1.17 to 4.20 dBm | met |
+| Least code step, codes 1 to 15 | >= 0.2 dB | 0.51 dB (fast_hot) | 0.51 to 0.62 dB | met |
+| Least code step, ten mismatch samples at tt | >= 0.2 dB | 0.56 dB | 0.56 to 0.59 dB | met |
+| Pulse width, M = 2 | 158.3 to 175.0 ns | 168.06 ns (tt) | 167.26 to 168.06 ns | met |
+| Pulse width, M = 20 | 158.3 to 175.0 ns | 167.34 ns (fast_hot) | 166.21 to 167.34 ns | met |
+| Average power, 3 Mb/s, 1010, code 15 | <= 2.2 mW | 1.41 mW | | met |
+| Average power ratio, 0.3 over 3 Mb/s (model) | <= 0.45 | 0.118 (slow_cold) | 0.114 to 0.118 | met |
+| Power-down current | <= 2 uA | 0.493 uA (fast_hot) | 0.034 to 0.493 uA | met |
+| Wake-up, M = 20, both REF phases | <= 2 us | 0.83 us (slow_cold) | 0.83 to 0.83 us | met |
 | Bit errors, whole circuit, 3 Mb/s | 0 | 0 | 0 at every corner | met |
-| Buffer loop phase margin | >= 45 deg | @buf_stability@ | @buf_stability_range@ | met |
-| Buffer start-up, from arm | <= 1 us | @buf_startup@ | @buf_startup_range@ | met |
+| Buffer loop phase margin | >= 45 deg | 71.6 deg (slow_cold) | 71.6 to 83.2 deg | met |
+| Buffer start-up, from arm | <= 1 us | 0.039 us (slow_cold) | 0.005 to 0.039 us | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | met |
-| Model against the transistors, code 1 | <= 1 dB | @model_agreement_code1@ | @model_agreement_code1_range@ | met |
-| Model against the transistors, code 8 | <= 1 dB | @model_agreement_code8@ | @model_agreement_code8_range@ | met |
-| Model against the transistors, code 15 | <= 1 dB | @model_agreement_code15@ | @model_agreement_code15_range@ | met |
+| Model against the transistors, code 1 | <= 1 dB | 0.252 dB (slow_cold) | 0.005 to 0.252 dB | met |
+| Model against the transistors, code 8 | <= 1 dB | 0.007 dB (tt) | 0.002 to 0.007 dB | met |
+| Model against the transistors, code 15 | <= 1 dB | 0.011 dB (tt) | 0.005 to 0.011 dB | met |
 | Failed checks in the logic's self-checking bench (Icarus) | 0 | 0 | | met |
 | Divider through the OpenROAD flow: routing violations | 0 | 0 | | met |
-| Divider slack at the slow and fast corners, 5% derate | >= 0 ns | @flow_slack@ | | met |
-| Drain efficiency, tt (stretch) | >= 35% | @drain_eff@ | | not met (stretch, gates nothing) |
-| Code 1 to 15 span (stretch) | >= 20 dB | @code_span@ | @code_span_range@ | met |
-| 3 Mb/s 1010 spectrum inside 916 to 928 MHz (model, stretch) | printed | @model_channel_share@ | @model_channel_share_range@ | printed |
-| Second and third harmonics at RFOUT, code 15 (pulse bench) | printed | @harmonics@ | | printed |
+| Divider slack at the slow and fast corners, 5% derate | >= 0 ns | 0.095 ns (fast) | | met |
+| Drain efficiency, tt (stretch) | >= 35% | 34.9 % | | not met (stretch, gates nothing) |
+| Code 1 to 15 span (stretch) | >= 20 dB | 22.8 dB (fast_hot) | 22.8 to 23.2 dB | met |
+| 3 Mb/s 1010 spectrum inside 916 to 928 MHz (model, stretch) | printed | 90.7 % (fast_hot) | 90.7 to 90.8 % | printed |
+| Second and third harmonics at RFOUT, code 15 (pulse bench) | printed | H2 -15.3 dBc (slow_cold), H3 -19.6 dBc (fast_hot) | | printed |
 
-The drain efficiency reads @drain_eff@ at tt against the stretch row's 35%, which gates nothing.
+The drain efficiency reads 34.9 % at tt against the stretch row's 35%, which gates nothing.
 Before arming it read 35.0% (CI run of commit cce2181).
 
 The project's own rows guard the plan's budgets and the design review's findings.
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
-| Peak voltage across any two terminals of an array device | <= 1.5 V | @pa_stress@ | met |
-| Code-15 drain swing, slow_cold | 0.41 to 0.66 V | @swing_window_slow_cold@ | met |
-| Code-15 drain swing, fast_hot | <= 0.87 V | @swing_window_fast_hot@ | met |
-| Group line settling, changes 1 to 14, 14 to 1, 0 to 15, 7 to 15 | <= 150 ns | @line_settle_wide_changes@ | met |
-| Group currents against 8:4:2:1 | <= 2% | @group_weights@ | met |
-| Drain load at 922 MHz, tt | 120 to 150 ohm | @match_load@ | met |
-| Match resonance, tt | 903.6 to 940.4 MHz | @match_resonance@ | met |
-| Idle floor, arm and PD low | <= 0.04 mW | @idle_floor_armed@ | met |
-| Idle floor, VDDA 1.32 V and VDDD 1.08 V (fast_hot) | <= 0.04 mW | @idle_floor_vddd_low@ | met |
-| Idle floor, VDDA 1.08 V and VDDD 1.32 V (slow_cold) | <= 0.04 mW | @idle_floor_vddd_high@ | met |
-| Idle floor, the first plan's budget | <= 0.25 mW | @idle_floor@ | met |
-| Idle floor, against the first plan's ratio allowance | <= 0.47 mW | @idle_floor_ratio@ | met |
-| Armed power with the enable low, tt | <= 0.5 mW | @armed_power@ | met |
-| Average power ratio, 0.3 over 3 Mb/s (model), armed design | <= 0.15 | @power_ratio_armed@ | met |
-| First pulse after the longest idle, from either rail, against a run of ones | <= 0.1 dB | @first_pulse_error@ | met |
-| Drain swing of that first pulse, fast_hot | <= 0.87 V | @first_pulse_swing@ | met |
-| Power-down current, VDDA 1.32 V and VDDD 1.08 V (fast_hot) | <= 2 uA | @pd_current_vddd_low@ | met |
-| Power-down current, VDDA 1.08 V and VDDD 1.32 V (slow_cold) | <= 2 uA | @pd_current_vddd_high@ | met |
-| Analog supply current with VDDD off | <= 2 uA | @pd_current_vddd_off@ | met |
-| Code-15 pulse power, carrier at -16 and -4 dBm | >= -2 dBm | @pout_code15_rfin_range@ | met |
-| Code-15 pulse width, carrier at -16 and -4 dBm | 158.3 to 175.0 ns | @pulse_width_rfin_range@ | met |
+| Peak voltage across any two terminals of an array device | <= 1.5 V | 1.34 V (fast_hot) | met |
+| Code-15 drain swing, slow_cold | 0.41 to 0.66 V | 0.479 V | met |
+| Code-15 drain swing, fast_hot | <= 0.87 V | 0.850 V | met |
+| Group line settling, changes 1 to 14, 14 to 1, 0 to 15, 7 to 15 | <= 150 ns | 86.8 ns (slow_cold) | met |
+| Group currents against 8:4:2:1 | <= 2% | 0.14 % (fast_hot) | met |
+| Drain load at 922 MHz, tt | 120 to 150 ohm | 123.5 ohm | met |
+| Match resonance, tt | 903.6 to 940.4 MHz | 912.4 MHz | met |
+| Idle floor, arm and PD low | <= 0.04 mW | 0.032 mW (fast_hot) | met |
+| Idle floor, VDDA 1.32 V and VDDD 1.08 V (fast_hot) | <= 0.04 mW | 0.034 mW | met |
+| Idle floor, VDDA 1.08 V and VDDD 1.32 V (slow_cold) | <= 0.04 mW | 0.016 mW | met |
+| Idle floor, the first plan's budget | <= 0.25 mW | 0.032 mW (fast_hot) | met |
+| Idle floor, against the first plan's ratio allowance | <= 0.47 mW | 0.032 mW (fast_hot) | met |
+| Armed power with the enable low, tt | <= 0.5 mW | 0.303 mW | met |
+| Average power ratio, 0.3 over 3 Mb/s (model), armed design | <= 0.15 | 0.118 (slow_cold) | met |
+| Power-down current, VDDA 1.32 V and VDDD 1.08 V (fast_hot) | <= 2 uA | 0.498 uA | met |
+| Power-down current, VDDA 1.08 V and VDDD 1.32 V (slow_cold) | <= 2 uA | 0.034 uA | met |
+| Analog supply current with VDDD off | <= 2 uA | 0.468 uA (fast_hot) | met |
+| Code-15 pulse power, carrier at -16 and -4 dBm | >= -2 dBm | -1.16 dBm (slow_cold) | met |
+| Code-15 pulse width, carrier at -16 and -4 dBm | 158.3 to 175.0 ns | 168.10 ns (fast_hot) | met |
 
-The idle floor is now the bias reference's two branches and leakage: @floor_split@. The armed
-power, with the buffer and the replica feed on and the enable low, is @armed_split@.
+The idle floor is now the bias reference's two branches and leakage: 22.7 uW at tt, 22.7 uW of it in the bias reference, and 32.2 uW at fast_hot, 31.6 uW of it in the reference (floor bench). The armed
+power, with the buffer and the replica feed on and the enable low, is 0.303 mW at tt, of which the replica feed and reference draw 201 uW and the buffer 94 uW, and 0.480 mW at fast_hot.
 
-Three project rows run outside CI, in make long (long/serpa_long.toml), to keep CI within its
-CPU budget, with the code-change rows. Their figures, from @long_run@, are in
-doc/long_rows.md.
+Five project rows run outside CI, in make long (long/serpa_long.toml), to keep CI within its
+CPU budget, with the code-change rows. Each was met in a sign-off run of this design's circuits
+while it still stood in signoff/serpa.toml: the first-pulse rows in the clean-clone CI run of
+commit 9b9fa9c, the other three in `signoff run signoff/serpa.toml` at commit bd8ff7e, whose
+circuits and pulse, swing and bias benches are those of this commit. `make long` itself was not
+run on them, and the code-change rows, now at data 1010, have not been run yet (signoff/pending).
+doc/long_rows.md holds the same figures.
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
-| 8-leg group line settling, code 7 to 15, enable low (bench bias) | <= 150 ns | @long_group_line_settle@ | @long_gls_status@ |
-| Code-15 pulse power, ten mismatch samples, slow_cold at -20 and 85 C | >= -2 dBm | @long_mismatch_slow@ | @long_mm_status@ |
-| Code-15 drain swing, ten mismatch samples, fast_hot | <= 0.87 V | @long_mismatch_swing@ | @long_sw_status@ |
-| First pulse after a code change, data 1010 at 3 Mb/s, six changes | <= 0.1 dB | @long_codechg@ | @long_cc_status@ |
-| Width of that first pulse | 158.3 to 175.0 ns | @long_codechg_width@ | @long_ccw_status@ |
+| First pulse after the longest idle, from either rail, against a run of ones | <= 0.1 dB | 0.015 dB (slow_cold, from 0 V) | met |
+| Drain swing of that first pulse, fast_hot | <= 0.87 V | 0.851 V | met |
+| 8-leg group line settling, code 7 to 15, enable low (bench bias) | <= 150 ns | 56.3 ns (tt) | met |
+| Code-15 pulse power, ten mismatch samples, slow_cold at -20 and 85 C | >= -2 dBm | -1.37 dBm (-20 C) | met |
+| Code-15 drain swing, ten mismatch samples, fast_hot | <= 0.87 V | 0.863 V | met |
+| First pulse after a code change, data 1010 at 3 Mb/s, six changes | <= 0.1 dB | not run yet | open |
+| Width of that first pulse | 158.3 to 175.0 ns | not run yet | open |
 
 Two margins are aims rather than rows. The fast_hot swing over ten mismatch samples reads
-@long_mismatch_swing_v@ against the 0.87 V window, @swing_margin_mv@ mV under it where the aim is 15 mV,
-and the slow_cold pulse over ten samples at -20 and 85 C reads @long_mismatch_slow_dbm@ at worst
-against an aim of -1.5 dBm. The pre-driver's g rise at slow_cold is @g_rise_slow@ ps (buf_start,
+0.863 V against the 0.87 V window, 7 mV under it where the aim is 15 mV, so that aim is not
+reached. The slow_cold pulse over ten samples reads -1.37 dBm at -20 C and -1.33 dBm at 85 C at
+worst, which reaches the aim of -1.5 dBm (both from the run at bd8ff7e). The pre-driver's g rise at slow_cold is 104 ps (buf_start,
 same CI run), over the plan's 80 ps budget for g's edges; no row holds it.
 
 Four planted faults, each a patch applied to a copy by `signoff run`, are caught.
@@ -137,15 +141,16 @@ Four planted faults, each a patch applied to a copy by `signoff run`, are caught
 With the pre-driver slip the model's characterisation also refuses its record, which then holds no
 settled pulse, so the model's rows get no figure (doc/failures.md, section 9).
 
-The CI run of 9b9fa9c took @ci_wall@ minutes of wall time on 8 cores and @ci_cpu@ CPU-minutes
-(@ci_user_sys@, as `time` printed it), against a budget of 200 CPU-minutes for a 2-core machine.
+The CI run of 9b50991 took 53.6 minutes of wall time on 8 cores and 210.4 CPU-minutes
+(user 209.5, sys 0.9, as `time` printed it), which is over the budget of 200 CPU-minutes for a 2-core machine: the budget is not met.
 signoff runs at most four benches at once (Makefile, SIGNOFF_JOBS).
 The match, the drawn array, the design review and the design failures are described in
 doc/datasheet.md, doc/layout.md, doc/design_review.rst and doc/failures.md. The block benches at
 the crossings are in doc/crossings.md.
 
-What is not built yet is listed, with its reason, in signoff/pending: the leaves other than the
-array are not drawn, and the hard macro has no layout, pins or LEF yet.
+What is not built or not run yet is listed, with its reason, in signoff/pending: the leaves other
+than the array are not drawn, the hard macro has no layout, pins or LEF yet, and the code-change
+rows at data 1010 have not been run.
 
 ## 3. Commands
 

@@ -99,9 +99,9 @@ parameters that the same run characterised on the extracted view. The runs are:
 
 | Run | What it is |
 |---|---|
-| CI | clean-clone CI run of commit 9b9fa9c (`.ci/run`, `signoff run signoff/serpa.toml`), extracted |
-| long | @long_run_desc@ |
-| plots | @plots_run_desc@ |
+| CI | clean-clone CI run of commit 9b50991 (`.ci/run`, `signoff run signoff/serpa.toml`), extracted |
+| CI-a | clean-clone CI run of commit 9b9fa9c, extracted, the first-pulse rows, which then stood in CI |
+| full | `signoff run signoff/serpa.toml` at commit bd8ff7e, extracted, whose circuits and pulse, swing and bias benches are those of 9b50991: the rows over mismatch and the bias bench, which now run in make long |
 
 A blank typical value was not recorded at tt by the run named.
 
@@ -111,24 +111,23 @@ The output figures are taken at code 15 unless a code is given.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Pulse output power | code 15, settled part of one pulse | @t_pout@ | dBm | extracted, CI |
-| Pulse output power | carrier at -16 and at -4 dBm available | @t_pout_range@ | dBm | extracted, CI |
-| Pulse output power, ten mismatch samples | slow_cold at -20 C and 85 C | @t_pout_mm@ | | | dBm | extracted, long |
-| Output power | code 1, continuous enable | @t_code1@ | dBm | extracted, CI |
-| Output power | code 8, continuous enable | @t_code8@ | dBm | extracted, CI |
-| Least step between codes | codes 1 to 15 | @t_steps@ | dB | extracted, CI |
-| Least step between codes | ten mismatch samples at tt | @t_steps_mm@ | dB | extracted, CI |
-| Span, code 1 to code 15 | | @t_span@ | dB | extracted, CI |
-| Drain efficiency | code 15, during a pulse | | @t_eff@ | | % | extracted, CI |
-| Pulse width | M = 2 and M = 20 | @t_width@ | ns | extracted, CI |
-| Pulse width | carrier at -16 and at -4 dBm available | @t_width_range@ | ns | extracted, CI |
-| First pulse after the longest idle, against a run of ones | vcas and lines from 0 V or VDDA | @t_first@ | dB | extracted, CI |
-| Pulse power after a code change | data 1010 at 3 Mb/s, first pulse against the next, six changes | @t_codechg@ | dB | extracted, long |
+| Pulse output power | code 15, settled part of one pulse | -1.17 | 1.85 | 4.20 | dBm | extracted, CI |
+| Pulse output power | carrier at -16 and at -4 dBm available | -1.16 | | 4.21 | dBm | extracted, CI |
+| Pulse output power, ten mismatch samples | slow_cold at -20 C and 85 C | -1.37 | | | dBm | extracted, full |
+| Output power | code 1, continuous enable | -24.33 | -21.21 | -18.63 | dBm | extracted, CI |
+| Output power | code 8, continuous enable | -6.67 | -3.55 | -0.85 | dBm | extracted, CI |
+| Least step between codes | codes 1 to 15 | 0.51 | 0.58 | 0.62 | dB | extracted, CI |
+| Least step between codes | ten mismatch samples at tt | 0.56 | | 0.59 | dB | extracted, CI |
+| Span, code 1 to code 15 | | 22.8 | 23.0 | 23.2 | dB | extracted, CI |
+| Drain efficiency | code 15, during a pulse | | 34.9 | | % | extracted, CI |
+| Pulse width | M = 2 and M = 20 | 166.21 | 168.06 | 168.06 | ns | extracted, CI |
+| Pulse width | carrier at -16 and at -4 dBm available | 167.31 | | 168.10 | ns | extracted, CI |
+| First pulse after the longest idle, against a run of ones | vcas and lines from 0 V or VDDA | 0.0001 | 0.006 | 0.015 | dB | extracted, CI-a |
 | Bit errors, whole circuit | M = 2, code 15, pattern 1011 0010 | | 0 | 0 | | extracted, CI |
-| Drain load | 922 MHz | | @t_rd@ | | ohm | extracted, CI |
-| Match resonance | | | @t_f0@ | | MHz | extracted, CI |
-| Second harmonic at RFOUT | code 15, settled part of one pulse | @t_h2@ | dBc | extracted, CI |
-| Third harmonic at RFOUT | code 15, settled part of one pulse | @t_h3@ | dBc | extracted, CI |
+| Drain load | 922 MHz | | 123.5 | | ohm | extracted, CI |
+| Match resonance | | | 912.4 | | MHz | extracted, CI |
+| Second harmonic at RFOUT | code 15, settled part of one pulse | -25.9 | -20.5 | -15.3 | dBc | extracted, CI |
+| Third harmonic at RFOUT | code 15, settled part of one pulse | -30.0 | -22.1 | -19.6 | dBc | extracted, CI |
 
 The pulse output power is the mean of v(RFOUT)^2 / 50 ohm over whole carrier cycles from 40 ns
 after the envelope's rising 50% crossing to 10 ns before its falling one. Code 1 and code 8 are
@@ -148,7 +147,9 @@ cycle, from the pulse bench on the extracted array.
 
 Both plots are drawn by `make plots` (plots/plots.tcl), which runs
 `signoff sim signoff/serpa.toml steps --corner C --samples 0 -j 1` at each corner and the pulse
-bench at tt, and prints the command and the commit in each image. @plots_sentence@
+bench at tt, and prints the command and the commit in each image. They were drawn at commit
+8818b6a, before arming, and `make plots` has not been run again, so they show the first plan's
+circuits.
 
 ### 4.2 Supply
 
@@ -157,14 +158,14 @@ shifters' inputs, is not counted.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Average power | 3 Mb/s, data 1010, code 15 | | @t_avg@ | | mW | extracted, CI |
-| VDDA power during a pulse | code 15, settled part | @t_pvdda@ | mW | extracted, CI |
-| Idle floor | arm, PD and enable low, code 15 | @t_floor@ | mW | extracted, CI |
-| Idle floor, split supplies | VDDA 1.32 V with VDDD 1.08 V (fast_hot), VDDA 1.08 V with VDDD 1.32 V (slow_cold) | @t_floor_split@ | | mW | extracted, CI |
-| Armed power | arm high, enable low, the REF period before a burst | @t_armed@ | mW | extracted, CI |
-| Power-down current | 1.23 to 1.88 us into power-down, carrier and REF running | @t_pd@ | uA | extracted, CI |
-| Power-down current, split supplies | as for the idle floor | @t_pd_split@ | | uA | extracted, CI |
-| VDDA current with VDDD off | every logic pin low | @t_pd_off@ | uA | extracted, CI |
+| Average power | 3 Mb/s, data 1010, code 15 | | 1.41 | | mW | extracted, CI |
+| VDDA power during a pulse | code 15, settled part | 3.27 | 5.28 | 7.75 | mW | extracted, CI |
+| Idle floor | arm, PD and enable low, code 15 | 0.016 | 0.023 | 0.032 | mW | extracted, CI |
+| Idle floor, split supplies | VDDA 1.32 V with VDDD 1.08 V (fast_hot), VDDA 1.08 V with VDDD 1.32 V (slow_cold) | 0.016 | | 0.034 | mW | extracted, CI |
+| Armed power | arm high, enable low, the REF period before a burst | 0.192 | 0.303 | 0.480 | mW | extracted, CI |
+| Power-down current | 1.23 to 1.88 us into power-down, carrier and REF running | 0.034 | 0.052 | 0.493 | uA | extracted, CI |
+| Power-down current, split supplies | as for the idle floor | 0.034 | | 0.498 | uA | extracted, CI |
+| VDDA current with VDDD off | every logic pin low | 0.0004 | 0.0094 | 0.4683 | uA | extracted, CI |
 
 ### 4.3 Carrier buffer and internal limits
 
@@ -173,18 +174,20 @@ the rows above.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Buffer loop phase margin | | @t_pm@ | deg | schematic buffer, CI |
-| Buffer start-up, arm to full-swing clk | | @t_start@ | us | schematic buffer, CI |
-| Buffer supply current while armed | -10 dBm carrier | @t_ibuf@ | uA | schematic buffer, CI |
-| g rise and fall, 10 to 90% | into the extracted array | @t_gedge@ | ps | schematic pre-driver, CI |
-| Peak voltage across two terminals of an array device | code 15 pulse | @t_stress@ | V | extracted, CI |
-| Code-15 drain swing | slow_cold, fast_hot | @t_swing@ | V | extracted, CI |
-| Code-15 drain swing, ten mismatch samples | fast_hot | | | @t_swing_mm@ | V | extracted, long |
-| Group line settling, changes 1 to 14, 14 to 1, 0 to 15, 7 to 15 | to 1% | @t_lines@ | ns | extracted, CI |
-| Group currents against 8:4:2:1 | | | | @t_weights@ | % | extracted, CI |
+| Buffer loop phase margin | | 71.6 | 79.5 | 83.2 | deg | schematic buffer, CI |
+| Buffer start-up, arm to full-swing clk | | 0.005 | 0.016 | 0.039 | us | schematic buffer, CI |
+| Buffer supply current while armed | -10 dBm carrier | 59.7 | 81.1 | 140.0 | uA | schematic buffer, CI |
+| g rise and fall, 10 to 90% | into the extracted array | 65 | 82, 73 | 104 | ps | schematic pre-driver, CI |
+| Peak voltage across two terminals of an array device | code 15 pulse | 1.12 | 1.23 | 1.34 | V | extracted, CI |
+| Code-15 drain swing | slow_cold, fast_hot | 0.479 | | 0.850 | V | extracted, CI |
+| Code-15 drain swing, ten mismatch samples | fast_hot | | | 0.863 | V | extracted, full |
+| Group line settling, changes 1 to 14, 14 to 1, 0 to 15, 7 to 15 | to 1% | 55.7 | 68.8 | 86.8 | ns | extracted, CI |
+| Group currents against 8:4:2:1 | | | | 0.14 | % | extracted, CI |
 
 The block benches were also run at the crossings that the ranges allow (slow and hot, fast and
-cold, fast and hot at 1.08 V, and the passives crossed against the transistors). @crossings_sentence@
+cold, fast and hot at 1.08 V, and the passives crossed against the transistors) at commit b7ae1bf,
+before arming, where every row was met (doc/crossings.md). `make crossings` has not been run on the
+armed design and its level shifters yet.
 
 ### 4.4 Real-number model
 
@@ -202,11 +205,11 @@ of the difference between the model's pulse power and the transistors'.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Average power at 0.3 Mb/s over that at 3 Mb/s | code 15, data 1010 | @t_ratio@ | | model, CI |
-| Pulse power, model against transistors | code 1 | @t_err1@ | dB | model and extracted, CI |
-| Pulse power, model against transistors | code 8 | @t_err8@ | dB | model and extracted, CI |
-| Pulse power, model against transistors | code 15 | @t_err15@ | dB | model and extracted, CI |
-| Share of the 3 Mb/s spectrum inside 916 to 928 MHz | code 15, data 1010 | @t_share@ | % | model, CI |
+| Average power at 0.3 Mb/s over that at 3 Mb/s | code 15, data 1010 | 0.114 | 0.115 | 0.118 | | model, CI |
+| Pulse power, model against transistors | code 1 | 0.005 | 0.108 | 0.252 | dB | model and extracted, CI |
+| Pulse power, model against transistors | code 8 | 0.0016 | 0.0065 | 0.0065 | dB | model and extracted, CI |
+| Pulse power, model against transistors | code 15 | 0.005 | 0.011 | 0.011 | dB | model and extracted, CI |
+| Share of the 3 Mb/s spectrum inside 916 to 928 MHz | code 15, data 1010 | 90.71 | 90.71 | 90.79 | % | model, CI |
 
 The specification's limits are 0.45 for the ratio and 1 dB for each agreement, and the project
 holds the ratio to 0.15. The channel share is a stretch figure with no limit. The pulse powers
@@ -214,7 +217,9 @@ behind the agreement figures are listed below, in dBm, from the same run.
 
 | Corner | Code 1, model | Code 1, transistors | Code 8, model | Code 8, transistors | Code 15, model | Code 15, transistors |
 |---|---|---|---|---|---|---|
-@t_model_rows@
+| tt | -21.33 | -21.22 | -3.59 | -3.59 | 1.79 | 1.80 |
+| slow_cold | -24.62 | -24.37 | -6.70 | -6.70 | -1.21 | -1.22 |
+| fast_hot | -18.62 | -18.61 | -0.84 | -0.84 | 4.19 | 4.20 |
 
 The model's spectrum at RFOUT for 1010 at 3 Mb/s and code 15 is plotted below at tt, from the
 table that the model bench prints in the plots run. It is taken over four repeats of the pattern,
@@ -245,7 +250,7 @@ each input from the REF edge that raises BCLK, as listed below.
 | BCLK, rz, arm and code_q after the REF edge | 0 | 83.3 | ns | to the kit buffers and the data source |
 | PD and RST_N to every register | | 83.3 | ns | asynchronous clear, released at any phase of REF, no hold check |
 
-The divider meets these with @t_slack_slow@ ns of slack at the slow corner and @t_slack_fast@ ns at the fast
+The divider meets these with 0.297 ns of slack at the slow corner and 0.095 ns at the fast
 corner, with a 5% derate, 0.2 ns of setup and 0.05 ns of hold uncertainty, and no routing
 violation (the flow bench of run CI, which runs `make flow`'s script).
 
@@ -266,12 +271,12 @@ them over a long run of zeros.
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
 | PD or RST_N release to the first sample | Icarus release tests | 0.67 | | 0.83 | us | RZ logic, CI |
-| Wake-up, PD release to a pulse within 1 dB of settled | M = 20, code 15, all ones, worst REF phase | @t_wake@ | us | extracted, CI |
+| Wake-up, PD release to a pulse within 1 dB of settled | M = 20, code 15, all ones, worst REF phase | 0.83 | 0.83 | 0.83 | us | extracted, CI |
 | Armed time a one | every M | | 333.3 | | ns | RZ logic, CI |
-| Level shifter delay, PD and arm into VDDA | both supplies 1.08 to 1.32 V | @t_ls@ | ns | schematic, @ls_run@ |
+| Level shifter delay, PD and arm into VDDA | both supplies 1.08 to 1.32 V | 0.28 | 0.37 | 0.62 | ns | schematic, `signoff sim signoff/serpa.toml ls` at each corner, commit e2463bc |
 
-The wake-up bench releases PD 5 ns after and 5 ns before a REF edge, which gives @t_wake_first@ and
-@t_wake_second@ us, and the longer is listed. The first pulse is within 1 dB of the settled amplitude at
+The wake-up bench releases PD 5 ns after and 5 ns before a REF edge, which gives 0.67 and
+0.83 us, and the longer is listed. The first pulse is within 1 dB of the settled amplitude at
 every corner. The specification's limit is 2 us.
 
 ## 6. Power against data rate
@@ -290,27 +295,31 @@ below for code 15 and data 1010, from the model bench of run CI.
 
 | Corner | P_floor | Armed power | E_one | P_avg, 3 Mb/s | P_avg, 0.3 Mb/s | Ratio, 0.3 over 3 Mb/s |
 |---|---|---|---|---|---|---|
-@t_rate_rows@
+| tt | 23.2 uW | 0.294 mW | 0.922 nJ | 1.407 mW | 0.162 mW | 0.115 |
+| slow_cold | 17.5 uW | 0.196 mW | 0.571 nJ | 0.875 mW | 0.103 mW | 0.118 |
+| fast_hot | 32.2 uW | 0.462 mW | 1.362 nJ | 2.075 mW | 0.236 mW | 0.114 |
 
 The specification's limit on the ratio is 0.45 at every corner, and the project's own row holds it
-to 0.15. At 3 Mb/s and tt the transistors give @t_avg@ mW (avgpwr bench, extracted, CI) beside the
-model's @t_avg_model@ mW, and the specification's limit there is 2.2 mW at the typical corner alone.
+to 0.15. At 3 Mb/s and tt the transistors give 1.41 mW (avgpwr bench, extracted, CI) beside the
+model's 1.407 mW, and the specification's limit there is 2.2 mW at the typical corner alone.
 
 The floor bench (benches/floor.sp, run CI) splits the idle floor by block, and reads the armed
 period with the enable low that comes before each burst.
 
 | Corner | Bias (reference) | Buffer | Level shifters | Pre-driver | Array leakage | Floor | Armed power |
 |---|---|---|---|---|---|---|---|
-@t_floor_rows@
+| tt | 22.7 uW | 0.5 nW | 0.6 nW | 3.4 nW | 3.6 nW | 0.0227 mW | 0.303 mW |
+| slow_cold | 15.7 uW | 0.1 nW | 0.0 nW | 0.1 nW | 0.0 nW | 0.0157 mW | 0.192 mW |
+| fast_hot | 31.6 uW | 48.0 nW | 36.3 nW | 240.2 nW | 287.4 nW | 0.0322 mW | 0.480 mW |
 
 Average power against data rate at the three corners is plotted below, from the model with each
 corner's parameter file, with the transistor figure at 3 Mb/s and tt. `make plots` runs the model
 bench at each corner, then rtl/serpa_model.sv in Icarus at M = 2 to 20 (plots/rate_tb.sv) with
 that corner's serpa_model.par, and the avgpwr bench at tt for the transistor point. It stops if
 the model's 0.3 and 3 Mb/s figures differ from the model bench's, or if any point differs from
-P_floor + E_one x (rate of ones) by more than 0.1%. @plots_rate_sentence@
-
-![Average power against data rate](plot_power_rate.png)
+P_floor + E_one x (rate of ones) by more than 0.1%. The plot in doc/plot_power_rate.png was drawn at
+commit 8818b6a, before arming, and shows the first plan's floor of 0.18 to 0.44 mW, so it is not
+shown here until `make plots` is run again.
 
 ## 7. Application
 
@@ -328,8 +337,8 @@ The match presents 123.5 ohm to the array at 922 MHz and resonates at 912.4 MHz 
 array's 0.224 pF at the drain (tt). The coil's loss costs 0.38 dB at tt, and a coil of lower Q
 costs more. The DRAIN pad and its route to the coil are allowed 30 fF, and more capacitance there
 moves the resonance down. The network is designed for a loaded Q of about 1.6, so it filters the
-harmonics little. The second harmonic at RFOUT is @h2_tt@ dBc at tt and @h2_worst@ dBc at worst
-(@h2_corner@), and the third @h3_tt@ dBc at tt and @h3_worst@ dBc at worst (@h3_corner@), from the
+harmonics little. The second harmonic at RFOUT is -20.5 dBc at tt and -15.3 dBc at worst
+(slow_cold), and the third -22.1 dBc at tt and -19.6 dBc at worst (fast_hot), from the
 settled part of a code-15 pulse (pulse bench, run CI). An antenna filter is needed where a regulation
 limits them. The carrier is fed to RFIN from a
 50 ohm source at -16 to -4 dBm available, and RFIN is AC-coupled inside the buffer.
@@ -337,13 +346,13 @@ limits them. The carrier is fed to RFIN from a
 ## 8. Not met or not built
 
 Every row of signoff/serpa.toml and signoff/pa_core.toml is met in run CI, and both end SIGNOFF
-PASS. The stretch row of drain efficiency reads @t_eff@% at tt against 35% and gates nothing. The
+PASS. The stretch row of drain efficiency reads 34.9% at tt against 35% and gates nothing. The
 hard macro is not drawn yet. Only the output array has a layout, so the level shifters, the
 buffer, the pre-driver and the match are simulated from their schematics, and the macro has no
 assembled layout, pins on metal or LEF abstract. signoff/pending lists it.
 
-Two margins the design aims at are not reached, and neither is a row. The code-15 drain swing at
-fast_hot reads @t_swing_mm_max@ V at worst over ten mismatch samples, @swing_margin_mv@ mV under the 0.87 V
-window where 15 mV is aimed at, and the code-15 pulse power at slow_cold reads @t_pout_mm_min@ dBm at worst
-over ten samples at -20 and 85 C, where -1.5 dBm is aimed at (run long). The pre-driver's g rise
-reads @g_rise_slow@ ps at slow_cold, over the plan's 80 ps budget for g's edges.
+The code-change rows of make long now run data 1010 at M = 2 and have not been run with it yet,
+and signoff/pending lists them too. The code-15 drain swing at fast_hot reads 0.863 V at worst
+over ten mismatch samples (run full), 7 mV under the 0.87 V window where 15 mV is aimed at. That aim
+is not a row and is not reached. The pre-driver's g rise reads 104 ps at slow_cold, over the
+plan's 80 ps budget for g's edges, which no row holds.
