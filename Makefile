@@ -6,9 +6,9 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 BENCH    ?= tx
 JOBS     ?= 2
-# Four sign-off runs at once at most: eight side by side share the memory
-# bus, and each took about 14% more CPU time (steps at tt)
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# One sign-off run a core. Eight side by side cost each about 14% more
+# CPU time than four (steps at tt), but halve the wall time.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 
 # whole circuit at typical is the main job

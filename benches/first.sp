@@ -12,8 +12,14 @@
 .param t_en2 = {t_en1 + 333.33n}                             ; second enable, next bit at 3 Mb/s
 
 * supplies
+* VDDD reaches the kit buffers through its route and decoupling. Straight
+* from the ideal source, ngspice failed to converge on that source's
+* current as the enable's edge began, at slow_cold with the carrier at
+* -16 dBm ("Timestep too small" on vddd's branch).
 Vdda  vdda   0     {vdd}
-Vddd  vddd   0     {vddd}
+Vddd  vddd_s 0     {vddd}
+Rddd  vddd_s vddd  0.2                                       ; pad and route
+Cddd  vddd   0     20p                                       ; logic supply decoupling
 
 * carrier, -10 dBm available
 .param t_rf_on = 0

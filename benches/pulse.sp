@@ -4,9 +4,11 @@
 * the array's inner nodes keep their probe names once it is extracted.
 .param t_rf_on = 0
 
-* supplies
+* supplies, VDDD through its route and decoupling as in bench first
 Vdda  vdda   0     {vdd}
-Vddd  vddd   0     {vddd}
+Vddd  vddd_s 0     {vddd}
+Rddd  vddd_s vddd  0.2                                       ; pad and route
+Cddd  vddd   0     20p                                       ; logic supply decoupling
 
 * carrier
 .include benches/carrier.inc
@@ -23,8 +25,12 @@ Rl    rfout  0     50
 * pins through kit buffers: one 166.67 ns enable inside a run of ones, code 15
 * arm is high from the start to the enable's end, so the bias and the
 * buffer are settled; the first pulse after an idle is bench first's.
-Ven   en_a  0     pwl(0 0 50n 0 50.1n {vddd} 216.67n {vddd} 216.77n 0)
-Varm  arm_a 0     pwl(0 {vddd} 216.67n {vddd} 216.77n 0)
+* The enable rises 28.1 carrier cycles after the carrier starts, at the
+* phase of the 260 ns run it replaces (46.1 cycles), because the
+* envelope is read cycle by cycle and its width moves by up to a cycle
+* with the carrier's phase at the edges.
+Ven   en_a  0     pwl(0 0 30.4772n 0 30.5772n {vddd} 197.1472n {vddd} 197.2472n 0)
+Varm  arm_a 0     pwl(0 {vddd} 197.1472n {vddd} 197.2472n 0)
 Vpd   pd_a  0     dc 0
 Vcode cd_a  0     dc {vddd}
 Xben  en    en_a  vddd 0 sg13g2_buf_2
@@ -47,7 +53,7 @@ Xb0   b0    cd_a  vddd 0 sg13g2_buf_2
 + v(xpa.xu12.src) v(xpa.xu13.src) v(xpa.xu14.src)
 
 .control
-tran 5p 260n 0 20p
+tran 5p 225n 0 20p
 
 * waveforms for meas/pulse.tcl
 set wr_singlescale
@@ -58,8 +64,8 @@ wrdata pulse.txt v(rfout) i_coil i_supply
 
 * settled part of the pulse, 93 whole cycles
 let p_inst = v(rfout) * v(rfout) / 50
-meas tran p_rf avg p_inst from=100n to=200.868n
-meas tran i_pa avg i_coil from=100n to=200.868n
+meas tran p_rf avg p_inst from=80.4772n to=181.3452n
+meas tran i_pa avg i_coil from=80.4772n to=181.3452n
 let pout_ngspice = 10 * log10(p_rf / 1m)
 let i_pa_pulse   = 1e3 * i_pa
 echo "pout_ngspice_dbm = $&pout_ngspice"

@@ -3,27 +3,32 @@
 # ----------------------------------------------------------------------
 source [file join [file dirname [info script]] wave.tcl]
 
-# Least swing of clk over the whole carrier cycles of [t0, t1]
-proc floor_clk_swing {time clk t0 t1} {
+# Least swing of clk over the cycles cycles whole carrier cycles from t0
+proc floor_clk_swing {time clk t0 cycles} {
+    if {$cycles < 1} {
+        error "floor: no whole carrier cycle to check clk over"
+    }
     set period [expr {1.0 / $wave::f_carrier}]
-    set least Inf
-    set cycle 0
-    set low  Inf
-    set high -Inf
+    set t1 [expr {$t0 + $cycles * $period}]
+    for {set k 0} {$k < $cycles} {incr k} {
+        set low($k)  Inf
+        set high($k) -Inf
+    }
     foreach t $time v $clk {
         if {$t < $t0} { continue }
-        if {$t > $t1} { break }
-        set k [expr {int(floor(($t - $t0) / $period * (1 + 1e-12)))}]
-        if {$k != $cycle} {
-            set least [expr {min($least, $high - $low)}]
-            set cycle $k
-            set low  Inf
-            set high -Inf
-        }
-        set low  [expr {min($low, $v)}]
-        set high [expr {max($high, $v)}]
+        if {$t > $t1 * (1 + 1e-12)} { break }
+        set k [expr {min($cycles - 1, int(floor(($t - $t0) / $period)))}]
+        set low($k)  [expr {min($low($k), $v)}]
+        set high($k) [expr {max($high($k), $v)}]
     }
-    return [expr {min($least, $high - $low)}]
+    set least Inf
+    for {set k 0} {$k < $cycles} {incr k} {
+        if {$high($k) < $low($k)} {
+            error "floor: carrier cycle $k from $t0 s holds no sample of clk"
+        }
+        set least [expr {min($least, $high($k) - $low($k))}]
+    }
+    return $least
 }
 
 # Whole carrier cycles from t0 up to t1 (and the record's end): {t0 t_end cycles}
@@ -51,8 +56,10 @@ proc floor_split {columns vdda t0 t1} {
 }
 
 # Idle from idle_start to arm_start, armed from arm_start to arm_end. The
-# carrier must run at clk while armed, checked over the armed period's
-# second half, after the buffer's start-up.
+# carrier must run at clk while armed, checked over the whole cycles of
+# the armed period's second half, after the buffer's start-up. The half
+# starts a whole number of cycles into the window, so that no half cycle
+# at either end is read as a stopped carrier.
 proc floor_figures {path vdda idle_start arm_start arm_end} {
     set columns [wave::read $path 8]
     set time [lindex $columns 0]
@@ -64,7 +71,9 @@ proc floor_figures {path vdda idle_start arm_start arm_end} {
     lassign [floor_window $time $idle_start $arm_start idle] i0 i1 idle_cycles
     lassign [floor_window $time $arm_start $arm_end armed] a0 a1 armed_cycles
 
-    set swing [floor_clk_swing $time $clk [expr {0.5 * ($a0 + $a1)}] $a1]
+    set half [expr {$armed_cycles / 2}]
+    set swing [floor_clk_swing $time $clk [expr {$a0 + $half / $wave::f_carrier}] \
+        [expr {$armed_cycles - $half}]]
     if {$swing < 0.8 * $vdda} {
         error "floor: clk swings [format %.3g $swing] V in some armed cycle, so the carrier is not running"
     }

@@ -453,6 +453,24 @@ test "floor: 110 idle cycles" { expr {[dict get $figures idle_cycles] == 110} }
 test "floor: 184 armed cycles" { expr {[dict get $figures armed_cycles] == 184} }
 set path [synth::write $work/floor_double.txt $names 360e-9 10e-12 {floor_row 2 0.6}]
 test "floor: twice the idle currents read twice" { near [dict get [floor_figures $path 1.2 30e-9 150e-9 350e-9] p_idle_mw] 0.050401 0.0001 }
+# An armed window of 183 whole cycles from 150 ns, whose second half
+# would start half a cycle off the window's grid: clk is full swing in
+# every whole cycle, and the half cycle after the window's last whole
+# one holds only its lower lobe (one edge, 0.6 V).
+proc floor_row_phased {t} {
+    set row [floor_row 1 0.6 $t]
+    if {$t >= 150e-9} {
+        set phase [expr {2 * $::synth::pi * 922e6 * ($t - 150e-9)}]
+        lset row end [expr {0.6 + 0.6 * sin($phase)}]
+    }
+    return $row
+}
+set arm_end [expr {150e-9 + 183.5 / 922e6}]
+set path [synth::write $work/floor_half.txt $names 360e-9 10e-12 floor_row_phased]
+set figures {}
+test "floor: a window ending in half a cycle is read" { set figures [floor_figures $path 1.2 30e-9 150e-9 $arm_end]; expr 1 }
+test "floor: 183 armed cycles, the half cycle left out" { expr {[dict get $figures armed_cycles] == 183} }
+test "floor: full swing over the second half's whole cycles" { near [dict get $figures clk_swing_v] 1.2 0.01 }
 set path [synth::write $work/floor_stopped.txt $names 360e-9 10e-12 {floor_row 1 0.2}]
 refuses "floor: clk short of full swing while armed" "*carrier is not running*" { floor_figures $path 1.2 30e-9 150e-9 350e-9 }
 refuses "floor: windows swapped" "*out of order*" { floor_figures $work/floor.txt 1.2 30e-9 350e-9 150e-9 }
