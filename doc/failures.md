@@ -74,6 +74,9 @@ were run with `signoff sim signoff/serpa.toml BENCH --corner C [--at temp=T] -j 
 | A18 | The extracted devices written in the order of their nets (layout/merge_fingers.tcl), R_ref 165 um | swing at fast_hot over ten samples 0.834 to 0.866 V; pulse over ten samples -1.57 dBm worst at slow_cold and -1.40 dBm at slow-hot; pulse at tt +1.90 dBm, drain efficiency 35.0% (`signoff sim signoff/serpa.toml pulse swing -j 5`, commit d9f16ff) | Met, with 4 mV and 0.43 dB to spare. A redrawing that keeps the circuit now keeps every device's draw |
 | A20 | The replica feed (Xpout) and the replica's switch follow arm, the reference stays on | The array's VDDA current with arm low, code 15 and the enable low, on the extracted array: 18.9 uA at tt, 14.6 uA at slow_cold, 24.1 uA at fast_hot and 25.3 uA there with VDDD at 1.08 V; armed it draws 163, 122 and 209 uA | The bias's share of the idle floor is 22.7, 15.7 and 31.9 uW (33.4 uW at the split supplies), against 196 and 276 uW before at tt and fast_hot. The reference's two branches draw about 23 uA of it at fast_hot, and leakage the rest |
 | A21 | The array redrawn with the arm switches and share gates, extracted | pulse at slow_cold -1.27 dBm against -1.16 dBm before, over ten samples -1.76 dBm worst at -20 C and -1.58 dBm at 85 C; swing at fast_hot 0.850 V nominal, 0.836 to 0.867 V over ten samples (after D7); the single leg's DC current 0.65% lower at slow_cold and 0.27% at fast_hot (weights bench, before and after) | Met, with 0.24 dB and 2.8 mV to spare, but short of 15 mV under the window at fast_hot and of -1.5 dBm at slow_cold in every sample. The feed switch's drop takes Xpout nearer the edge of saturation at slow_cold, and the added devices change the order of the mismatch draws |
+| A22 | Reference diode and copy 15/16 to 20/16 um, R_ref 165 to 176 um, to lower V_D and with it the reference's share of the supply, which the fast corner has most of (swing at fast_hot 0.874 V at -20 C against 0.87 V) | swing at fast_hot 0.869 V at -20 C and 0.852 V at 85 C; at slow_cold 0.477 V at -20 C against 0.479 V before (`signoff sim long/serpa_long.toml swing bias --corner fast_hot,slow_cold --at temp=-20,85 --samples 0`, extracted array, 2026-12-24) | Not kept. The cold fast corner came inside the window only because every corner lost 0.4% of its current; held at slow_cold's swing, it reads about 0.872 V |
+| A23 | Diode and copy 40/16 um, R_ref 198 um | swing at fast_hot 0.868 V at -20 C and 0.863 V at 85 C; at slow_cold 0.480 V at -20 C and 0.495 V at 85 C (same command) | Not kept. The cold fast corner is in with slow_cold's power held, but the lower V_D turns the current's temperature term positive, so fast_hot at 85 C rose 13 mV, which the ten mismatch samples there (0.863 V before) cannot take |
+| A24 | A23 with 5% of R_ref in rsil (0.5 by 420 um, +3100 ppm/K) and rppd at 188 um, to turn the temperature term back | on the schematic, against A23's schematic: swing at fast_hot +0.27% at -20 C and -0.77% at 85 C, slow_cold +0.02% at -20 C (`signoff sim long/serpa_long.toml swing --schematic`, same corners) | Not kept. Applied to A23's extracted figures, -20 C reads about 0.871 V: the resistor's term turns the fast and slow corners together, so fast-cold rises as fast_hot falls. The diode's V_D rises 10 mV from -20 to 85 C at ff and falls 7 mV at ss (bias bench, the design as landed), and no mix of the diode's and the resistors' temperature terms brings fast-cold down without taking slow_cold's current or raising fast_hot's. swing_window_fast_hot stays open at 0.874 V (signoff/pending) |
 
 The swing's spread over the ten samples at fast_hot was split by switching the kit's mismatch off
 (mm_ok=0) in all devices but one group, in copies of the sample decks of A17 run by hand (not
@@ -97,6 +100,9 @@ idle floor.
 | M9 | A 120 ns hold a code in the steps bench moved steps 7 and 8 by up to 0.1 dB at slow_cold | The 8-leg line had not settled; code 8 still rises 0.04 dB every 10 ns at the end of a 140 ns hold there | The hold stays 140 ns; the least step (0.62 dB at slow_cold) is far from its 0.2 dB limit |
 | M10 | The first-pulse bench stopped at tt with "timestep too small" on vddd's source as the enable rose, in both starting states | Twice ngspice's reltol, set to save CPU time (9% at slow_cold) | The bench keeps ngspice's own reltol |
 | M11 | A sign-off run of the armed macro took 273 CPU-minutes against 200 (`signoff run signoff/serpa.toml` at commit bd8ff7e, eight runs at once) | The level shifters, the buffer's new stages and the lines' share gates add 56 devices to the 166 of a macro, and each transistor bench's time per step grew with them (steps at tt, 269 against 364 CPU-seconds run side by side); the new rows added 17 runs | Four sign-off runs at once (eight side by side took about 14% more CPU a run), the pulse bench 35 ns shorter (code 15 within 0.001 dB at slow_cold), power-down read with 100 ps steps (within 0.01% at fast_hot), the wake-up bench's releases moved 0.36 us earlier, and the bias bench's settling row and the two rows over mismatch moved to make long. That run of CI at commit 9b9fa9c still took 210 CPU-minutes, so the first-pulse rows moved to make long too. Holding each code 110 or 120 ns in the steps bench, ascending or descending, was tried and not kept: code 1 read 0.2 dB low at slow_cold after 120 ns (as M9) |
+| M12 | The first-pulse bench stopped at slow_cold with the carrier at -16 dBm, from either rail, with "Timestep too small" on vddd's source at 176.67 ns, where the enable's edge begins (`signoff sim signoff/serpa.toml first --corner slow_cold --at held=0 --at rfin_dbm=-16`, with KLU and without) | The kit buffers' switching current runs straight into the ideal VDDD source, and ngspice's convergence test on that source's branch current failed at the edge's breakpoint down to a step of 2.5e-23 s. It is a matter of the step history: an edge 13 ps later, a 19 ps step ceiling, or reltol 1e-4 each ran the same case through, and a 50 ohm source resistance on the pins did not | VDDD reaches the buffers through 0.2 ohm and 20 pF of decoupling in the first-pulse and pulse benches. The first-pulse bench then ran at the three corners, from either rail, with the carrier at -16 and -4 dBm (12 runs, first_range): 0.0186 dB worst (slow_cold, from 0 V, -4 dBm), swing 0.852 V worst (fast_hot). At -10 dBm its figures moved by at most 0.0002 dB and 0.1 mV at tt and slow_cold (first_before, first_after) |
+| M13 | The pulse bench, shortened from 260 to 225 ns with its enable 20 ns earlier, read the pulse width 0.66 ns shorter at tt and 1.05 ns at slow_cold | The envelope is the peak of each carrier cycle counted from the record's start, so a width moves by up to a cycle with the carrier's phase at the enable's edges, and 20 ns is 18.44 cycles | The enable moves 18 whole cycles (19.52 ns) earlier, keeping its phase. With the VDDD route of M12 the 225 ns bench reads every figure as the 260 ns one within 0.0003 dB, 0.02 ns and 0.4 mV at tt and slow_cold, with the carrier at -16, -10 and -4 dBm (pulse_before, pulse_after2), and it ran at slow_cold at -16 and -4 dBm, where 225 ns had stopped (M11) |
+| M14 | The floor bench refused a good run at ss, 85 C ("clk swings 0.565 V in some armed cycle"), found by the fourth review | The carrier check read the armed window's second half from its midpoint, which could fall half a cycle off the window's grid, so its last cycle was a half cycle holding one edge | meas/floor.tcl reads clk over whole cycles counted from the window's start, and a known-answer test gives it an armed window of 183 cycles whose extra half cycle holds only one lobe |
 
 ## 6. Layout
 
