@@ -365,6 +365,60 @@ close $fh
 refuses "codechg: garbled number" "*not a number*" { codechg_figures $work/codechg_garbled.txt 1.2 {7to8 1} }
 refuses "codechg: no strobe column" "*columns*" { codechg_figures $work/width.txt 1.2 {7to8 1} }
 
+# two parts of one deck: the record's part column picks its own changes
+proc codechg_part_row {amplitudes widths part t} {
+    concat [codechg_row $amplitudes $widths -2e-9 $t] $part
+}
+proc codechg_part_case {name amplitudes widths part} {
+    set t_end [expr {150e-9 + [llength $amplitudes] * 333.333e-9}]
+    synth::write $::work/$name.txt {time v(rfout) v(bclk) v(part)} $t_end 25e-12 \
+        [list codechg_part_row $amplitudes $widths $part]
+}
+set split {early 1:2 late 2:6}
+set split_widths [list 166.67e-9 166.67e-9 160e-9 166.67e-9 166.67e-9 166.67e-9 173e-9 166.67e-9 166.67e-9]
+foreach {label first second} {"part 1 high, part 2 low" 0.3 -0.5 "part 1 low, part 2 high" -0.5 0.3} {
+    set amplitudes [list $a0 0 [db_gain $a0 $first] 0 $a0 0 [db_gain $a0 $second] 0 $a0]
+    set one [codechg_figures [codechg_part_case codechg_part1 $amplitudes $split_widths 1] 1.2 $split 2]
+    set two [codechg_figures [codechg_part_case codechg_part2 $amplitudes $split_widths 2] 1.2 $split 2]
+    test "codechg: $label, part 1 reads its own change" { near [dict get $one err_early_db] $first 0.03 }
+    test "codechg: $label, part 1 worst is its own" { near [dict get $one err_db] [expr {abs($first)}] 0.03 }
+    test "codechg: $label, part 1 leaves part 2 out" { expr {![dict exists $one err_late_db]} }
+    test "codechg: $label, part 2 reads its own change" { near [dict get $two err_late_db] $second 0.03 }
+    test "codechg: $label, part 2 worst is its own" { near [dict get $two err_db] [expr {abs($second)}] 0.03 }
+    test "codechg: $label, part 1 width" { near [dict get $one width_ns] 160 2.2 }
+    test "codechg: $label, part 2 width" { near [dict get $two width_ns] 173 2.2 }
+}
+foreach {label first second worst} {"larger error last" 0.3 -0.5 0.5 "larger error first" -0.5 0.3 0.5} {
+    set amplitudes [list $a0 0 [db_gain $a0 $first] 0 $a0 0 [db_gain $a0 $second] 0 $a0]
+    set figures [codechg_figures [codechg_part_case codechg_part_both $amplitudes $split_widths 1] \
+        1.2 {early 1:2 late 1:6} 2]
+    test "codechg: one part, $label, worst" { near [dict get $figures err_db] $worst 0.03 }
+}
+set path [codechg_part_case codechg_part3 [list $a0 0 $a0 0 $a0 0 $a0 0 $a0] $split_widths 3]
+refuses "codechg: a part with no change listed" "*no change is listed for part 3*" {
+    codechg_figures $path 1.2 $split 2
+}
+refuses "codechg: part places on a record without a part column" "*columns*" {
+    codechg_figures $work/codechg_1010.txt 1.2 $split 2
+}
+refuses "codechg: bare bits on a record with a part column" "*columns*" {
+    codechg_figures $work/codechg_part1.txt 1.2 {7to8 2} 2
+}
+refuses "codechg: bare bits mixed with part places" "*mix*" {
+    codechg_figures $work/codechg_part1.txt 1.2 {early 1:2 late 6} 2
+}
+refuses "codechg: a garbled place" "*neither a bit nor PART:BIT*" {
+    codechg_figures $work/codechg_part1.txt 1.2 {early 1:x} 2
+}
+set path [codechg_part_case codechg_part_half [list $a0 0 $a0 0 $a0] [lrange $split_widths 0 4] 1.5]
+refuses "codechg: a part column between parts" "*not a part number*" { codechg_figures $path 1.2 $split 2 }
+proc codechg_moving_row {t} {
+    concat [codechg_row [list $::a0 0 $::a0 0 $::a0] [lrepeat 5 166.67e-9] -2e-9 $t] \
+        [expr {$t < 1e-6 ? 1 : 2}]
+}
+set path [synth::write $work/codechg_moving.txt {time v(rfout) v(bclk) v(part)} 1.8e-6 25e-12 codechg_moving_row]
+refuses "codechg: a part column that moves" "*moves*" { codechg_figures $path 1.2 $split 2 }
+
 # ---- group line settling ---------------------------------------------------
 # Codes 1, 14, 1, 0, 15 held 300 ns each from 0; a line that turns on rises
 # as 0.5 V (1 - exp(-t/tau)) from its pin's edge, and one that turns off
