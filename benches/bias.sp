@@ -1,4 +1,4 @@
-* bias.sp  unit current, bias current, V_D, line settling
+* bias.sp  bias current, V_D, line settling
 * ------------------------------------------------------------------
 * The blocks are wired as in serpa_tx, but the array's VDDA pin has
 * its own source so that the bias current can be read alone.
@@ -35,19 +35,15 @@ Xpa   drain g     b3    b2    b1    b0   pd   arm  vpa  0  serpa_pa
 Xm    drain rfout vdda  0                                 serpa_match
 Rl    rfout 0     50
 
-* DC copy of the array, code 15, switches on, drain held at VDDA
-Vcpy  vdda  dcpy  0
-Xcpy  dcpy  vdda  vdda  vdda  vdda  vdda  0    vdda  vdda  0    serpa_pa
+* The unit current, switches on and drain held at VDDA, is bench
+* weights' i_leg_ma, from an operating point. A DC copy of the
+* extracted array here, for the same current over 15 legs, took three
+* quarters of this bench's time and moved none of its other figures.
 
-.save v(vddd) v(b3) v(xpa.line3) v(xpa.vd) i(vpa) i(vcpy)
+.save v(vddd) v(b3) v(xpa.line3) v(xpa.vd) i(vpa)
 
 .control
 tran 5p 290n 0 20p
-
-* unit current, DC copy over 15 legs
-meas tran i_copy avg i(vcpy) from=100n to=290n
-let i_unit = 1e3 * i_copy / 15
-echo "i_unit_ma = $&i_unit"
 
 * bias current from the array's VDDA pin, enable low, code 15
 meas tran i_pa avg i(vpa) from=200n to=290n
