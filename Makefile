@@ -82,9 +82,9 @@ plots: cosim layout
 	tclsh plots/plots.tcl $(JOBS)
 	$(MAKE) stream-plot
 
-# project rows too long for CI, at every corner
+# code-change rows, too long for CI, at every corner, one run a core
 long: cosim layout
-	$(SIGNOFF) run long/serpa_long.toml --only spec
+	$(SIGNOFF) run long/serpa_long.toml --only spec -j $(SIGNOFF_JOBS)
 
 lock-copy:
 	rsync -rl --exclude pending ../shared/lock/ .

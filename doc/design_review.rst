@@ -10,7 +10,9 @@ no part in it, each working concrete cases through it. Findings R1 to R9 came fr
 S1 to S4 came from a second reading of the plan alone. R10 to R15 came from a review of the
 landed circuit at commit 43ce164, checked by runs on a clean clone, the pulse bench at the
 crossings with ten fixed-seed mismatch samples among them. R16 to R23 came from runs of the
-landed macro at commit 480a9be and a reading of the second plan (arming and supply domains). Each finding has its failing case,
+landed macro at commit 480a9be and a reading of the second plan (arming and supply domains).
+R24 to R27 came from runs of the armed macro at commit ef49f95, on a clean clone and at points
+the project does not run. Each finding has its failing case,
 the fix taken, and the test or run that covers it. The status column gives what the latest run
 named there showed, and a run that has not been made is marked so.
 
@@ -323,7 +325,76 @@ specification by a reviewer who had no part in it. R16 and R17 are serious, R18 
      - Met: idle floor 0.034 mW with VDDD at 1.08 V under VDDA at 1.32 V
        (fast_hot), where the lines' NANDs leak most (CI run of commit 9b50991)
 
-6. Changes to the plan since the reviews
+6. Review of the armed macro
+============================
+
+The armed macro (commit ef49f95) was run on a clean clone with every core, then at points the
+project does not run: other corners and split-supply points for the floor, the power-down
+current, the first pulse and the channel's edges, ff at -20 C, the first pulse with the carrier at
+-16 dBm, M = 3 and other code changes at data 1010. R24 is serious and R25 to R27 minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 20 20 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R24
+     - Five gates and the two code-change rows stood outside CI, and make long had not run them
+       on the circuit that CI signs: first_pulse_error, first_pulse_swing,
+       pout_code15_mismatch_slow, swing_mismatch_fast_hot and group_line_settle, and the
+       code-change rows never run at data 1010. CI ran four benches at once
+     - serious
+     - The five rows back in signoff/serpa.toml with their limits, corners, values and samples
+       as they stood; the wake, pulse and bias benches cheaper with their figures shown unmoved
+       (doc/failures.md, section 5, cost of the benches); signoff runs one bench a core; the
+       code-change bench as two runs of three changes, in make long, where it costs about a
+       quarter of CI's budget
+     - .ci/run on a clean clone; make long on the same commit
+     - Open: the five rows run in CI and are met, and the code-change rows are met in make long
+       (README.md, section 2), but the trial clean-clone CI run of commit 9d7d2e4 took 244.1
+       CPU-minutes and 35.3 minutes of wall time on 8 cores, over both budgets
+       (signoff/pending, ci_budget)
+   * - R25
+     - The floor script refused a good run at ss, 85 C: its check that the carrier runs read a
+       half cycle at the end of the armed window ("clk swings 0.565 V in some armed cycle")
+     - minor
+     - meas/floor.tcl reads clk over whole cycles counted from the armed window's start
+     - known-answer tests in tests/meas/run.tcl (an armed window of 183.5 cycles whose last half
+       cycle holds one lobe); the floor bench at ss, 85 C in a design run
+     - Met: the tests pass (make test-meas), and the floor bench at slow_cold with the
+       temperature at 85 C reads 0.0156 mW with clk swinging 1.146 V (design run floor_ss85,
+       2026-12-24, `signoff sim signoff/serpa.toml floor --corner slow_cold --at temp=85`)
+   * - R26
+     - The swing window's worst corner is ff at -20 C: 0.874 V against 0.87 V, where the project
+       held the window at fast_hot (85 C) alone
+     - minor
+     - swing_window_fast_hot runs at -20 and 85 C. Three attempts on the reference (diode size,
+       R_ref, a positive-coefficient resistor share) to bring the cold swing inside without
+       taking slow_cold's margin (doc/failures.md, section 4, A22 to A24)
+     - row swing_window_fast_hot at -20 and 85 C
+     - Open after three attempts: 0.8742 V at fast_hot at -20 C against 0.87 V, 0.8501 V at
+       85 C (trial clean-clone CI run of commit 9d7d2e4, 2026-12-24); signoff/pending holds
+       the row with its figure
+   * - R27
+     - The first-pulse bench stopped at the enable's rise with the carrier at -16 dBm at
+       slow_cold ("Timestep too small" on vddd's branch)
+     - minor
+     - The kit buffers' switching current ran straight into the ideal VDDD source, and ngspice's
+       current test on that branch failed at the edge's breakpoint; VDDD now reaches them
+       through 0.2 ohm and 20 pF of decoupling in the first-pulse and pulse benches
+       (doc/failures.md, M12)
+     - the first-pulse bench at -16 and -4 dBm at the three corners, from either rail (design
+       run first_range, 12 runs, 2026-12-24)
+     - Met: every run reached its end; the first pulse within 0.0186 dB (slow_cold, from 0 V,
+       -4 dBm) and its swing 0.852 V at worst (fast_hot). At -10 dBm the rows' figures moved by
+       at most 0.0002 dB and 0.1 mV with the new route (first_before, first_after)
+
+7. Changes to the plan since the reviews
 ========================================
 
 The output array's reference diode moved away from the plan. A low-density diode at a V_D of

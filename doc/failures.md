@@ -103,6 +103,31 @@ idle floor.
 | M12 | The first-pulse bench stopped at slow_cold with the carrier at -16 dBm, from either rail, with "Timestep too small" on vddd's source at 176.67 ns, where the enable's edge begins (`signoff sim signoff/serpa.toml first --corner slow_cold --at held=0 --at rfin_dbm=-16`, with KLU and without) | The kit buffers' switching current runs straight into the ideal VDDD source, and ngspice's convergence test on that source's branch current failed at the edge's breakpoint down to a step of 2.5e-23 s. It is a matter of the step history: an edge 13 ps later, a 19 ps step ceiling, or reltol 1e-4 each ran the same case through, and a 50 ohm source resistance on the pins did not | VDDD reaches the buffers through 0.2 ohm and 20 pF of decoupling in the first-pulse and pulse benches. The first-pulse bench then ran at the three corners, from either rail, with the carrier at -16 and -4 dBm (12 runs, first_range): 0.0186 dB worst (slow_cold, from 0 V, -4 dBm), swing 0.852 V worst (fast_hot). At -10 dBm its figures moved by at most 0.0002 dB and 0.1 mV at tt and slow_cold (first_before, first_after) |
 | M13 | The pulse bench, shortened from 260 to 225 ns with its enable 20 ns earlier, read the pulse width 0.66 ns shorter at tt and 1.05 ns at slow_cold | The envelope is the peak of each carrier cycle counted from the record's start, so a width moves by up to a cycle with the carrier's phase at the enable's edges, and 20 ns is 18.44 cycles | The enable moves 18 whole cycles (19.52 ns) earlier, keeping its phase. With the VDDD route of M12 the 225 ns bench reads every figure as the 260 ns one within 0.0003 dB, 0.02 ns and 0.4 mV at tt and slow_cold, with the carrier at -16, -10 and -4 dBm (pulse_before, pulse_after2), and it ran at slow_cold at -16 and -4 dBm, where 225 ns had stopped (M11) |
 | M14 | The floor bench refused a good run at ss, 85 C ("clk swings 0.565 V in some armed cycle"), found by the fourth review | The carrier check read the armed window's second half from its midpoint, which could fall half a cycle off the window's grid, so its last cycle was a half cycle holding one edge | meas/floor.tcl reads clk over whole cycles counted from the window's start, and a known-answer test gives it an armed window of 183 cycles whose extra half cycle holds only one lobe |
+| M15 | A steps bench of 1840 ns in place of 2120, each code held only as long as its lines need, in an order that never turns the 8-leg line on, and read over its last nine carrier cycles, moved code 8 by 0.0247 dB at tt and code 14 by 0.0214 dB at slow_cold against the 0.02 dB allowed (steps_tt_before, steps_tt_after, steps_slow_cold_before, steps_slow_cold_after) | The 140 ns holds of the bench in use end on lines still settling (M9): read over its last nine cycles in place of its last 50 ns, the same record moves by up to 0.014 dB at tt and 0.017 dB at slow_cold, so any bench that reads settled lines moves its figures by about the allowance | Not taken: the steps bench keeps its 140 ns holds and its 50 ns reading. It would have saved 13% of the bench's CPU time |
+| M16 | A coarser time-step ceiling saved no CPU time and moved the powers: steps at 33 ps in place of 25 ps took 442 CPU-s at tt against 317 and moved code powers by up to 0.057 dB at slow_cold; the first-pulse bench at 40 ps in place of 20 ps moved its pulses by 0.046 dB and its swing by 4.4 mV at tt; the pulse bench at 40 ps moved code 15 by 0.046 dB and the efficiency by 0.6 points at tt (steps_*_s33, first_*_f40, pulse_*_p40 against steps_*_before and price_main) | The ceiling binds through the carrier's cycles (about 43 points a cycle at 25 ps); above it ngspice rejects more steps, and the integration error of the match's resonance shows in the power | Not taken: every bench keeps its ceiling |
+| M17 | The bias bench took 180 to 230 CPU-s for 290 ns, three times the pulse bench's time a nanosecond | A DC copy of the extracted array, held for the unit current alone, doubled the transistors: 12 ms a time step against 3.6 ms (bias_tt_b1 against bias_tt_b2) | The copy is gone; the unit current is bench weights', from an operating point. Settling, bias current and V_D read the same at tt, slow_cold and fast_hot (56.2818 against 56.2773 ns at tt, the others equal to the last digit printed) in 53 to 70 CPU-s (bias_tt_b2, bias_sc_b2, bias_fh_b2 against price_main) |
+
+### Cost of the benches, before and after
+
+A bench whose length, time step, options or circuit changed to cost less was run before and after
+at tt and slow_cold, one run at each corner, on the same machine (design runs of 2026-12-24,
+named by their run folders). A change is taken only where powers moved by at most 0.02 dB, widths
+by 0.2 ns, swings by 3 mV, and currents and times by 2%. CPU seconds are those of the run,
+`time` on `signoff sim`, with up to nine runs side by side.
+
+| Bench | Change | Largest move, tt / slow_cold | CPU-s a run, before and after | Runs | Taken |
+|---|---|---|---|---|---|
+| wake | second release one REF period earlier (1162.13 ns), the reference carrier on 500 ns ahead of its pulse, 2.025 us in place of 2.19 | t_wake +0.02 ns / -0.001 ns; settled amplitude -0.95 mV / +1.15 mV | 443 to 331 / 374 to 281 | wake_{tt,slow_cold}_{before,after} | yes |
+| pulse | 225 ns in place of 260, the enable 18 whole carrier cycles earlier | 0.0003 dB, 0.02 ns, 0.4 mV, with the carrier at -16, -10 and -4 dBm | 13% less, by length | pulse_before, pulse_after2 (M13) | yes |
+| bias | no DC copy of the array | settling +0.0045 ns / 0; bias current and V_D unchanged | 213 to 53 at tt (each alone) / 180 to 62 | bias_tt_b1, bias_tt_b2, bias_sc_b2, price_main | yes |
+| codechg | two runs of three changes, 100 ps ceiling, KLU, in place of one 10.42 us run at 20 ps | error of the first pulse 0.0046 / 0.0098 dB; widths 0.09 / 0.06 ns | 1796 to 908 / 1871 to 802, both parts | codechg_{tt,slow_cold}_{long,parts} | yes, in make long |
+| steps | holds cut to 1840 ns, reordered, read over nine cycles | 0.0247 / 0.0214 dB (M15); line ripple 0.01 / 0.03 mV | 317 to 276 / 304 to 264 | steps_{tt,slow_cold}_{before,after} | no |
+| steps | 33 ps ceiling | 0.020 / 0.057 dB (M16) | 317 to 442 / 304 to 352 | steps_{tt,slow_cold}_s33 | no |
+| first | 40 ps ceiling | 0.046 dB, 4.4 mV at tt (M16) | 141 to 161 at tt | first_{tt,slow_cold}_f40 | no |
+| pulse | 40 ps ceiling | 0.046 dB, efficiency +0.6 points at tt (M16) | 44 to 53 at tt | pulse_{tt,slow_cold}_p40 | no |
+
+The code-change bench costs about 2600 CPU-s over the three corners as two parts, a quarter of
+CI's budget alone, so it stays in make long.
 
 ## 6. Layout
 
