@@ -291,8 +291,9 @@ specification by a reviewer who had no part in it. R16 and R17 are serious, R18 
      - codechg runs data 1010 at M = 2, so each change is applied as arm falls and held two
        REF periods unarmed, and each first pulse is held against the next one at its code
      - bench codechg (rows code_change_power and code_change_width, make long)
-     - Open: the bench runs data 1010 at M = 2, and make long has not been run with it yet
-       (signoff/pending)
+     - Met: the first pulse after each of the six changes within 0.0103 dB of the next
+       (slow_cold, 14 to 1), widths 166.24 to 168.09 ns (make long on commit faac1e6,
+       doc/long_rows.md)
    * - R20
      - A 0.05 mW floor gives a ratio of 0.1507 at slow_cold with arming
      - minor
@@ -307,8 +308,8 @@ specification by a reviewer who had no part in it. R16 and R17 are serious, R18 
      - bench first (rows first_pulse_error at every corner and both rails, first_pulse_swing
        at fast_hot, make long)
      - Met: the first pulse from either rail within 0.015 dB of a pulse in a run of ones
-       (slow_cold, from 0 V), and its swing 0.851 V at fast_hot (CI run of commit 9b9fa9c).
-       The rows now run in make long
+       (slow_cold, from 0 V), and its swing 0.851 V at fast_hot (CI run of commit faac1e6,
+       where the rows stand in CI again)
    * - R22
      - The ports could not carry the plan's nets (drain, arm, vddd; the match's vdda)
      - minor
@@ -355,9 +356,9 @@ current, the first pulse and the channel's edges, ff at -20 C, the first pulse w
        code-change bench as two runs of three changes, in make long, where it costs about a
        quarter of CI's budget
      - .ci/run on a clean clone; make long on the same commit
-     - Open: the five rows run in CI and are met, and the code-change rows are met in make long
-       (README.md, section 2), but the trial clean-clone CI run of commit 9d7d2e4 took 244.1
-       CPU-minutes and 35.3 minutes of wall time on 8 cores, over both budgets
+     - Open: the five rows run in CI and are met (CI run of commit faac1e6), and the code-change
+       rows are met in make long on the same commit (doc/long_rows.md), but that CI run took
+       257.6 CPU-minutes and 36.1 minutes of wall time on 8 cores, over both budgets
        (signoff/pending, ci_budget)
    * - R25
      - The floor script refused a good run at ss, 85 C: its check that the carrier runs read a
@@ -378,7 +379,7 @@ current, the first pulse and the channel's edges, ff at -20 C, the first pulse w
        taking slow_cold's margin (doc/failures.md, section 4, A22 to A24)
      - row swing_window_fast_hot at -20 and 85 C
      - Open after three attempts: 0.8742 V at fast_hot at -20 C against 0.87 V, 0.8501 V at
-       85 C (trial clean-clone CI run of commit 9d7d2e4, 2026-12-24); signoff/pending holds
+       85 C (clean-clone CI run of commit faac1e6, 2026-12-24); signoff/pending holds
        the row with its figure
    * - R27
      - The first-pulse bench stopped at the enable's rise with the carrier at -16 dBm at

@@ -42,8 +42,10 @@ power-down while VDDD is off, so VDDD may sit anywhere in 1.08 to 1.32 V whateve
 ## 2. Results
 
 The figures below are the worst over the corners tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot
-(ff, 1.32 V, 85 C), from the clean-clone CI run of commit 9b50991 (`.ci/run`, 2026-12-24, verdict
-SIGNOFF PASS on signoff/serpa.toml and on signoff/pa_core.toml). Every bench there simulates
+(ff, 1.32 V, 85 C), from the clean-clone CI run of commit faac1e6 (`.ci/run`, 2026-12-24, verdict
+SIGNOFF OPEN on signoff/serpa.toml, where swing_window_fast_hot misses at -20 C and stands in
+signoff/pending, and SIGNOFF PASS on signoff/pa_core.toml). Only SIGNOFF PASS is signed off, so
+this commit is not signed off. Every bench there simulates
 serpa_pa from its drawn and extracted layout, and the level shifters, the carrier buffer, the
 pre-driver and the match from their schematics. signoff labels the rows "on the schematic", since
 four of the five blocks have no layout. The model rows run rtl/serpa_model.sv in Icarus with
@@ -84,7 +86,7 @@ The project's own rows guard the plan's budgets and the design review's findings
 |---|---|---|---|
 | Peak voltage across any two terminals of an array device | <= 1.5 V | 1.34 V (fast_hot) | met |
 | Code-15 drain swing, slow_cold | 0.41 to 0.66 V | 0.479 V | met |
-| Code-15 drain swing, fast_hot | <= 0.87 V | 0.850 V | met |
+| Code-15 drain swing, fast_hot at -20 and 85 C | <= 0.87 V | 0.874 V (-20 C); 0.850 V at 85 C | not met (signoff/pending) |
 | Group line settling, changes 1 to 14, 14 to 1, 0 to 15, 7 to 15 | <= 150 ns | 86.8 ns (slow_cold) | met |
 | Group currents against 8:4:2:1 | <= 2% | 0.14 % (fast_hot) | met |
 | Drain load at 922 MHz, tt | 120 to 150 ohm | 123.5 ohm | met |
@@ -101,33 +103,31 @@ The project's own rows guard the plan's budgets and the design review's findings
 | Analog supply current with VDDD off | <= 2 uA | 0.468 uA (fast_hot) | met |
 | Code-15 pulse power, carrier at -16 and -4 dBm | >= -2 dBm | -1.16 dBm (slow_cold) | met |
 | Code-15 pulse width, carrier at -16 and -4 dBm | 158.3 to 175.0 ns | 168.10 ns (fast_hot) | met |
+| First pulse after the longest idle, from either rail, against a run of ones | <= 0.1 dB | 0.0147 dB (slow_cold, from 0 V) | met |
+| Drain swing of that first pulse, fast_hot | <= 0.87 V | 0.851 V | met |
+| 8-leg group line settling, code 7 to 15, enable low (bench bias) | <= 150 ns | 56.3 ns (tt) | met |
+| Code-15 pulse power, ten mismatch samples, slow_cold at -20 and 85 C | >= -2 dBm | -1.37 dBm (-20 C, sample 4) | met |
+| Code-15 drain swing, ten mismatch samples, fast_hot | <= 0.87 V | 0.863 V (sample 9) | met |
 
 The idle floor is now the bias reference's two branches and leakage: 22.7 uW at tt, 22.7 uW of it in the bias reference, and 32.2 uW at fast_hot, 31.6 uW of it in the reference (floor bench). The armed
 power, with the buffer and the replica feed on and the enable low, is 0.303 mW at tt, of which the replica feed and reference draw 201 uW and the buffer 94 uW, and 0.480 mW at fast_hot.
 
-Five project rows run outside CI, in make long (long/serpa_long.toml), to keep CI within its
-CPU budget, with the code-change rows. Each was met in a sign-off run of this design's circuits
-while it still stood in signoff/serpa.toml: the first-pulse rows in the clean-clone CI run of
-commit 9b9fa9c, the other three in `signoff run signoff/serpa.toml` at commit bd8ff7e, whose
-circuits and pulse, swing and bias benches are those of this commit. `make long` itself was not
-run on them, and the code-change rows, now at data 1010, have not been run yet (signoff/pending).
-doc/long_rows.md holds the same figures.
+The two code-change rows run outside CI, in make long (long/serpa_long.toml): their bench, two
+runs of three changes at data 1010 at each corner, costs about 2600 CPU-seconds, which CI's budget
+has no room for. Their figures are from `make long` on commit faac1e6 (2026-12-24), and
+doc/long_rows.md gives them change by change.
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
-| First pulse after the longest idle, from either rail, against a run of ones | <= 0.1 dB | 0.015 dB (slow_cold, from 0 V) | met |
-| Drain swing of that first pulse, fast_hot | <= 0.87 V | 0.851 V | met |
-| 8-leg group line settling, code 7 to 15, enable low (bench bias) | <= 150 ns | 56.3 ns (tt) | met |
-| Code-15 pulse power, ten mismatch samples, slow_cold at -20 and 85 C | >= -2 dBm | -1.37 dBm (-20 C) | met |
-| Code-15 drain swing, ten mismatch samples, fast_hot | <= 0.87 V | 0.863 V | met |
-| First pulse after a code change, data 1010 at 3 Mb/s, six changes | <= 0.1 dB | not run yet | open |
-| Width of that first pulse | 158.3 to 175.0 ns | not run yet | open |
+| First pulse after a code change, data 1010 at 3 Mb/s, six changes | <= 0.1 dB | 0.0103 dB (slow_cold, 14 to 1) | met |
+| Width of that first pulse | 158.3 to 175.0 ns | 168.09 ns (tt, 0 to 15); 166.24 to 168.09 ns | met |
 
 Two margins are aims rather than rows. The fast_hot swing over ten mismatch samples reads
 0.863 V against the 0.87 V window, 7 mV under it where the aim is 15 mV, so that aim is not
 reached. The slow_cold pulse over ten samples reads -1.37 dBm at -20 C and -1.33 dBm at 85 C at
-worst, which reaches the aim of -1.5 dBm (both from the run at bd8ff7e). The pre-driver's g rise at slow_cold is 104 ps (buf_start,
-same CI run), over the plan's 80 ps budget for g's edges; no row holds it.
+worst, which reaches the aim of -1.5 dBm (both from the CI run of faac1e6). The pre-driver's g rise
+at slow_cold is 104 ps (buf_start, CI run of 9b50991), over the plan's 80 ps budget for g's edges;
+no row holds it.
 
 Four planted faults, each a patch applied to a copy by `signoff run`, are caught.
 
@@ -141,16 +141,36 @@ Four planted faults, each a patch applied to a copy by `signoff run`, are caught
 With the pre-driver slip the model's characterisation also refuses its record, which then holds no
 settled pulse, so the model's rows get no figure (doc/failures.md, section 9).
 
-The CI run of 9b50991 took 53.6 minutes of wall time on 8 cores and 210.4 CPU-minutes
-(user 209.5, sys 0.9, as `time` printed it), which is over the budget of 200 CPU-minutes for a 2-core machine: the budget is not met.
-signoff runs at most four benches at once (Makefile, SIGNOFF_JOBS).
+The CI run of faac1e6 took 36.1 minutes of wall time on 8 cores and 257.6 CPU-minutes (user
+256.6, sys 1.1, as `time` printed it), with signoff running one bench a core (SIGNOFF_JOBS, nproc
+by default). Both are over CI's budgets of 30 minutes and 200 CPU-minutes: the budget is not met,
+and signoff/pending says so (ci_budget). A trial run of 9d7d2e4 an hour earlier took 244.1
+CPU-minutes and 35.3 minutes. The same steps run took 317 CPU-seconds in the morning, eight side by
+side, and 356 alone after the trial run, so this machine's CPU time moved by more than a tenth
+within the day. The cost of each bench in the CI run of faac1e6, from each run folder's deck to
+its last log line, eight runs at once:
+
+| Bench | Runs | Seconds | | Bench | Runs | Seconds |
+|---|---|---|---|---|---|---|
+| steps | 13 | 5392 | | width_m2 | 3 | 603 |
+| pulse | 29 | 1428 | | buf_start | 3 | 397 |
+| wake | 3 | 1407 | | avgpwr | 1 | 369 |
+| model (two decks a corner) | 3 | 1333 | | floor | 5 | 242 |
+| tx | 3 | 1028 | | width_m20 | 3 | 227 |
+| first | 6 | 937 | | bias | 3 | 164 |
+| pdown | 8 | 889 | | lines | 3 | 34 |
+| swing | 13 | 628 | | buf_loop, weights, match | 7 | 16 |
+
+The model's seconds are its three corners' wall time, with two ngspice runs side by side in each.
+The benches made cheaper, and the cheaper versions not taken because their figures moved, are in
+doc/failures.md, section 5.
 The match, the drawn array, the design review and the design failures are described in
 doc/datasheet.md, doc/layout.md, doc/design_review.rst and doc/failures.md. The block benches at
 the crossings are in doc/crossings.md.
 
-What is not built or not run yet is listed, with its reason, in signoff/pending: the leaves other
-than the array are not drawn, the hard macro has no layout, pins or LEF yet, and the code-change
-rows at data 1010 have not been run.
+What is not built or not met yet is listed, with its reason, in signoff/pending: the leaves other
+than the array are not drawn, the hard macro has no layout, pins or LEF yet, the fast corner's
+swing at -20 C misses its window, and CI is over its time budgets.
 
 ## 3. Commands
 
@@ -166,7 +186,7 @@ Three more run outside CI:
 ```
 make layout      # draws serpa_pa in Magic; GDS and extraction under build/layout
 make crossings   # block benches at the crossings, table in doc/crossings.md
-make long        # rows too long for CI: code changes, bias settling, mismatch (long/serpa_long.toml)
+make long        # code-change rows, too long for CI (long/serpa_long.toml), one run a core
 ```
 
 `make sim BENCH=pulse CORNER=slow_cold` runs one bench at one corner while designing.

@@ -101,7 +101,7 @@ parameters that the same run characterised on the extracted view. The runs are:
 |---|---|
 | CI | clean-clone CI run of commit 9b50991 (`.ci/run`, `signoff run signoff/serpa.toml`), extracted |
 | CI-a | clean-clone CI run of commit 9b9fa9c, extracted, the first-pulse rows, which then stood in CI |
-| full | `signoff run signoff/serpa.toml` at commit bd8ff7e, extracted, whose circuits and pulse, swing and bias benches are those of 9b50991: the rows over mismatch and the bias bench, which now run in make long |
+| full | `signoff run signoff/serpa.toml` at commit bd8ff7e, extracted, whose circuits and pulse, swing and bias benches are those of 9b50991: the rows over mismatch and the bias bench, which the CI run of faac1e6 read the same (README.md, section 2) |
 
 A blank typical value was not recorded at tt by the run named.
 
@@ -351,8 +351,9 @@ hard macro is not drawn yet. Only the output array has a layout, so the level sh
 buffer, the pre-driver and the match are simulated from their schematics, and the macro has no
 assembled layout, pins on metal or LEF abstract. signoff/pending lists it.
 
-The code-change rows of make long now run data 1010 at M = 2 and have not been run with it yet,
-and signoff/pending lists them too. The code-15 drain swing at fast_hot reads 0.863 V at worst
+The code-change rows of make long, at data 1010 at M = 2, are met on commit faac1e6
+(doc/long_rows.md). In the CI run of faac1e6 the code-15 drain swing at fast_hot reads 0.874 V at
+-20 C against the 0.87 V window, and signoff/pending lists it. The code-15 drain swing at fast_hot reads 0.863 V at worst
 over ten mismatch samples (run full), 7 mV under the 0.87 V window where 15 mV is aimed at. That aim
 is not a row and is not reached. The pre-driver's g rise reads 104 ps at slow_cold, over the
 plan's 80 ps budget for g's edges, which no row holds.

@@ -1,35 +1,36 @@
 # Serpa: rows run outside CI
 
-Seven project rows are held in long/serpa_long.toml and run by `make long`, not by CI, to keep CI
-within its CPU budget. They are the code-change rows, whose bench is a 10.4 us transient of the
-whole macro at each corner, the first pulse after the longest idle (two rows), the 8-leg line's
-settling on the bias bench, and the two rows over ten fixed-seed mismatch samples at the slow and
-fast corners.
+Two project rows are held in long/serpa_long.toml and run by `make long`, not by CI: the
+code-change rows. Their bench costs about 2600 CPU-seconds over the three corners (two runs a
+corner), which CI's budget of 200 CPU-minutes has no room for (README.md, section 2).
 
-The code-change bench sends data 1010 at M = 2 (3 Mb/s) with code 15 and changes the code between
-ones: 7 to 8, 8 to 7, 7 to 15, 0 to 15, 1 to 14 and 14 to 1. Each change is presented after the
+The code-change bench sends data 1010 at M = 2 (3 Mb/s) and changes the code between ones: 7 to 8,
+8 to 7 and 7 to 15 in part 1, 0 to 15, 1 to 14 and 14 to 1 in part 2, which opens with a burst at
+code 15 so that 0 to 15 meets the lines as code 15 left them. Each change is presented after the
 strobe of a one and applied as that one's burst ends, where arm falls, so the lines hold two REF
 periods unarmed before the next one. The first pulse at the new code is compared with the next one
 at the same code, two bits later.
 
 ## 1. Results
 
-`make long` has not been run on these rows since they moved here. Each of the five that have a
-figure was met while it still stood in signoff/serpa.toml, on the extracted array: the first-pulse
-rows in the clean-clone CI run of commit 9b9fa9c, and the bias and mismatch rows in
-`signoff run signoff/serpa.toml` at commit bd8ff7e. Both commits have this design's circuits, and
-the first, pulse, swing and bias benches of commit 9b50991.
+From `make long` on commit faac1e6 (2026-12-24, six runs, 8.4 minutes of wall time and 41.7
+CPU-minutes on 8 cores). Error is the first pulse's power less the next pulse's; width is the first
+pulse's envelope width.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| first_pulse_error, worst of the two rails | <= 0.1 dB | 0.0056 dB | 0.0147 dB | 0.0035 dB | met |
-| first_pulse_swing | <= 0.87 V | | | 0.851 V | met |
-| group_line_settle | <= 150 ns | 56.3 ns | 12.2 ns | 43.7 ns | met |
-| pout_code15_mismatch_slow, worst of ten samples | >= -2 dBm | | -1.37 dBm (-20 C), -1.33 dBm (85 C) | | met |
-| swing_mismatch_fast_hot, worst of ten samples | <= 0.87 V | | | 0.863 V | met |
-| code_change_power | <= 0.1 dB | | | | not run with data 1010 |
-| code_change_width | 158.3 to 175.0 ns | | | | not run with data 1010 |
+| Change | tt error, width | slow_cold error, width | fast_hot error, width |
+|---|---|---|---|
+| 7 to 8 | +0.0052 dB, 167.46 ns | -0.0038 dB, 167.23 ns | +0.0027 dB, 167.59 ns |
+| 8 to 7 | +0.0005 dB, 166.99 ns | +0.0038 dB, 166.24 ns | +0.0042 dB, 167.26 ns |
+| 7 to 15 | +0.0005 dB, 168.09 ns | -0.0035 dB, 167.27 ns | -0.0034 dB, 167.76 ns |
+| 0 to 15 | -0.0018 dB, 168.09 ns | -0.0094 dB, 167.26 ns | -0.0069 dB, 167.76 ns |
+| 1 to 14 | +0.0008 dB, 167.94 ns | -0.0073 dB, 167.27 ns | -0.0078 dB, 167.78 ns |
+| 14 to 1 | +0.0024 dB, 167.45 ns | +0.0103 dB, 167.24 ns | -0.0010 dB, 167.66 ns |
 
-With data 1010 the code-change rows have not been run yet, and signoff/pending lists them. The last
-run of the bench, with all ones at M = 2 before arming (make long at commit b7ae1bf), met both rows:
-0.0058 dB at worst and widths of 167.40 to 167.99 ns.
+| Row | Limit | Worst (corner) | Status |
+|---|---|---|---|
+| code_change_power | <= 0.1 dB | 0.0103 dB (slow_cold, 14 to 1) | met |
+| code_change_width | 158.3 to 175.0 ns | 168.09 ns (tt, 0 to 15) | met |
+
+Before the bench was split, its one 10.42 us run at a 20 ps step ceiling read the same changes
+within 0.0098 dB and 0.09 ns at tt and slow_cold (design runs codechg_tt_long and
+codechg_slow_cold_long, doc/failures.md, section 5).
