@@ -353,7 +353,7 @@ assembled layout, pins on metal or LEF abstract. signoff/pending lists it.
 
 The code-change rows of make long, at data 1010 at M = 2, are met on commit faac1e6
 (doc/long_rows.md). In the CI run of faac1e6 the code-15 drain swing at fast_hot reads 0.874 V at
--20 C against the 0.87 V window, and signoff/pending lists it. The code-15 drain swing at fast_hot reads 0.863 V at worst
-over ten mismatch samples (run full), 7 mV under the 0.87 V window where 15 mV is aimed at. That aim
+-20 C against the 0.87 V window, and signoff/pending lists it. Over ten mismatch samples at
+fast_hot (85 C) it reads 0.863 V at worst (run full), 7 mV under the 0.87 V window where 15 mV is aimed at. That aim
 is not a row and is not reached. The pre-driver's g rise reads 104 ps at slow_cold, over the
 plan's 80 ps budget for g's edges, which no row holds.

@@ -124,7 +124,7 @@ by 0.2 ns, swings by 3 mV, and currents and times by 2%. CPU seconds are those o
 | steps | holds cut to 1840 ns, reordered, read over nine cycles | 0.0247 / 0.0214 dB (M15); line ripple 0.01 / 0.03 mV | 317 to 276 / 304 to 264 | steps_{tt,slow_cold}_{before,after} | no |
 | steps | 33 ps ceiling | 0.020 / 0.057 dB (M16) | 317 to 442 / 304 to 352 | steps_{tt,slow_cold}_s33 | no |
 | first | 40 ps ceiling | 0.046 dB, 4.4 mV at tt (M16) | 141 to 161 at tt | first_{tt,slow_cold}_f40 | no |
-| pulse | 40 ps ceiling | 0.046 dB, efficiency +0.6 points at tt (M16) | 44 to 53 at tt | pulse_{tt,slow_cold}_p40 | no |
+| pulse | 40 ps ceiling | 0.046 dB, efficiency +0.6 points at tt (M16) | 44 to 55 at tt | pulse_{tt,slow_cold}_p40 | no |
 
 The code-change bench costs about 2600 CPU-s over the three corners as two parts, a quarter of
 CI's budget alone, so it stays in make long.
