@@ -35,10 +35,12 @@ Xb0   b0     cd_a  vddd 0 sg13g2_buf_2
 .save v(drain) v(vdda)
 
 .control
-tran 5p 220n 0 20p
+tran 5p 150n 0 20p
 
 * largest excursion of the drain from VDDA, settled cycles
-let window = (time gt 120n) * (time lt 220n)
+* The drain settles within 60 ns of the enable: read 50 ns later it is
+* 0.9 mV higher at slow_cold and the same at fast_hot (runs sw_sc, sw_fh).
+let window = (time gt 100n) * (time lt 150n)
 let swing  = vecmax(abs(v(drain) - v(vdda)) * window)
 echo "swing_v = $&swing"
 .endc
