@@ -53,7 +53,9 @@ Xb0   b0    cd_a  vddd 0 sg13g2_buf_2
 + v(xpa.xu12.src) v(xpa.xu13.src) v(xpa.xu14.src)
 
 .control
-tran 5p 225n 0 20p
+* The run ends 8 ns after the enable falls. Every figure read the same
+* as in a 225 ns run (runs pu_*_before against pu_*_205).
+tran 5p 205n 0 20p
 
 * waveforms for meas/pulse.tcl
 set wr_singlescale
