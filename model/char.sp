@@ -18,7 +18,7 @@
 * line that turns on from 0 settles slowly at slow_cold (0.4 dB short
 * 50 ns after code 8, 0.3 dB at code 1), so the 8-leg line is never
 * turned on, code 1 is reached by turning lines off, and codes 10, 6
-* and 7, which turn on the 2- and 4-leg lines, hold 200, 200 and 150 ns.
+* and 7, which turn on the 2- and 4-leg lines, hold 130, 150 and 120 ns.
 .param t_arm1 = {wake_run ? 176.67 : 90}              ; arm rises, ns
 Ven   en_a  0     pwl(0 0 256.67n 0 256.77n {vddd * (1 - wake_run)} 423.33n {vddd * (1 - wake_run)}
 + 423.43n 0 620n 0 620.1n {vddd * (1 - wake_run)})
@@ -26,12 +26,12 @@ Varm  arm_a 0     pwl(0 {vddd * (1 - wake_run)} 5n {vddd * (1 - wake_run)} 5.1n 
 + {t_arm1 * 1n} 0 {t_arm1 * 1n + 0.1n} {vddd} 423.33n {vddd} 423.43n {vddd * wake_run}
 + 453.33n {vddd * wake_run} 453.43n {vddd})
 Vpd   pd_a  0     pwl(0 {vddd * wake_run} 10n {vddd * wake_run} 10.1n 0)
-Vb3   b3_a  0     pwl(0 {vddd} 1310n {vddd} 1310.1n 0)
-Vb2   b2_a  0     pwl(0 {vddd} 900n {vddd} 900.1n 0 1450n 0 1450.1n {vddd} 1940n {vddd} 1940.1n 0)
-Vb1   b1_a  0     pwl(0 {vddd} 760n {vddd} 760.1n 0 1040n 0 1040.1n {vddd} 1650n {vddd} 1650.1n 0
-+ 1790n 0 1790.1n {vddd} 1940n {vddd} 1940.1n 0)
-Vb0   b0_a  0     pwl(0 {vddd} 690n {vddd} 690.1n 0 830n 0 830.1n {vddd} 970n {vddd} 970.1n 0 1240n
-+ 0 1240.1n {vddd} 1380n {vddd} 1380.1n 0 1720n 0 1720.1n {vddd})
+Vb3   b3_a  0     pwl(0 {vddd} 1240n {vddd} 1240.1n 0)
+Vb2   b2_a  0     pwl(0 {vddd} 900n {vddd} 900.1n 0 1380n 0 1380.1n {vddd} 1790n {vddd} 1790.1n 0)
+Vb1   b1_a  0     pwl(0 {vddd} 760n {vddd} 760.1n 0 1040n 0 1040.1n {vddd} 1530n {vddd} 1530.1n 0
++ 1670n 0 1670.1n {vddd} 1790n {vddd} 1790.1n 0)
+Vb0   b0_a  0     pwl(0 {vddd} 690n {vddd} 690.1n 0 830n 0 830.1n {vddd} 970n {vddd} 970.1n 0 1170n
++ 0 1170.1n {vddd} 1310n {vddd} 1310.1n 0 1600n 0 1600.1n {vddd})
 Xben  en    en_a  vddd 0 sg13g2_buf_2
 Xbarm arm   arm_a vddd 0 sg13g2_buf_2
 Xbpd  pd    pd_a  vddd 0 sg13g2_buf_2
@@ -51,14 +51,14 @@ set wr_singlescale
 set wr_vecnames
 
 * wake-up, no carrier
-tran 100p 700n
+tran 200p 700n
 let line3 = v(xtx.xpa.line3)
 wrdata wake.txt v(pd) v(arm) line3
 
 * settled macro, carrier on
 alterparam wake_run = 0
 reset
-tran 5p 2.01u 0 30p
+tran 5p 1.86u 0 30p
 let i_supply = -i(vdda)
 wrdata char.txt v(rfout) i_supply v(en) v(arm) v(b3) v(b2) v(b1) v(b0)
 .endc

@@ -13,7 +13,7 @@ namespace eval model {
     variable t_tail    30e-9         ;# burst and turn-off after arm falls
     variable t_steps   620e-9        ;# enable held
     variable order     {15 14 12 13 9 8 10 11 3 2 6 4 5 7 1}
-    variable holds     {10 200e-9 6 200e-9 7 150e-9}
+    variable holds     {10 130e-9 6 150e-9 7 120e-9}
     variable t_hold    70e-9         ;# every other code
 }
 

@@ -6,19 +6,21 @@
 .include benches/fixture.inc
 .include spice/serpa_tx.spice
 
-* One 166.67 ns enable a bit from 70 ns, past the buffer's start-up.
+* One 166.67 ns enable a bit from 20 ns. The buffer reaches full swing
+* within 50 ns of the carrier's start, before the first pulse's power is
+* read from 40 ns after its rise.
 * Each code changes as the pulse before ends, where the logic applies a
 * new code. Three ones in a row at M = 2 keep arm high from the start to
 * the last enable's end.
-Ven   en_a  0     pwl(0 0 70n 0 70.1n {vddd} 236.67n {vddd} 236.77n 0
-+ 403.33n 0 403.43n {vddd} 570n {vddd} 570.1n 0
-+ 736.67n 0 736.77n {vddd} 903.33n {vddd} 903.43n 0)
-Varm  arm_a 0     pwl(0 {vddd} 903.33n {vddd} 903.43n 0)
+Ven   en_a  0     pwl(0 0 20n 0 20.1n {vddd} 186.67n {vddd} 186.77n 0
++ 353.33n 0 353.43n {vddd} 520n {vddd} 520.1n 0
++ 686.67n 0 686.77n {vddd} 853.33n {vddd} 853.43n 0)
+Varm  arm_a 0     pwl(0 {vddd} 853.33n {vddd} 853.43n 0)
 Vpd   pd_a  0     dc 0
-Vb3   b3_a  0     pwl(0 0 236.67n 0 236.77n {vddd})
-Vb2   b2_a  0     pwl(0 0 570n 0 570.1n {vddd})
-Vb1   b1_a  0     pwl(0 0 570n 0 570.1n {vddd})
-Vb0   b0_a  0     pwl(0 {vddd} 236.67n {vddd} 236.77n 0 570n 0 570.1n {vddd})
+Vb3   b3_a  0     pwl(0 0 186.67n 0 186.77n {vddd})
+Vb2   b2_a  0     pwl(0 0 520n 0 520.1n {vddd})
+Vb1   b1_a  0     pwl(0 0 520n 0 520.1n {vddd})
+Vb0   b0_a  0     pwl(0 {vddd} 186.67n {vddd} 186.77n 0 520n 0 520.1n {vddd})
 Xben  en    en_a  vddd 0 sg13g2_buf_2
 Xbarm arm   arm_a vddd 0 sg13g2_buf_2
 Xbpd  pd    pd_a  vddd 0 sg13g2_buf_2
@@ -34,7 +36,7 @@ Xb0   b0    b0_a  vddd 0 sg13g2_buf_2
 
 .save v(rfout) v(en)
 .control
-tran 5p 960n 0 30p
+tran 5p 905n 0 30p
 
 * waveforms for model/run.tcl
 set wr_singlescale
