@@ -30,8 +30,11 @@ Vb3   b3_a  0     pwl(0 {vddd} 1240n {vddd} 1240.1n 0)
 Vb2   b2_a  0     pwl(0 {vddd} 900n {vddd} 900.1n 0 1380n 0 1380.1n {vddd} 1790n {vddd} 1790.1n 0)
 Vb1   b1_a  0     pwl(0 {vddd} 760n {vddd} 760.1n 0 1040n 0 1040.1n {vddd} 1530n {vddd} 1530.1n 0
 + 1670n 0 1670.1n {vddd} 1790n {vddd} 1790.1n 0)
-Vb0   b0_a  0     pwl(0 {vddd} 690n {vddd} 690.1n 0 830n 0 830.1n {vddd} 970n {vddd} 970.1n 0 1170n
-+ 0 1170.1n {vddd} 1310n {vddd} 1310.1n 0 1600n 0 1600.1n {vddd})
+* b0's first edge waits past the wake-up run, whose last 20 ns give the
+* settled line that t_settle is read against
+Vb0   b0_a  0     pwl(0 {vddd} {(690 + 20 * wake_run) * 1n} {vddd} {(690.1 + 20 * wake_run) * 1n} 0
++ 830n 0 830.1n {vddd} 970n {vddd} 970.1n 0 1170n 0 1170.1n {vddd} 1310n {vddd} 1310.1n 0
++ 1600n 0 1600.1n {vddd})
 Xben  en    en_a  vddd 0 sg13g2_buf_2
 Xbarm arm   arm_a vddd 0 sg13g2_buf_2
 Xbpd  pd    pd_a  vddd 0 sg13g2_buf_2
