@@ -3,9 +3,12 @@
 * ------------------------------------------------------------------
 * Set before this include: t_rf_on (ns, carrier starts). Pins en pd
 * arm b3 b2 b1 b0 come from the including deck, through kit buffers.
-* Benches that do not measure start-up let the carrier in at 650 ns,
-* 184 ns ahead of the first sample: the buffer is at full swing within
-* 50 ns (bench buf_start), and the quiet lead halves their run time.
+* A bench that does not measure start-up lets the carrier in at least
+* 54 ns ahead of the first pulse it reads (780.1518 ns for the first
+* sample at 834 ns). The buffer is armed and biased by then, and the
+* first pulse's envelope reads as with the carrier in at 650 ns. The
+* carrier moves by whole cycles (120 from 650 ns), which keeps its
+* phase against the pulses.
 
 * supplies
 Vdda  vdda   0     {vdd}

@@ -6,7 +6,7 @@
 .param code         = 15
 .param pattern      = 2
 .param t_pd_release = 160
-.param t_rf_on      = 650
+.param t_rf_on      = 780.1518
 .include benches/logic.inc
 .param code_b       = 11
 .param t_code_b     = 2170
@@ -15,7 +15,7 @@
 
 .save v(rfout) v(bclk_pin)
 .control
-tran 20p 3.86u 0 100p
+tran 20p 3.84u 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata tx.txt v(rfout) v(bclk_pin)

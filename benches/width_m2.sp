@@ -4,14 +4,14 @@
 .param code         = 15
 .param pattern      = 0
 .param t_pd_release = 160
-.param t_rf_on      = 650
+.param t_rf_on      = 780.1518
 .include benches/logic.inc
 .include benches/fixture.inc
 .include spice/serpa_tx.spice
 
 .save v(rfout)
 .control
-tran 20p 1.72u 0 100p
+tran 20p 1.69u 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata width.txt v(rfout)
