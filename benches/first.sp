@@ -7,7 +7,7 @@
 * bit later at 3 Mb/s gives a pulse inside a run of ones to hold the
 * first against.
 .param held = 0                                              ; start of vcas and lines, 0 or 1 of VDDA
-.param t_arm = 10n                                           ; arm's rise
+.param t_arm = 0.24n                                         ; arm's rise, at the carrier's phase of 10 ns
 .param t_en1 = {t_arm + 166.67n}                             ; first enable, one REF period later
 .param t_en2 = {t_en1 + 333.33n}                             ; second enable, next bit at 3 Mb/s
 
@@ -29,11 +29,12 @@ Cddd  vddd   0     20p                                       ; logic supply deco
 Xls   pd     arm   vddd  vdda  0     pdh   armh  armhb    serpa_ls
 Xbuf  rfin   clk   armhb vdda  0                          serpa_buf
 Xdrv  clk    en    pdh   g     vdda  0                    serpa_predrv
-Xpa   drain  g     b3    b2    b1    b0    pdh armh vdda 0 serpa_pa
+Xpa   drain  g     code  code  code  code  pdh armh vdda 0 serpa_pa
 Xm    drain  rfout vdda  0                                serpa_match
 Rl    rfout  0     50
 
-* pins through kit buffers on vddd: code 15, arm, two enables
+* pins through kit buffers on vddd: arm, two enables, and code 15 from
+* one buffer, as the code pins never switch
 Varm  arm_a  0     pwl(0 0 {t_arm} 0 {t_arm + 0.1n} {vddd})
 Ven   en_a   0     pwl(0 0 {t_en1} 0 {t_en1 + 0.1n} {vddd} {t_en1 + 166.67n} {vddd} {t_en1 + 166.77n} 0
 +                      {t_en2} 0 {t_en2 + 0.1n} {vddd} {t_en2 + 166.67n} {vddd} {t_en2 + 166.77n} 0)
@@ -42,10 +43,7 @@ Vcode cd_a   0     dc {vddd}
 Xbarm arm    arm_a vddd 0 sg13g2_buf_2
 Xben  en     en_a  vddd 0 sg13g2_buf_2
 Xbpd  pd     pd_a  vddd 0 sg13g2_buf_2
-Xb3   b3     cd_a  vddd 0 sg13g2_buf_2
-Xb2   b2     cd_a  vddd 0 sg13g2_buf_2
-Xb1   b1     cd_a  vddd 0 sg13g2_buf_2
-Xb0   b0     cd_a  vddd 0 sg13g2_buf_2
+Xbcd  code   cd_a  vddd 0 sg13g2_buf_2
 
 * drooped state, every line on at code 15, and its level for the check
 Vheld held_v 0     {held * vdd}
@@ -55,7 +53,7 @@ Vheld held_v 0     {held * vdd}
 
 .save v(rfout) v(drain) v(vdda) v(xpa.vcas) v(held_v)
 .control
-tran 5p 690n 0 20p
+tran 5p 673n 0 20p
 set wr_singlescale
 set wr_vecnames
 let swing = v(drain) - v(vdda)
