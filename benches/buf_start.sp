@@ -40,7 +40,7 @@ Rl     rfout  0      50
 
 .control
 save v(armpin) v(clk) v(g) v(vdda) v(vddd) i(vdda) i(vddp)
-tran 5p 0.75u 0 20p
+tran 5p 0.70u 0 20p
 
 set wr_singlescale
 set wr_vecnames
@@ -93,7 +93,7 @@ let td0 = 170n
 let td1 = td0 + 73*tcar
 let tr0 = 0.33u
 let tr1 = tr0 + 175*tcar
-let tg0 = 0.6u
+let tg0 = 0.55u
 let tg1 = tg0 + 138*tcar
 meas tran ipd   avg i(vdda) from=$&tp0 to=$&tp1
 meas tran ipdp  avg i(vddp) from=$&tp0 to=$&tp1
