@@ -21,29 +21,26 @@ Vddd  vddd   0     {vddd}
 .include benches/carrier.inc
 
 * transmitter, as wired in serpa_tx, and antenna load
-Xls   pd     arm   vddd  vls   0     pdh   armh  armhb    serpa_ls
+Xls   low    arm   vddd  vls   0     pdh   armh  armhb    serpa_ls
 Xbuf  rfin   clk   armhb vbuf  0                          serpa_buf
 Vclk  clk    clkp  dc 0
-Xdrv  clkp   en    pdh   g     vpre  0                    serpa_predrv
-Xpa   drain  g     b3    b2    b1    b0    pdh armh vpa 0 serpa_pa
+Xdrv  clkp   low   pdh   g     vpre  0                    serpa_predrv
+Xpa   drain  g     code  code  code  code  pdh armh vpa 0 serpa_pa
 Xm    drain  rfout vcoil 0                                serpa_match
 Rl    rfout  0     50
 
-* pins through kit buffers: PD and enable low, arm for one REF period, code 15
+* pins through kit buffers: arm for one REF period, PD and enable low from
+* one buffer and code 15 from another, as those pins never switch
 Vlow  lo_a  0     dc 0
 Varm  arm_a 0     pwl(0 0 130n 0 130.1n {vddd} 296.67n {vddd} 296.77n 0)
 Vcode cd_a  0     dc {vddd}
-Xben  en    lo_a  vddd 0 sg13g2_buf_2
-Xbpd  pd    lo_a  vddd 0 sg13g2_buf_2
+Xblow low   lo_a  vddd 0 sg13g2_buf_2
 Xbarm arm   arm_a vddd 0 sg13g2_buf_2
-Xb3   b3    cd_a  vddd 0 sg13g2_buf_2
-Xb2   b2    cd_a  vddd 0 sg13g2_buf_2
-Xb1   b1    cd_a  vddd 0 sg13g2_buf_2
-Xb0   b0    cd_a  vddd 0 sg13g2_buf_2
+Xbcd  code  cd_a  vddd 0 sg13g2_buf_2
 
 .save i(vls) i(vbuf) i(vpre) i(vpa) i(vcoil) i(vclk) v(clk)
 .control
-tran 5p 300n 0 20p
+tran 5p 296.7n 0 20p
 set wr_singlescale
 set wr_vecnames
 let i_ls   = -i(vls)
