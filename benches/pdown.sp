@@ -13,8 +13,9 @@
 .include spice/serpa_tx.spice
 
 * pins through kit buffers: one 166.67 ns enable with arm high, then PD;
-* code 15. With VDDD at 0 every pin is low and the level shifters must
-* read power-down from the start.
+* code 15 from one buffer, as the code pins never switch. With VDDD at 0
+* every pin is low and the level shifters must read power-down from the
+* start.
 Ven   en_a  0    pwl(0 0 30n 0 30.1n {vddd} 196.67n {vddd} 196.77n 0)
 Varm  arm_a 0    pwl(0 {vddd} 196.67n {vddd} 196.77n 0)
 Vpd   pd_a  0    pwl(0 0 220n 0 220.1n {vddd})
@@ -22,10 +23,10 @@ Vcode cd_a 0    dc {vddd}
 Xben  en   en_a vddd 0 sg13g2_buf_2
 Xbarm arm  arm_a vddd 0 sg13g2_buf_2
 Xbpd  pd   pd_a vddd 0 sg13g2_buf_2
-Xb3   b3   cd_a vddd 0 sg13g2_buf_2
-Xb2   b2   cd_a vddd 0 sg13g2_buf_2
-Xb1   b1   cd_a vddd 0 sg13g2_buf_2
-Xb0   b0   cd_a vddd 0 sg13g2_buf_2
+Xbcd  b3   cd_a vddd 0 sg13g2_buf_2
+Vb2   b2   b3   dc 0
+Vb1   b1   b3   dc 0
+Vb0   b0   b3   dc 0
 
 * leakage is nanoamperes under a carrier that moves microamperes through
 * device capacitances: a tight abstol keeps the mean's error below 1 nA
@@ -35,7 +36,7 @@ Xb0   b0   cd_a vddd 0 sg13g2_buf_2
 .save i(vdda) v(rfout)
 .control
 * 100 ps steps read the current within 0.01% of 50 ps ones (fast_hot)
-tran 50p 2.11u 0 100p
+tran 50p 2.102u 0 100p
 
 * the pulse before power-down
 meas tran rf_peak max v(rfout) from=30n to=220n
