@@ -24,9 +24,9 @@ Xben  en   en_a vddd 0 sg13g2_buf_2
 Xbarm arm  arm_a vddd 0 sg13g2_buf_2
 Xbpd  pd   pd_a vddd 0 sg13g2_buf_2
 Xbcd  b3   cd_a vddd 0 sg13g2_buf_2
-Vb2   b2   b3   dc 0
-Vb1   b1   b3   dc 0
-Vb0   b0   b3   dc 0
+Rb2   b2   b3   1
+Rb1   b1   b3   1
+Rb0   b0   b3   1
 
 * leakage is nanoamperes under a carrier that moves microamperes through
 * device capacitances: a tight abstol keeps the mean's error below 1 nA
@@ -35,8 +35,12 @@ Vb0   b0   b3   dc 0
 
 .save i(vdda) v(rfout)
 .control
-* 100 ps steps read the current within 0.01% of 50 ps ones (fast_hot)
-tran 50p 2.102u 0 100p
+* 100 ps steps read the current within 0.01% of 50 ps ones (fast_hot).
+* The record ends 5 ps off the 10 ps grid that the steps keep in
+* power-down. A record that ended on that grid stopped with VDDD at 0
+* ("Timestep too small"): its steps came 2e-19 s short of the end, and
+* a last step that small does not converge.
+tran 50p 2.102005u 0 100p
 
 * the pulse before power-down
 meas tran rf_peak max v(rfout) from=30n to=220n
