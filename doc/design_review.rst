@@ -356,10 +356,10 @@ current, the first pulse and the channel's edges, ff at -20 C, the first pulse w
        code-change bench as two runs of three changes, in make long, where it costs about a
        quarter of CI's budget
      - .ci/run on a clean clone; make long on the same commit
-     - Open: the five rows run in CI and are met (CI run of commit faac1e6), and the code-change
-       rows are met in make long on the same commit (doc/long_rows.md), but that CI run took
-       257.6 CPU-minutes and 36.1 minutes of wall time on 8 cores, over both budgets
-       (signoff/pending, ci_budget)
+     - Open: the five rows run in CI and are met (CI run of commit 84a9504), and the code-change
+       rows are met in make long (doc/long_rows.md), but that CI run took 259.3 CPU-minutes and
+       36.5 minutes of wall time on 8 cores, over both budgets, after eleven more benches were
+       cut (signoff/pending, ci_budget; doc/failures.md, M18)
    * - R25
      - The floor script refused a good run at ss, 85 C: its check that the carrier runs read a
        half cycle at the end of the armed window ("clk swings 0.565 V in some armed cycle")
@@ -379,7 +379,7 @@ current, the first pulse and the channel's edges, ff at -20 C, the first pulse w
        taking slow_cold's margin (doc/failures.md, section 4, A22 to A24)
      - row swing_window_fast_hot at -20 and 85 C
      - Open after three attempts: 0.8742 V at fast_hot at -20 C against 0.87 V, 0.8501 V at
-       85 C (clean-clone CI run of commit faac1e6, 2026-12-24); signoff/pending holds
+       85 C (clean-clone CI run of commit 84a9504, 2026-12-24); signoff/pending holds
        the row with its figure
    * - R27
      - The first-pulse bench stopped at the enable's rise with the carrier at -16 dBm at

@@ -42,7 +42,7 @@ power-down while VDDD is off, so VDDD may sit anywhere in 1.08 to 1.32 V whateve
 ## 2. Results
 
 The figures below are the worst over the corners tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot
-(ff, 1.32 V, 85 C), from the clean-clone CI run of commit faac1e6 (`.ci/run`, 2026-12-24, verdict
+(ff, 1.32 V, 85 C), from the clean-clone CI run of commit 84a9504 (`.ci/run`, 2026-12-24, verdict
 SIGNOFF OPEN on signoff/serpa.toml, where swing_window_fast_hot misses at -20 C and stands in
 signoff/pending, and SIGNOFF PASS on signoff/pa_core.toml). Only SIGNOFF PASS is signed off, so
 this commit is not signed off. Every bench there simulates
@@ -56,8 +56,8 @@ parameters that the same run characterised on the extracted array.
 | Pulse output power, code 15 | >= -2 dBm | -1.17 dBm (slow_cold) | -1.17 to 4.20 dBm | met |
 | Least code step, codes 1 to 15 | >= 0.2 dB | 0.51 dB (fast_hot) | 0.51 to 0.62 dB | met |
 | Least code step, ten mismatch samples at tt | >= 0.2 dB | 0.56 dB | 0.56 to 0.59 dB | met |
-| Pulse width, M = 2 | 158.3 to 175.0 ns | 168.06 ns (tt) | 167.26 to 168.06 ns | met |
-| Pulse width, M = 20 | 158.3 to 175.0 ns | 167.34 ns (fast_hot) | 166.21 to 167.34 ns | met |
+| Pulse width, M = 2 | 158.3 to 175.0 ns | 168.03 ns (tt) | 167.26 to 168.03 ns | met |
+| Pulse width, M = 20 | 158.3 to 175.0 ns | 167.28 ns (fast_hot) | 166.20 to 167.28 ns | met |
 | Average power, 3 Mb/s, 1010, code 15 | <= 2.2 mW | 1.41 mW | | met |
 | Average power ratio, 0.3 over 3 Mb/s (model) | <= 0.45 | 0.118 (slow_cold) | 0.114 to 0.118 | met |
 | Power-down current | <= 2 uA | 0.493 uA (fast_hot) | 0.034 to 0.493 uA | met |
@@ -66,7 +66,7 @@ parameters that the same run characterised on the extracted array.
 | Buffer loop phase margin | >= 45 deg | 71.6 deg (slow_cold) | 71.6 to 83.2 deg | met |
 | Buffer start-up, from arm | <= 1 us | 0.039 us (slow_cold) | 0.005 to 0.039 us | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | met |
-| Model against the transistors, code 1 | <= 1 dB | 0.252 dB (slow_cold) | 0.005 to 0.252 dB | met |
+| Model against the transistors, code 1 | <= 1 dB | 0.249 dB (slow_cold) | 0.006 to 0.249 dB | met |
 | Model against the transistors, code 8 | <= 1 dB | 0.007 dB (tt) | 0.002 to 0.007 dB | met |
 | Model against the transistors, code 15 | <= 1 dB | 0.011 dB (tt) | 0.005 to 0.011 dB | met |
 | Failed checks in the logic's self-checking bench (Icarus) | 0 | 0 | | met |
@@ -113,9 +113,9 @@ The idle floor is now the bias reference's two branches and leakage: 22.7 uW at 
 power, with the buffer and the replica feed on and the enable low, is 0.303 mW at tt, of which the replica feed and reference draw 201 uW and the buffer 94 uW, and 0.480 mW at fast_hot.
 
 The two code-change rows run outside CI, in make long (long/serpa_long.toml): their bench, two
-runs of three changes at data 1010 at each corner, costs about 2600 CPU-seconds, which CI's budget
-has no room for. Their figures are from `make long` on commit faac1e6 (2026-12-24), and
-doc/long_rows.md gives them change by change.
+runs of three changes at data 1010 at each corner, costs 2500 to 3450 CPU-seconds (make long on
+faac1e6 and on 84a9504), which CI's budget has no room for. Their figures are from `make long`
+on commit 84a9504 (2026-12-24), and doc/long_rows.md gives them change by change.
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
@@ -125,7 +125,7 @@ doc/long_rows.md gives them change by change.
 Two margins are aims rather than rows. The fast_hot swing over ten mismatch samples reads
 0.863 V against the 0.87 V window, 7 mV under it where the aim is 15 mV, so that aim is not
 reached. The slow_cold pulse over ten samples reads -1.37 dBm at -20 C and -1.33 dBm at 85 C at
-worst, which reaches the aim of -1.5 dBm (both from the CI run of faac1e6). The pre-driver's g rise
+worst, which reaches the aim of -1.5 dBm (both from the CI run of 84a9504). The pre-driver's g rise
 at slow_cold is 104 ps (buf_start, CI run of 9b50991), over the plan's 80 ps budget for g's edges;
 no row holds it.
 
@@ -141,29 +141,39 @@ Four planted faults, each a patch applied to a copy by `signoff run`, are caught
 With the pre-driver slip the model's characterisation also refuses its record, which then holds no
 settled pulse, so the model's rows get no figure (doc/failures.md, section 9).
 
-The CI run of faac1e6 took 36.1 minutes of wall time on 8 cores and 257.6 CPU-minutes (user
-256.6, sys 1.1, as `time` printed it), with signoff running one bench a core (SIGNOFF_JOBS, nproc
+The CI run of 84a9504 took 36.5 minutes of wall time on 8 cores and 259.3 CPU-minutes (user
+258.2, sys 1.1, as `time` printed it), with signoff running one bench a core (SIGNOFF_JOBS, nproc
 by default). Both are over CI's budgets of 30 minutes and 200 CPU-minutes: the budget is not met,
-and signoff/pending says so (ci_budget). A trial run of 9d7d2e4 an hour earlier took 244.1
-CPU-minutes and 35.3 minutes. The same steps run took 317 CPU-seconds in the morning, eight side by
-side, and 356 alone after the trial run, so this machine's CPU time moved by more than a tenth
-within the day. The cost of each bench in the CI run of faac1e6, from each run folder's deck to
-its last log line, eight runs at once:
+and signoff/pending says so (ci_budget). The run of faac1e6, before the last round of cheaper
+benches, took 257.6 CPU-minutes and 36.1 minutes. That round cut simulated time in eleven benches
+(doc/failures.md, section 5), but the steps bench, which it left alone, ran 13% slower in the later
+run (6080 against 5392 seconds), and took back about as much as the round saved. Of the other
+benches left alone, wake ran 5% faster and bias 3% slower. The analysis of where the time goes,
+and why the rest cannot be cut without moving figures, is M18 in the same section. The cost of each bench, from each run folder's deck to its last log line, eight runs at
+once, is given in the following table.
 
-| Bench | Runs | Seconds | | Bench | Runs | Seconds |
-|---|---|---|---|---|---|---|
-| steps | 13 | 5392 | | width_m2 | 3 | 603 |
-| pulse | 29 | 1428 | | buf_start | 3 | 397 |
-| wake | 3 | 1407 | | avgpwr | 1 | 369 |
-| model (two decks a corner) | 3 | 1333 | | floor | 5 | 242 |
-| tx | 3 | 1028 | | width_m20 | 3 | 227 |
-| first | 6 | 937 | | bias | 3 | 164 |
-| pdown | 8 | 889 | | lines | 3 | 34 |
-| swing | 13 | 628 | | buf_loop, weights, match | 7 | 16 |
+| Bench | Runs | Seconds, faac1e6 | Seconds, 84a9504 |
+|---|---|---|---|
+| steps | 13 | 5392 | 6080 |
+| pulse | 29 | 1428 | 1362 |
+| wake | 3 | 1407 | 1336 |
+| model (two decks a corner) | 3 | 1333 | 1177 |
+| tx | 3 | 1028 | 1006 |
+| pdown | 8 | 889 | 873 |
+| first | 6 | 937 | 850 |
+| width_m2 | 3 | 603 | 622 |
+| swing | 13 | 628 | 501 |
+| buf_start | 3 | 397 | 359 |
+| floor | 5 | 242 | 291 |
+| avgpwr | 1 | 369 | 269 |
+| width_m20 | 3 | 227 | 245 |
+| bias | 3 | 164 | 169 |
+| lines | 3 | 34 | 43 |
+| buf_loop, weights, match | 7 | 16 | 17 |
 
 The model's seconds are its three corners' wall time, with two ngspice runs side by side in each.
-The benches made cheaper, and the cheaper versions not taken because their figures moved, are in
-doc/failures.md, section 5.
+Single runs move by 10 to 15% with the machine's load, so the savings of each change are given by
+before and after runs side by side, or by simulated length, in doc/failures.md, section 5.
 The match, the drawn array, the design review and the design failures are described in
 doc/datasheet.md, doc/layout.md, doc/design_review.rst and doc/failures.md. The block benches at
 the crossings are in doc/crossings.md.

@@ -106,6 +106,10 @@ idle floor.
 | M15 | A steps bench of 1840 ns in place of 2120, each code held only as long as its lines need, in an order that never turns the 8-leg line on, and read over its last nine carrier cycles, moved code 8 by 0.0247 dB at tt and code 14 by 0.0214 dB at slow_cold against the 0.02 dB allowed (steps_tt_before, steps_tt_after, steps_slow_cold_before, steps_slow_cold_after) | The 140 ns holds of the bench in use end on lines still settling (M9): read over its last nine cycles in place of its last 50 ns, the same record moves by up to 0.014 dB at tt and 0.017 dB at slow_cold, so any bench that reads settled lines moves its figures by about the allowance | Not taken: the steps bench keeps its 140 ns holds and its 50 ns reading. It would have saved 13% of the bench's CPU time |
 | M16 | A coarser time-step ceiling saved no CPU time and moved the powers: steps at 33 ps in place of 25 ps took 442 CPU-s at tt against 317 and moved code powers by up to 0.057 dB at slow_cold; the first-pulse bench at 40 ps in place of 20 ps moved its pulses by 0.046 dB and its swing by 4.4 mV at tt; the pulse bench at 40 ps moved code 15 by 0.046 dB and the efficiency by 0.6 points at tt (steps_*_s33, first_*_f40, pulse_*_p40 against steps_*_before and price_main) | The ceiling binds through the carrier's cycles (about 43 points a cycle at 25 ps); above it ngspice rejects more steps, and the integration error of the match's resonance shows in the power | Not taken: every bench keeps its ceiling |
 | M17 | The bias bench took 180 to 230 CPU-s for 290 ns, three times the pulse bench's time a nanosecond | A DC copy of the extracted array, held for the unit current alone, doubled the transistors: 12 ms a time step against 3.6 ms (bias_tt_b1 against bias_tt_b2) | The copy is gone; the unit current is bench weights', from an operating point. Settling, bias current and V_D read the same at tt, slow_cold and fast_hot (56.2818 against 56.2773 ns at tt, the others equal to the last digit printed) in 53 to 70 CPU-s (bias_tt_b2, bias_sc_b2, bias_fh_b2 against price_main) |
+| M18 | The clean-clone CI run of cf74fd3 took 258.5 CPU-minutes against 200, after the savings of M11 to M17 | A run's cost is its transistors times Newton iterations times time points. The steps bench carries 218 transistors (140 in the extracted array, 28 in the seven kit buffers), and ngspice evaluates every compiled (OSDI) model at every iteration, with no bypass: 100 ns of steps at tt spent 80% of its time in the PSP model and libm (perf), and 91% of its analysis time in loading. It took 3.9 iterations a time point, and relaxing vntol to 1e-4 and abstol to 1e-8 cut only 6% of them, vntol 1e-3 10% (150 ns runs in /work/runs/prof). At the 25 ps ceiling the steps bench takes 43 time points a carrier cycle, which its powers need (M16), and its 140 ns holds are fixed by its unsettled lines (M9, M15), so its 13 runs keep about 36% of CI | Every bench whose simulated time could shrink without moving a figure was cut (the table below). The solver's tolerances are kept. The clean-clone CI run of 84a9504 still took 259.3 CPU-minutes and 36.5 minutes, with the steps bench, which was left alone, 13% slower than at faac1e6 (6080 against 5392 s), so ci_budget stays in signoff/pending |
+| M19 | The model's wake-up settling time read 78.87 ns at tt where the bias had settled by 75.07 ns, found while making the model bench cheaper | In the characterisation's wake-up run, b0's first edge of the code sweep (690 ns) fell inside the last 20 ns that give the settled line, so the 8-leg line dipped there and moved the reference | b0's first edge waits past the wake-up run. t_settle reads 75.07 ns at tt, 19.50 ns at slow_cold and 58.94 ns at fast_hot, against 78.87, 19.10 and 62.14 ns, and every other figure moved by at most 0.0013 dB (runs h3_model_*_after against mo_*_fix) |
+| M20 | A width bench with the carrier 84 ns ahead of the first sample in place of 184 read the M = 20 width 0.37 ns shorter at tt | The envelope is the largest sample of each cycle on the 100 ps grid, and one cycle at the falling edge read 0.219 V against 0.127 V: a lead change moves the grid, and with it a width by up to about 0.4 ns and a pulse by about 0.015 dB | The carrier starts 54 ns ahead, 120 whole cycles after the old start, which held every width within 0.06 ns at the three corners; widths in these benches carry this much sampling error |
+| M21 | A power-down record that ended on the 10 ps grid of its steps stopped at tt with VDDD at 0 ("Timestep too small") | The steps reached the end 2e-19 s short, and that last step was too small | The record ends at 2.102005 us, 5 ps off the grid, as the deck says |
 
 ### Cost of the benches, before and after
 
@@ -113,7 +117,8 @@ A bench whose length, time step, options or circuit changed to cost less was run
 at tt and slow_cold, one run at each corner, on the same machine (design runs of 2026-12-24,
 named by their run folders). A change is taken only where powers moved by at most 0.02 dB, widths
 by 0.2 ns, swings by 3 mV, and currents and times by 2%. CPU seconds are those of the run,
-`time` on `signoff sim`, with up to nine runs side by side.
+`time` on `signoff sim`, with up to nine runs side by side. The load moved by 10 to 15% while
+the later rows were run, so where a before and an after were run side by side those are given.
 
 | Bench | Change | Largest move, tt / slow_cold | CPU-s a run, before and after | Runs | Taken |
 |---|---|---|---|---|---|
@@ -125,8 +130,25 @@ by 0.2 ns, swings by 3 mV, and currents and times by 2%. CPU seconds are those o
 | steps | 33 ps ceiling | 0.020 / 0.057 dB (M16) | 317 to 442 / 304 to 352 | steps_{tt,slow_cold}_s33 | no |
 | first | 40 ps ceiling | 0.046 dB, 4.4 mV at tt (M16) | 141 to 161 at tt | first_{tt,slow_cold}_f40 | no |
 | pulse | 40 ps ceiling | 0.046 dB, efficiency +0.6 points at tt (M16) | 44 to 55 at tt | pulse_{tt,slow_cold}_p40 | no |
+| swing | read 60 to 110 ns after the enable, 150 ns in place of 220 | -0.37 / -0.93 mV; fast_hot -0.02 mV at 85 C and -0.01 mV at -20 C | 164 to 139 / 132 to 116, three temperatures a corner | sw_{tt,sc,fh}, sw_*_after | yes |
+| pulse | 205 ns in place of 225 | none, at -16, -10 and -4 dBm, also at fast_hot | 9% less by length; the runs' CPU times moved with the load | pu_*_before, pu_*_205 | yes |
+| model | codes 10, 6 and 7 held 130, 150 and 120 ns in place of 200, 200 and 150; the stream's enables 50 ns earlier, 905 ns; the wake-up run at 200 ps | err_code1 -0.0014 / -0.0033 dB; t_settle +0.07% / -0.36%; code powers of the fit within 0.013 dB | 614 to 491 / 559 to 474 (9.6% fewer time points) | h3_model_{tt,slow_cold}_{base,after} | yes |
+| model | code sweep 106 ns earlier | code 15 +0.25 dB at tt: arm low between the pulse and the sweep charges the lines | not priced | h3_x_a98_tt | no |
+| model | codes 10, 6 and 7 at 130, 130 and 120 ns | code 6 0.017 dB at tt, too near the allowance | not priced | h3_x_v2_* | no |
+| tx, width_m2, width_m20 | carrier 54 ns ahead of the first sample (780.15 ns, 120 whole cycles after 650 ns), records 20 to 30 ns shorter | tx 0.0096 / 0.0050 dB, no bit errors; widths 0.029 / 0.001 ns (M = 2), 0.029 / 0.005 ns (M = 20) | side by side at tt: tx 360 to 358, width_m2 183 to 178, width_m20 72 to 61 | h1_*_{before,a1}, h1_*_{pairb,paira} | yes |
+| width_m20 | carrier 84 ns ahead | width -0.373 ns at tt (M20) | not priced | h1_scan/tt_n92 | no |
+| tx, width_m20, avgpwr | 200 or 400 ps ceiling | width -0.356 ns at 400 ps; at 200 ps rejected steps took the saving (tx 347 against 358) | as given | h1_scan/*_c200, tt_c400 | no |
+| avgpwr | the first repeat, which the mean leaves out, without the carrier; carrier 54 ns ahead of the second | +0.057% / +0.007% | side by side at tt 322 to 203 | h1_avgpwr_*_{before,v2} | yes |
+| first | code pins from one kit buffer, every edge 9 whole cycles earlier, 673 ns in place of 690 | 0.0004 dB, 0.05 mV | side by side 172 to 163 (tt, held 0), 149 to 144 (slow_cold, held 1) | h2_first_*_{b0,c1}* | yes |
+| buf_start | the pre-driver's window from 0.55 us, 0.70 us in place of 0.75 | p_predrv -0.00004 mW; g duty -0.022 points at fast_hot; the rest unchanged | side by side at tt 149 to 136 | h2_buf_start_*_{b0,c1} | yes |
+| buf_start | every edge 46 cycles earlier | i_predrv_off -4.1% at tt; g fall +1.2 ps | not priced | h2_buf_start_*_c2 | no |
+| floor | PD and enable from one kit buffer, code from another, 296.7 ns in place of 300 | leakage +0.38% at slow_cold; clk swing 0.7 mV | unchanged within the load's noise | h2_floor_*_{b0,c1}* | yes |
+| pdown | code pins from one kit buffer, 2.102005 us (M21) | currents within 0.09%, drift within 0.04% | side by side at tt 156 to 144 | h2_pdown_*_{b0,c8}* | yes |
+| pdown | 200 ps ceiling | +3.4% at tt with VDDD at 0, +4.8% at slow_cold with VDDD at 1.32 V | 88 to 88, 134 to 140 | h2_pdown_*_c1* | no |
+| pdown | every edge 18 cycles earlier | drift -15% at slow_cold with VDDD at 0 | 1.5% fewer time points | h2_pdown_*_{c4,c5,c7}* | no |
+| steps | vntol 1e-4 and abstol 1e-8 | output amplitude at code 1 within 0.002 dB after 150 ns | 6% fewer iterations (M18) | prof/base, prof/r2v | no, too small a saving for a change to the solver in every bench |
 
-The code-change bench costs about 2600 CPU-s over the three corners as two parts, a quarter of
+The code-change bench costs 2500 to 3450 CPU-s over the three corners as two parts, a quarter of
 CI's budget alone, so it stays in make long.
 
 ## 6. Layout

@@ -1,7 +1,7 @@
 # Serpa: rows run outside CI
 
 Two project rows are held in long/serpa_long.toml and run by `make long`, not by CI: the
-code-change rows. Their bench costs about 2600 CPU-seconds over the three corners (two runs a
+code-change rows. Their bench costs 2500 to 3450 CPU-seconds over the three corners (two runs a
 corner), which CI's budget of 200 CPU-minutes has no room for (README.md, section 2).
 
 The code-change bench sends data 1010 at M = 2 (3 Mb/s) and changes the code between ones: 7 to 8,
@@ -13,8 +13,9 @@ at the same code, two bits later.
 
 ## 1. Results
 
-From `make long` on commit faac1e6 (2026-12-24, six runs, 8.4 minutes of wall time and 41.7
-CPU-minutes on 8 cores). Error is the first pulse's power less the next pulse's; width is the first
+From `make long` on commit 84a9504 (2026-12-24, six runs, 11.5 minutes of wall time and 57.3
+CPU-minutes on 8 cores), which read every figure as `make long` on faac1e6 did (8.4 minutes and
+41.7 CPU-minutes there, on the same machine earlier in the day). Error is the first pulse's power less the next pulse's; width is the first
 pulse's envelope width.
 
 | Change | tt error, width | slow_cold error, width | fast_hot error, width |
