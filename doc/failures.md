@@ -108,7 +108,7 @@ idle floor.
 | M17 | The bias bench took 180 to 230 CPU-s for 290 ns, three times the pulse bench's time a nanosecond | A DC copy of the extracted array, held for the unit current alone, doubled the transistors: 12 ms a time step against 3.6 ms (bias_tt_b1 against bias_tt_b2) | The copy is gone; the unit current is bench weights', from an operating point. Settling, bias current and V_D read the same at tt, slow_cold and fast_hot (56.2818 against 56.2773 ns at tt, the others equal to the last digit printed) in 53 to 70 CPU-s (bias_tt_b2, bias_sc_b2, bias_fh_b2 against price_main) |
 | M18 | The clean-clone CI run of cf74fd3 took 258.5 CPU-minutes against 200, after the savings of M11 to M17 | A run's cost is its transistors times Newton iterations times time points. The steps bench carries 218 transistors (140 in the extracted array, 28 in the seven kit buffers), and ngspice evaluates every compiled (OSDI) model at every iteration, with no bypass: 100 ns of steps at tt spent 80% of its time in the PSP model and libm (perf), and 91% of its analysis time in loading. It took 3.9 iterations a time point, and relaxing vntol to 1e-4 and abstol to 1e-8 cut only 6% of them, vntol 1e-3 10% (150 ns runs in /work/runs/prof). At the 25 ps ceiling the steps bench takes 43 time points a carrier cycle, which its powers need (M16), and its 140 ns holds are fixed by its unsettled lines (M9, M15), so its 13 runs keep about 36% of CI | Every bench whose simulated time could shrink without moving a figure was cut (the table below). The solver's tolerances are kept. The clean-clone CI run of 84a9504 still took 259.3 CPU-minutes and 36.5 minutes, with the steps bench, which was left alone, 13% slower than at faac1e6 (6080 against 5392 s), so ci_budget stays in signoff/pending |
 | M19 | The model's wake-up settling time read 78.87 ns at tt where the bias had settled by 75.07 ns, found while making the model bench cheaper | In the characterisation's wake-up run, b0's first edge of the code sweep (690 ns) fell inside the last 20 ns that give the settled line, so the 8-leg line dipped there and moved the reference | b0's first edge waits past the wake-up run. t_settle reads 75.07 ns at tt, 19.50 ns at slow_cold and 58.94 ns at fast_hot, against 78.87, 19.10 and 62.14 ns, and every other figure moved by at most 0.0013 dB (runs h3_model_*_after against mo_*_fix) |
-| M20 | A width bench with the carrier 84 ns ahead of the first sample in place of 184 read the M = 20 width 0.37 ns shorter at tt | The envelope is the largest sample of each cycle on the 100 ps grid, and one cycle at the falling edge read 0.219 V against 0.127 V: a lead change moves the grid, and with it a width by up to about 0.4 ns and a pulse by about 0.015 dB | The carrier starts 54 ns ahead, 120 whole cycles after the old start, which held every width within 0.06 ns at the three corners; widths in these benches carry this much sampling error |
+| M20 | A width bench with the carrier 84 ns ahead of the first sample in place of 184 read the M = 20 width 0.37 ns shorter at tt | The envelope is the largest sample of each cycle on the 100 ps grid, and one cycle at the falling edge read 0.219 V against 0.127 V: a change of the carrier's lead-in moves the grid, and with it a width by up to about 0.4 ns and a pulse by about 0.015 dB | The carrier starts 54 ns ahead, 120 whole cycles after the old start, which held every width within 0.06 ns at the three corners; widths in these benches carry this much sampling error |
 | M21 | A power-down record that ended on the 10 ps grid of its steps stopped at tt with VDDD at 0 ("Timestep too small") | The steps reached the end 2e-19 s short, and that last step was too small | The record ends at 2.102005 us, 5 ps off the grid, as the deck says |
 
 ### Cost of the benches, before and after
