@@ -6,9 +6,9 @@
 * A bench that does not measure start-up lets the carrier in at least
 * 54 ns ahead of the first pulse it reads (780.1518 ns for the first
 * sample at 834 ns). The buffer is armed and biased by then, and the
-* first pulse's envelope reads as with the carrier in at 650 ns. The
-* carrier moves by whole cycles (120 from 650 ns), which keeps its
-* phase against the pulses.
+* first pulse's envelope reads as with the carrier in at 650 ns (runs
+* h1_*_before against h1_*_a1). The carrier moves by whole cycles (120
+* from 650 ns), which keeps its phase against the pulses.
 
 * supplies
 Vdda  vdda   0     {vdd}

@@ -24,9 +24,9 @@ Xben  en   en_a vddd 0 sg13g2_buf_2
 Xbarm arm  arm_a vddd 0 sg13g2_buf_2
 Xbpd  pd   pd_a vddd 0 sg13g2_buf_2
 Xbcd  b3   cd_a vddd 0 sg13g2_buf_2
-Rb2   b2   b3   1
-Rb1   b1   b3   1
-Rb0   b0   b3   1
+Rb2   b2   b3   1                                    ; code pin from Xbcd
+Rb1   b1   b3   1                                    ; code pin from Xbcd
+Rb0   b0   b3   1                                    ; code pin from Xbcd
 
 * leakage is nanoamperes under a carrier that moves microamperes through
 * device capacitances: a tight abstol keeps the mean's error below 1 nA
