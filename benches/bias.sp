@@ -32,7 +32,9 @@ Xb0   b0    cd_a  vddd 0 sg13g2_buf_2
 Xbuf  rfin  clk   armb  vdda  0                           serpa_buf
 Xdrv  clk   en    pd    g     vdda  0                     serpa_predrv
 Xpa   drain g     b3    b2    b1    b0   pd   arm  vpa  0  serpa_pa
-Xm    drain rfout vdda  0                                 serpa_match
+.include benches/offcore.inc
+Xm    drain rfout 0                                   serpa_match
+Xoff  vdda   drain  rfout  offcore                              ; coil and pads
 Rl    rfout 0     50
 
 * The unit current, switches on and drain held at VDDA, is bench

@@ -38,7 +38,9 @@ Xpre   clk    enpin  pdh   g     vdda  0     serpa_predrv
 Vcode  cdin   0      {vddd}
 Xbcd   code   cdin   vddd  0     sg13g2_buf_2
 Xpa    drain  g      code  code  code  code  pdh   armh  vdda  0     serpa_pa
-Xm     drain  rfout  vdda  0     serpa_match
+.include benches/offcore.inc
+Xm     drain  rfout  0       serpa_match
+Xoff  vdda   drain  rfout  offcore                              ; coil and pads
 Rl     rfout  0      50
 
 .control

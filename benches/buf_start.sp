@@ -32,7 +32,9 @@ Vdpa   vdpa   0      {vdd}
 Vcode  cdin   0      {vddd}
 Xbcd   code   cdin   vddd  0     sg13g2_buf_2
 Xpa    drain  g      code  code  code  code  pdh   armh  vdpa  0     serpa_pa
-Xm     drain  rfout  vdpa  0     serpa_match
+.include benches/offcore.inc
+Xm     drain  rfout  0       serpa_match
+Xoff  vdpa   drain  rfout  offcore                              ; coil and pads
 Rl     rfout  0      50
 
 * twice ngspice's reltol: t_start reads the same, g's edges within 5 ps

@@ -30,7 +30,9 @@ Xls   pd     arm   vddd  vdda  0     pdh   armh  armhb    serpa_ls
 Xbuf  rfin   clk   armhb vdda  0                          serpa_buf
 Xdrv  clk    en    pdh   g     vdda  0                    serpa_predrv
 Xpa   drain  g     code  code  code  code  pdh armh vdda 0 serpa_pa
-Xm    drain  rfout vdda  0                                serpa_match
+.include benches/offcore.inc
+Xm    drain  rfout 0                                  serpa_match
+Xoff  vdda   drain  rfout  offcore                              ; coil and pads
 Rl    rfout  0     50
 
 * pins through kit buffers on vddd: arm, two enables, and code 15 from

@@ -18,4 +18,6 @@ Vddd  vddd   0     {vddd}
 .include benches/carrier.inc
 
 Xtx   rfin   rfout drain en pd arm b3 b2 b1 b0 vddd vdda 0 serpa_tx
+.include benches/offcore.inc
+Xoff  vdda   drain rfout                                 offcore   ; coil and pads
 Rl    rfout  0     50

@@ -26,7 +26,9 @@ Xbuf  rfin   clk   armhb vbuf  0                          serpa_buf
 Vclk  clk    clkp  dc 0
 Xdrv  clkp   low   pdh   g     vpre  0                    serpa_predrv
 Xpa   drain  g     code  code  code  code  pdh armh vpa 0 serpa_pa
-Xm    drain  rfout vcoil 0                                serpa_match
+.include benches/offcore.inc
+Xm    drain  rfout 0                                 serpa_match
+Xoff  vcoil  drain  rfout  offcore                              ; coil and pads
 Rl    rfout  0     50
 
 * pins through kit buffers: arm for one REF period, PD and enable low from

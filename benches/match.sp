@@ -16,7 +16,9 @@ Xlo   dlo   glo   code code code code pd code vdda 0 serpa_pa
 Vsup  sup   0     dc {vdd}
 Itest 0     drain dc 0 ac 1
 Cdrn  drain 0     0.17p
-Xm    drain out   sup 0 serpa_match
+.include benches/offcore.inc
+Xm    drain out   0  serpa_match
+Xoff  sup    drain  out    offcore                              ; coil and pads
 Rl    out   0     50
 
 .control

@@ -19,7 +19,9 @@ Xls   pd     arm   vddd  vdda  0     pdh   armh  armhb    serpa_ls
 Xbuf  rfin   clk   armhb vdda  0                          serpa_buf
 Xdrv  clk    en    pdh   g     vdda  0                    serpa_predrv
 Xpa   drain  g     b3    b2    b1    b0    pdh armh vdda 0 serpa_pa
-Xm    drain  rfout vdda  0                                serpa_match
+.include benches/offcore.inc
+Xm    drain  rfout 0                                  serpa_match
+Xoff  vdda   drain  rfout  offcore                              ; coil and pads
 Rl    rfout  0     50
 
 * pins through kit buffers: one 166.67 ns enable inside a run of ones, code 15
@@ -41,7 +43,7 @@ Xb2   b2    cd_a  vddd 0 sg13g2_buf_2
 Xb1   b1    cd_a  vddd 0 sg13g2_buf_2
 Xb0   b0    cd_a  vddd 0 sg13g2_buf_2
 
-.save v(rfout) i(vdda) l.xm.l1#branch v(vdda) v(drain) v(g)
+.save v(rfout) i(vdda) l.xoff.l1#branch v(vdda) v(drain) v(g)
 + v(xpa.line3) v(xpa.line2) v(xpa.line1) v(xpa.line0)
 + v(xpa.xu0.mid)  v(xpa.xu1.mid)  v(xpa.xu2.mid)  v(xpa.xu3.mid)
 + v(xpa.xu4.mid)  v(xpa.xu5.mid)  v(xpa.xu6.mid)  v(xpa.xu7.mid)
@@ -60,7 +62,7 @@ tran 5p 205n 0 20p
 * waveforms for meas/pulse.tcl
 set wr_singlescale
 set wr_vecnames
-let i_coil   = l.xm.l1#branch
+let i_coil   = l.xoff.l1#branch
 let i_supply = -i(vdda)
 wrdata pulse.txt v(rfout) i_coil i_supply
 

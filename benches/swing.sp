@@ -14,7 +14,9 @@ Xrf   rfin   0     cparasitic c=50f                      ; pad and route
 Xbuf  rfin   clk   armb  vdda  0                          serpa_buf
 Xdrv  clk    en    pd    g     vdda  0                    serpa_predrv
 Xpa   drain  g     b3    b2    b1    b0    pd  arm vdda 0 serpa_pa
-Xm    drain  rfout vdda  0                                serpa_match
+.include benches/offcore.inc
+Xm    drain  rfout 0                                  serpa_match
+Xoff  vdda   drain  rfout  offcore                              ; coil and pads
 Rl    rfout  0     50
 
 * pins through kit buffers: code 15 throughout, enable from 40 ns,

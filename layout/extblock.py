@@ -13,6 +13,10 @@ POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 
 source, target = sys.argv[1], sys.argv[2]
+# a leaf drawn without resistors says so, and is copied with a check
+none_expected = sys.argv[3:] == ["--no-resistors"]
+if sys.argv[3:] and not none_expected:
+    sys.exit(f"extblock: unknown arguments {sys.argv[3:]}")
 layout = db.Layout()
 layout.read(source)
 salblock = layout.layer(*SALBLOCK)
@@ -28,6 +32,12 @@ for cell in layout.each_cell():
     cell.shapes(extblock).insert(blocks)
     added += blocks.count()
 
+if none_expected:
+    if added:
+        sys.exit(f"extblock: {added} resistor bodies in {source}, drawn as a leaf without resistors")
+    layout.write(target)
+    print(f"extblock: no resistor body in {source}, copied")
+    sys.exit(0)
 if added == 0:
     sys.exit(f"extblock: no rppd body in {source}")
 layout.write(target)

@@ -1,29 +1,30 @@
 # ------------------------------------------------------------------
-# layout.mk  serpa_pa drawn by Magic, GDS and picture
+# layout.mk  drawn leaves by Magic, GDS, extraction and picture
 # ------------------------------------------------------------------
 LAYOUT_DIR  ?= build/layout
 MAGIC_RC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE  ?= python3
 
+# every leaf with a script of its own; the array and the macro have rules below
+LEAVES      := $(filter-out serpa_pa serpa_tx,$(patsubst layout/%.tcl,%,$(wildcard layout/serpa_*.tcl)))
+
+# leaves whose GDS holds poly resistors, which extblock.py marks
+RES_LEAVES  := serpa_pa serpa_buf
+
 .PHONY: layout layout-gds layout-png
 
-layout: layout-gds $(LAYOUT_DIR)/serpa_pa_merged.spice
+layout: layout-gds $(LAYOUT_DIR)/serpa_pa_merged.spice $(LEAVES:%=$(LAYOUT_DIR)/%_merged.spice)
 
-# the drawing alone, which a planted layout fault remakes
-layout-gds: $(LAYOUT_DIR)/serpa_pa.gds
+# the drawings alone, which a planted layout fault remakes
+layout-gds: $(LAYOUT_DIR)/serpa_pa.gds $(LEAVES:%=$(LAYOUT_DIR)/%.gds)
 
-$(LAYOUT_DIR)/serpa_pa_magic.gds: layout/serpa_pa.tcl
+# ---- output array ------------------------------------------------------
+$(LAYOUT_DIR)/serpa_pa_magic.gds: layout/serpa_pa.tcl layout/draw.tcl
 	mkdir -p $(LAYOUT_DIR)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/serpa_pa.tcl \
 	    < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
 	grep "ground_drop_mv" $(LAYOUT_DIR)/magic.log
 	test -f $@
-
-$(LAYOUT_DIR)/serpa_pa.gds: $(LAYOUT_DIR)/serpa_pa_magic.gds layout/extblock.py
-	$(PYTHON_EXE) layout/extblock.py $< $@
-
-layout-png: $(LAYOUT_DIR)/serpa_pa.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< doc/serpa_pa_layout.png
 
 # Magic's extraction with each multi-finger MOS as one instance, which
 # signoff/serpa.toml simulates; signoff holds it to the schematic
@@ -31,3 +32,22 @@ $(LAYOUT_DIR)/serpa_pa_merged.spice: $(LAYOUT_DIR)/serpa_pa.gds spice/serpa_pa.s
 	signoff extract signoff/pa_core.toml serpa_pa --to $(LAYOUT_DIR)/extracted > $(LAYOUT_DIR)/extract.log 2>&1 \
 	    || { tail -20 $(LAYOUT_DIR)/extract.log; exit 1; }
 	tclsh layout/merge_fingers.tcl $(LAYOUT_DIR)/extracted/serpa_pa.spice $@
+
+# ---- other leaves: each script writes LAYOUT_DIR/LEAF_magic.gds ------------
+$(LAYOUT_DIR)/%_magic.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p $(LAYOUT_DIR)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< \
+	    < /dev/null > $(LAYOUT_DIR)/$*_magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/$*_magic.log; exit 1; }
+	test -f $@
+
+$(LAYOUT_DIR)/%.gds: $(LAYOUT_DIR)/%_magic.gds layout/extblock.py
+	$(PYTHON_EXE) layout/extblock.py $< $@ $(if $(filter $*,$(RES_LEAVES)),,--no-resistors)
+
+# each leaf's configuration is signoff/LEAF.toml
+$(LAYOUT_DIR)/%_merged.spice: $(LAYOUT_DIR)/%.gds spice/%.spice signoff/%.toml layout/merge_fingers.tcl
+	signoff extract signoff/$*.toml $* --to $(LAYOUT_DIR)/extracted > $(LAYOUT_DIR)/$*_extract.log 2>&1 \
+	    || { tail -20 $(LAYOUT_DIR)/$*_extract.log; exit 1; }
+	tclsh layout/merge_fingers.tcl $(LAYOUT_DIR)/extracted/$*.spice $@
+
+layout-png: $(LAYOUT_DIR)/serpa_pa.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< doc/serpa_pa_layout.png
