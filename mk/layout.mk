@@ -49,5 +49,8 @@ $(LAYOUT_DIR)/%_merged.spice: $(LAYOUT_DIR)/%.gds spice/%.spice signoff/%.toml l
 	    || { tail -20 $(LAYOUT_DIR)/$*_extract.log; exit 1; }
 	tclsh layout/merge_fingers.tcl $(LAYOUT_DIR)/extracted/$*.spice $@
 
+# intermediate GDS of each leaf, kept for a look
+.PRECIOUS: $(LAYOUT_DIR)/%_magic.gds
+
 layout-png: $(LAYOUT_DIR)/serpa_pa.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< doc/serpa_pa_layout.png
