@@ -9,14 +9,15 @@ PYTHON_EXE  ?= python3
 LEAVES      := $(filter-out serpa_pa serpa_tx,$(patsubst layout/%.tcl,%,$(wildcard layout/serpa_*.tcl)))
 
 # leaves whose GDS holds poly resistors, which extblock.py marks
-RES_LEAVES  := serpa_pa serpa_buf
+RES_LEAVES  := serpa_pa serpa_buf serpa_tx
 
 .PHONY: layout layout-gds layout-png
 
-layout: layout-gds $(LAYOUT_DIR)/serpa_pa_merged.spice $(LEAVES:%=$(LAYOUT_DIR)/%_merged.spice)
+layout: layout-gds $(LAYOUT_DIR)/serpa_pa_merged.spice $(LEAVES:%=$(LAYOUT_DIR)/%_merged.spice) \
+	$(LAYOUT_DIR)/serpa_tx_merged.spice
 
 # the drawings alone, which a planted layout fault remakes
-layout-gds: $(LAYOUT_DIR)/serpa_pa.gds $(LEAVES:%=$(LAYOUT_DIR)/%.gds)
+layout-gds: $(LAYOUT_DIR)/serpa_pa.gds $(LEAVES:%=$(LAYOUT_DIR)/%.gds) $(LAYOUT_DIR)/serpa_tx.gds
 
 # ---- output array ------------------------------------------------------
 $(LAYOUT_DIR)/serpa_pa_magic.gds: layout/serpa_pa.tcl layout/draw.tcl
@@ -52,5 +53,18 @@ $(LAYOUT_DIR)/%_merged.spice: $(LAYOUT_DIR)/%.gds spice/%.spice signoff/%.toml l
 # intermediate GDS of each leaf, kept for a look
 .PRECIOUS: $(LAYOUT_DIR)/%_magic.gds
 
-layout-png: $(LAYOUT_DIR)/serpa_pa.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< doc/serpa_pa_layout.png
+# ---- macro: the leaves' GDS placed and wired, with its LEF ---------------------
+LEAF_GDS    := $(LAYOUT_DIR)/serpa_pa.gds $(LEAVES:%=$(LAYOUT_DIR)/%.gds)
+
+$(LAYOUT_DIR)/ports.tcl: $(LEAF_GDS) layout/ports.py
+	$(PYTHON_EXE) layout/ports.py $@ $(LEAF_GDS)
+
+$(LAYOUT_DIR)/serpa_tx_magic.gds: layout/serpa_tx.tcl layout/draw.tcl $(LAYOUT_DIR)/ports.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/serpa_tx.tcl \
+	    < /dev/null > $(LAYOUT_DIR)/serpa_tx_magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/serpa_tx_magic.log; exit 1; }
+	grep "^macro:" $(LAYOUT_DIR)/serpa_tx_magic.log
+	test -f $@ -a -f $(LAYOUT_DIR)/serpa_tx.lef
+
+layout-png: $(LAYOUT_DIR)/serpa_pa.gds $(LAYOUT_DIR)/serpa_tx.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/serpa_pa.gds doc/serpa_pa_layout.png
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/serpa_tx.gds doc/serpa_tx_layout.png
