@@ -18,11 +18,12 @@ Xpb    nd    en    vdda  vdda  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds nd hi
 Xpc    nd    pdb   vdda  vdda  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds nd high, static
 
 * tapered inverters, about 4x a stage
-Xn1    d1    nd    vssa  vssa  sg13_lv_nmos w=1.5u  l=0.13u ng=1   ; drives 12u of gate
-Xp1    d1    nd    vdda  vdda  sg13_lv_pmos w=1.5u  l=0.13u ng=1   ; weak on purpose, duty trim
-Xn2    d2    d1    vssa  vssa  sg13_lv_nmos w=4u    l=0.13u ng=2   ; drives 60u of gate
-Xp2    d2    d1    vdda  vdda  sg13_lv_pmos w=8u    l=0.13u ng=4   ; balanced edges at d2
-Xn3    g     d2    vssa  vssa  sg13_lv_nmos w=18u   l=0.13u ng=9   ; g fall 63 ps at tt into the array
-Xp3    g     d2    vdda  vdda  sg13_lv_pmos w=42u   l=0.13u ng=21  ; g rise 73 ps at tt into the array
-Xwg    g     vssa  cparasitic   c=5f                                ; local output wire
+* g's edges follow d2's: the last stage alone at 1.5x moved g's rise at slow_cold only from
+* 108 to 105 ps, so the middle stage grows with it (runs pd_var_base_slow_cold, pd_var_A_*).
+Xn1    d1    nd    vssa  vssa  sg13_lv_nmos w=3u    l=0.13u ng=1   ; drives 28u of gate
+Xp1    d1    nd    vdda  vdda  sg13_lv_pmos w=4u    l=0.13u ng=1   ; weak on purpose, duty trim
+Xn2    d2    d1    vssa  vssa  sg13_lv_nmos w=12u   l=0.13u ng=4   ; fast d2 fall for g's rise
+Xp2    d2    d1    vdda  vdda  sg13_lv_pmos w=16u   l=0.13u ng=8   ; d2 rise for g's fall
+Xn3    g     d2    vssa  vssa  sg13_lv_nmos w=28u   l=0.13u ng=7   ; g fall 72 ps at slow_cold, extracted
+Xp3    g     d2    vdda  vdda  sg13_lv_pmos w=60u   l=0.13u ng=15  ; g rise 77 ps at slow_cold, extracted
 .ends serpa_predrv
