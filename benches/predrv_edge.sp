@@ -1,9 +1,10 @@
 * predrv_edge.sp  g edges of the pre-driver into the array's g port
 * ------------------------------------------------------------------
 
-* clk edges, 10 to 90%, as serpa_buf gives them at each corner
-.param clk_rise = {vdd < 1.14 ? 85p : vdd < 1.26 ? 65p : 59p}
-.param clk_fall = {vdd < 1.14 ? 73p : vdd < 1.26 ? 55p : 50p}
+* clk edges, 10 to 90%, the slowest of serpa_buf's while it runs at each
+* corner, chosen by the supply (runs pd_buf_start_*_sch)
+.param clk_rise = {vdd < 1.14 ? 85p : vdd < 1.26 ? 67p : 59p}
+.param clk_fall = {vdd < 1.14 ? 73p : vdd < 1.26 ? 56p : 50p}
 .param period   = {1 / 922e6}
 
 * supplies
@@ -14,7 +15,8 @@ Vddd  vddd   0     {vddd}
 Vclk  clk    0     pulse(0 {vdd} 0.5n {clk_rise / 0.8} {clk_fall / 0.8}
 +                  {period / 2 - clk_rise / 1.6 - clk_fall / 1.6} {period})
 
-* pre-driver into the armed array at code 15, drain on the match
+* pre-driver, enable high and PD low, into the armed array at code 15
+* with its drain on the match
 Xdrv  clk    vddd  0     g     vdda  0                    serpa_predrv
 Xpa   drain  g     vddd  vddd  vddd  vddd  0 vdda vdda 0  serpa_pa
 .include benches/offcore.inc
@@ -27,7 +29,8 @@ Rl    rfout  0     50
 .control
 tran 5p 6.5n 0 20p
 
-* each edge from the fourth carrier cycle on, 10 to 90% of VDDA
+* three edges of each kind after 3 ns, once the drain swings, 10 to 90%
+* of VDDA
 let vlo  = 0.1 * v(vdda)[0]
 let vhi  = 0.9 * v(vdda)[0]
 define vmax(x1, x2) 0.5 * (x1 + x2 + abs(x1 - x2))
