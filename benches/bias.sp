@@ -31,6 +31,7 @@ Xb0   b0    cd_a  vddd 0 sg13g2_buf_2
 * transmitter
 Xbuf  rfin  clk   armb  vdda  0                           serpa_buf
 Xdrv  clk   en    pd    g     vdda  0                     serpa_predrv
+Xwclk clk   0     cparasitic c=10f                        ; clk route to the pre-driver
 Xpa   drain g     b3    b2    b1    b0   pd   arm  vpa  0  serpa_pa
 .include benches/offcore.inc
 Xm    drain rfout 0                                   serpa_match

@@ -35,6 +35,7 @@ Ii     0      fb     dc 0  ac 0
 
 * next stage: pre-driver into the array, code 15, drain on the match and 50 ohm
 Xpre   clk    enpin  pdh   g     vdda  0     serpa_predrv
+Xwclk  clk    0      cparasitic c=10f                         ; clk route to the pre-driver
 Vcode  cdin   0      {vddd}
 Xbcd   code   cdin   vddd  0     sg13g2_buf_2
 Xpa    drain  g      code  code  code  code  pdh   armh  vdda  0     serpa_pa

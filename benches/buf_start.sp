@@ -26,6 +26,7 @@ Xben   enpin  enin   vddd  0     sg13g2_buf_2
 Xls    pdpin  armpin vddd  vdls  0     pdh   armh  armhb serpa_ls
 Xbuf   rfin   clk    armhb vdda  0     serpa_buf
 Xpre   clk    enpin  pdh   g     vddp  0     serpa_predrv
+Xwclk  clk    0      cparasitic c=10f                         ; clk route to the pre-driver
 
 * the array as its load: code 15, drain on the match and 50 ohm, own supply
 Vdpa   vdpa   0      {vdd}

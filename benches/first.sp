@@ -29,6 +29,7 @@ Cddd  vddd   0     20p                                       ; logic supply deco
 Xls   pd     arm   vddd  vdda  0     pdh   armh  armhb    serpa_ls
 Xbuf  rfin   clk   armhb vdda  0                          serpa_buf
 Xdrv  clk    en    pdh   g     vdda  0                    serpa_predrv
+Xwclk clk    0     cparasitic c=10f                         ; clk route to the pre-driver
 Xpa   drain  g     code  code  code  code  pdh armh vdda 0 serpa_pa
 .include benches/offcore.inc
 Xm    drain  rfout 0                                  serpa_match

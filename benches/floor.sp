@@ -25,6 +25,7 @@ Xls   low    arm   vddd  vls   0     pdh   armh  armhb    serpa_ls
 Xbuf  rfin   clk   armhb vbuf  0                          serpa_buf
 Vclk  clk    clkp  dc 0
 Xdrv  clkp   low   pdh   g     vpre  0                    serpa_predrv
+Xwclk clk    0     cparasitic c=10f                         ; clk route to the pre-driver
 Xpa   drain  g     code  code  code  code  pdh armh vpa 0 serpa_pa
 .include benches/offcore.inc
 Xm    drain  rfout 0                                 serpa_match

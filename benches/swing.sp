@@ -13,6 +13,7 @@ Xrf   rfin   0     cparasitic c=50f                      ; pad and route
 * transmitter, as wired in serpa_tx, and antenna load
 Xbuf  rfin   clk   armb  vdda  0                          serpa_buf
 Xdrv  clk    en    pd    g     vdda  0                    serpa_predrv
+Xwclk clk    0     cparasitic c=10f                         ; clk route to the pre-driver
 Xpa   drain  g     b3    b2    b1    b0    pd  arm vdda 0 serpa_pa
 .include benches/offcore.inc
 Xm    drain  rfout 0                                  serpa_match

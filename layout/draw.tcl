@@ -59,3 +59,27 @@ proc device {kind w l nf x y} {
         box [list $x0 $y0 $x1 $y1] l $l nf $nf]
 }
 
+# ---- tracks ------------------------------------------------------------------
+# A script that routes on metal-3 tracks defines track_y {net}, the height
+# of the net's track; span holds each track's extent, for the script to draw.
+
+# Each track runs only between the first and last points that join it,
+# so that a net does not lie beside every other net of the row.
+proc reach {net x} {
+    global span
+    if {[info exists span($net)]} {
+        lassign $span($net) x0 x1
+        set span($net) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    } else {
+        set span($net) [list $x $x]
+    }
+}
+
+# metal-2 strap from y0 to the net's track, above or below it
+proc rise {x y0 net} {
+    reach $net $x
+    set y [track_y $net]
+    set end [expr {$y0 < $y ? $y + 0.15 : $y - 0.15}]
+    rect m2 [expr {$x - 0.1}] [expr {min($y0, $end)}] [expr {$x + 0.1}] [expr {max($y0, $end)}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}

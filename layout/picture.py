@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# picture.py  PNG of the drawn serpa_pa for the layout notes
+# picture.py  PNG of a drawn leaf for the layout notes
 # ----------------------------------------------------------------------
 import os
 import sys
@@ -18,7 +18,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 
-# the top metals would hide the array: show them as outlines only
+# the top metals would hide the devices: show them as outlines only
 for layer in view.each_layer():
     if layer.source_layer in (126, 134):
         layer.dither_pattern = 1

@@ -9,7 +9,7 @@ PYTHON_EXE  ?= python3
 LEAVES      := $(filter-out serpa_pa serpa_tx,$(patsubst layout/%.tcl,%,$(wildcard layout/serpa_*.tcl)))
 
 # leaves whose GDS holds poly resistors, which extblock.py marks
-RES_LEAVES  := serpa_pa serpa_buf
+RES_LEAVES  := serpa_pa serpa_buf serpa_buf_core
 
 .PHONY: layout layout-gds layout-png
 
@@ -40,6 +40,11 @@ $(LAYOUT_DIR)/%_magic.gds: layout/%.tcl layout/draw.tcl
 	    < /dev/null > $(LAYOUT_DIR)/$*_magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/$*_magic.log; exit 1; }
 	test -f $@
 
+# serpa_buf draws serpa_buf_core's script with the loop closed, and its
+# schematic places the core's
+$(LAYOUT_DIR)/serpa_buf_magic.gds: layout/serpa_buf_core.tcl
+$(LAYOUT_DIR)/serpa_buf_merged.spice: spice/serpa_buf_core.spice
+
 $(LAYOUT_DIR)/%.gds: $(LAYOUT_DIR)/%_magic.gds layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $< $@ $(if $(filter $*,$(RES_LEAVES)),,--no-resistors)
 
@@ -49,5 +54,6 @@ $(LAYOUT_DIR)/%_merged.spice: $(LAYOUT_DIR)/%.gds spice/%.spice signoff/%.toml l
 	    || { tail -20 $(LAYOUT_DIR)/$*_extract.log; exit 1; }
 	tclsh layout/merge_fingers.tcl $(LAYOUT_DIR)/extracted/$*.spice $@
 
-layout-png: $(LAYOUT_DIR)/serpa_pa.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< doc/serpa_pa_layout.png
+layout-png: $(LAYOUT_DIR)/serpa_pa.gds $(LAYOUT_DIR)/serpa_buf.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/serpa_pa.gds doc/serpa_pa_layout.png
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/serpa_buf.gds doc/serpa_buf_layout.png
