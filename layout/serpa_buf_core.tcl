@@ -4,11 +4,12 @@
 # Run by `make layout`, which writes build/layout/serpa_buf_core.gds. All
 # coordinates are in um. The feedback loop stays open in the drawing: fb
 # (the feedback resistor's far end) and in1 (the first stage's gate) are
-# ports at the left edge, 1.4 um apart with rfin's track between them,
-# which serpa_buf's drawing and the macro's wiring join by a short wire
-# and which the loop bench drives apart. rfin enters on the left edge from
-# the pad, clk leaves on the right edge for the pre-driver, and vdda, armb
-# and vssa are rails across the whole width, labelled at the left edge.
+# ports at the left edge, 1.4 um apart with rfin's track between them.
+# serpa_buf's drawing joins them by a short wire; benches/buf_loop.sp
+# places this core, extracted, and drives the two apart. rfin enters on
+# the left edge from the pad, clk leaves on the right edge for the
+# pre-driver, and vdda, armb and vssa are rails across the whole width,
+# labelled at the left edge.
 
 # layout/serpa_buf.tcl sets closed_loop and draws the same core as the
 # cell serpa_buf, with fb and in1 joined
