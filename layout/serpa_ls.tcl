@@ -1,0 +1,248 @@
+# ----------------------------------------------------------------------
+# serpa_ls.tcl  level shifters, drawn
+# ----------------------------------------------------------------------
+# Run by `make layout`, which writes build/layout/serpa_ls.gds. All
+# coordinates are in um. The cell sits between the logic and the analog
+# blocks: pd, arm and vddd leave on the left edge, pdh, armh and armhb on
+# the right edge, and vdda and vssa are rails over the whole width.
+
+source layout/draw.tcl
+
+# ---- floorplan -----------------------------------------------------------
+# one row of devices under one channel of metal-3 tracks, a net a track;
+# the rails are the two tracks furthest from the devices
+set tracks {
+    vdda vssa
+    vddd pd arm pdb armb voff vo1
+    pdx pdy armx army ga
+    pdh armh armhb
+}
+set track_top    0.0
+set track_pitch  0.7
+set rail_half    0.3
+set device_top   [expr {$track_top - [llength $tracks] * $track_pitch - 0.6}]
+set cell_left    0.0
+set cursor       1.5
+
+proc track_y {net} {
+    global tracks track_top track_pitch
+    set index [lsearch $tracks $net]
+    if {$index < 0} {error "no track for $net"}
+    return [expr {$track_top - $index * $track_pitch}]
+}
+
+# a track runs only between the first and last points that join it
+proc reach {net x} {
+    global span
+    if {[info exists span($net)]} {
+        lassign $span($net) x0 x1
+        set span($net) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    } else {
+        set span($net) [list $x $x]
+    }
+}
+
+proc rise {x y0 net} {
+    reach $net $x
+    set y [track_y $net]
+    rect m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# The detector's 0.15 um PMOS gets dogbone contacts, which come within
+# 0.12 um of the generator's gate metal 1 (M1.b) when that spans the
+# whole gate, as it does with conn_gates set. Its gate contact is cut to
+# half the gate's length with conn_gates off, and the gate leaves upward
+# from its middle.
+proc narrow {kind w l x y} {
+    global device_count
+    incr device_count
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    magic::gencell sg13g2::$kind dev$device_count w [format %.3f $w] \
+        l $l nf 1 topc 1 botc 0 conn_gates 0 viagate 0 guard 0 doports 0 polycov 50
+    select cell dev$device_count
+    lassign [box values] x0 y0 x1 y1
+    select clear
+    set centre [expr {($x0 + $x1) / 2.0}]
+    set half [expr {($l + 0.38) / 2.0}]
+    set gate_y [expr {$y1 - 0.15}]
+    set diff_top [expr {$gate_y - 0.235}]
+    return [dict create contacts [list [expr {$centre - $half}] [expr {$centre + $half}]] \
+        gate_y $gate_y diff_bottom [expr {$diff_top - $w}] diff_top $diff_top \
+        box [list $x0 $y0 $x1 $y1] l $l nf 1]
+}
+
+# one device: kind, w, l, fingers, nets of drain, gate, source
+proc place {kind w l nf drain gate source} {
+    global cursor device_top
+    set finger [snap [expr {double($w) / $nf}]]
+    if {$kind eq "sg13_lv_pmos"} {
+        set height [expr {$finger + 0.68}]
+        set inset 0.46
+    } else {
+        set height [expr {$finger + 0.55}]
+        set inset 0.15
+    }
+    if {$finger < 0.3} {
+        set dev [narrow $kind $w $l [expr {$cursor - $inset}] [expr {$device_top - $height}]]
+    } else {
+        set dev [device $kind $w $l $nf [expr {$cursor - $inset}] [expr {$device_top - $height}]]
+    }
+    set bottom [dict get $dev diff_bottom]
+    set k 0
+    foreach x [dict get $dev contacts] {
+        rise $x [expr {$bottom + 0.03}] [expr {$k % 2 ? $source : $drain}]
+        # a contact on a finger under 0.5 um holds too little metal 1 (M1.d);
+        # under 0.3 um the contact pad reaches the gate strip, so the extra
+        # metal goes below it
+        if {$finger < 0.3} {
+            rect m1 [expr {$x - 0.1}] [expr {$bottom - 0.45}] [expr {$x + 0.1}] [expr {$bottom + 0.05}]
+        } elseif {$finger < 0.5} {
+            rect m1 [expr {$x - 0.1}] [expr {$bottom - 0.25}] [expr {$x + 0.1}] [expr {$bottom + 0.25}]
+        }
+        incr k
+    }
+    set y [dict get $dev gate_y]
+    set right [expr {[lindex [dict get $dev contacts] end] + 0.6}]
+    if {$finger < 0.3} {
+        set gate_x [expr {([lindex [dict get $dev contacts] 0] + $right - 0.6) / 2.0}]
+    } else {
+        set gate_x $right
+        rect m1 [lindex [dict get $dev contacts] 0] [expr {$y - 0.08}] [expr {$gate_x + 0.1}] [expr {$y + 0.08}]
+    }
+    rect m1 [expr {$gate_x - 0.1}] [expr {$y - 0.08}] [expr {$gate_x + 0.1}] [track_y $gate]
+    stack $gate_x [track_y $gate] 1 3
+    reach $gate $gate_x
+    set cursor [expr {$right + 0.7}]
+    return $dev
+}
+
+# substrate or well tap, 1 um square
+proc tap {net} {
+    global cursor device_top
+    set x0 [expr {$cursor - 0.2}]
+    set y1 [expr {$device_top - 0.4}]
+    if {$net eq "vssa"} {
+        rect psd $x0 [expr {$y1 - 1.0}] [expr {$x0 + 1.0}] $y1
+        rect psc [expr {$x0 + 0.2}] [expr {$y1 - 0.8}] [expr {$x0 + 0.8}] [expr {$y1 - 0.2}]
+    } else {
+        rect nsd $x0 [expr {$y1 - 1.0}] [expr {$x0 + 1.0}] $y1
+        rect nsc [expr {$x0 + 0.2}] [expr {$y1 - 0.8}] [expr {$x0 + 0.8}] [expr {$y1 - 0.2}]
+    }
+    set x [expr {$x0 + 0.5}]
+    rect via1 [expr {$x - 0.1}] [expr {$y1 - 0.6}] [expr {$x + 0.1}] [expr {$y1 - 0.4}]
+    rise $x [expr {$y1 - 0.65}] $net
+    set cursor [expr {$x0 + 1.9}]
+}
+
+# The well's top clears the narrow PMOS, whose dogbone contacts make
+# its own well 0.09 um taller than the row's.
+proc well {x0 x1} {
+    global device_top
+    rect nwell $x0 [expr {$device_top - 4.0}] $x1 [expr {$device_top + 0.15}]
+}
+
+# ---- start ---------------------------------------------------------------
+drc off
+load serpa_ls -force
+box 0 0 0 0
+
+# ======================================================================
+# Devices, left to right from the logic side
+# ======================================================================
+# Each group: type, well net (none for NMOS), then drain, gate, source,
+# w, l and fingers of each device as in spice/serpa_ls.spice: the input
+# inverters, the latches with the detector, then the output gates. The
+# VDDD PMOS have a well of their own, an NMOS group away from the VDDA
+# wells.
+set groups {
+    nmos vssa {
+        pdb   pd    vssa  0.5   0.13  1
+        armb  arm   vssa  0.5   0.13  1
+    }
+    pmos vddd {
+        pdb   pd    vddd  1     0.13  1
+        armb  arm   vddd  1     0.13  1
+    }
+    nmos vssa {
+        voff  vddd  vssa  0.3   0.13  1
+        army  voff  vssa  0.5   0.13  1
+        army  armb  vssa  1     0.13  1
+        armx  arm   vssa  1     0.13  1
+        pdx   pd    vssa  1     0.13  1
+        pdy   pdb   vssa  1     0.13  1
+        pdx   voff  vssa  0.5   0.13  1
+    }
+    pmos vdda {
+        vo1   vddd  vdda  0.15  2     1
+        voff  vddd  vo1   0.15  2     1
+        army  armx  vdda  0.3   0.13  1
+        armx  army  vdda  0.3   0.13  1
+        pdx   pdy   vdda  0.3   0.13  1
+        pdy   pdx   vdda  0.3   0.13  1
+    }
+    nmos vssa {
+        pdh   pdx   vssa  1     0.13  1
+        armh  armx  vssa  0.5   0.13  1
+        armh  pdh   vssa  0.5   0.13  1
+        armhb armh  vssa  1.5   0.13  1
+    }
+    pmos vdda {
+        pdh   pdx   vdda  2     0.13  1
+        ga    pdh   vdda  2     0.13  1
+        armh  armx  ga    2     0.13  1
+        armhb armh  vdda  3     0.13  2
+    }
+}
+
+foreach {type tap_net devices} $groups {
+    if {$type eq "pmos"} {
+        set cursor [expr {$cursor + 1.0}]
+        set well_x0 [expr {$cursor - 1.0}]
+    }
+    tap $tap_net
+    foreach {drain gate source w l nf} $devices {
+        place sg13_lv_$type $w $l $nf $drain $gate $source
+    }
+    tap $tap_net
+    if {$type eq "pmos"} {
+        well $well_x0 [expr {$cursor - 0.2}]
+    }
+    set cursor [expr {$cursor + 2.0}]
+}
+set cell_right [expr {$cursor - 0.5}]
+
+# ======================================================================
+# Tracks and ports
+# ======================================================================
+# rails over the whole width; logic ports at the left end of their
+# tracks, VDDA-side outputs at the right end
+foreach net {vdda vssa} {
+    reach $net [expr {$cell_left + 0.5}]
+    reach $net [expr {$cell_right - 0.5}]
+}
+foreach net {pd arm vddd} {
+    reach $net [expr {$cell_left + 0.5}]
+    label_port $net m3 [expr {$cell_left + 0.5}] [track_y $net]
+}
+foreach net {pdh armh armhb} {
+    reach $net [expr {$cell_right - 0.5}]
+    label_port $net m3 [expr {$cell_right - 0.5}] [track_y $net]
+}
+foreach net $tracks {
+    if {![info exists span($net)]} {error "track $net joins nothing"}
+    lassign $span($net) x0 x1
+    set y [track_y $net]
+    rect m3 [expr {$x0 - 0.3}] [expr {$y - 0.15}] [expr {$x1 + 0.3}] [expr {$y + 0.15}]
+}
+label_port vdda m3 [expr {$cell_left + 0.5}] [track_y vdda]
+label_port vssa m3 [expr {$cell_left + 0.5}] [track_y vssa]
+
+puts [format "serpa_ls: %.2f um wide, %.2f um tall" [expr {$cell_right - $cell_left}] \
+    [expr {$track_top + 0.5 - ($device_top - 4.0)}]]
+
+# ---- write -------------------------------------------------------------------
+select top cell
+file mkdir build/layout
+gds write build/layout/serpa_ls_magic.gds
+quit -noprompt
