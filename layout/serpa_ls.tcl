@@ -4,32 +4,21 @@
 # Run by `make layout`, which writes build/layout/serpa_ls.gds. All
 # coordinates are in um. The cell sits between the logic and the analog
 # blocks: pd, arm and vddd leave on the left edge, pdh, armh and armhb on
-# the right edge, and vdda and vssa are rails over the whole width.
+# the right edge (toward the buffer, pre-driver and array), and vdda and
+# vssa are rails over the whole width along the top edge.
 
 source layout/draw.tcl
 
 # ---- floorplan -----------------------------------------------------------
-# one row of devices under one channel of metal-3 tracks, a net a track;
-# the rails are the two tracks furthest from the devices
-set tracks {
-    vdda vssa
-    vddd pd arm pdb armb voff vo1
-    pdx pdy armx army ga
-    pdh armh armhb
-}
-set track_top    0.0
+# One row of devices under a channel of metal-3 tracks. Nets whose spans
+# do not overlap share a track, and the two rails run over the whole
+# width above the channel.
+set device_top   0.0
+set track_base   0.6
 set track_pitch  0.7
-set rail_half    0.3
-set device_top   [expr {$track_top - [llength $tracks] * $track_pitch - 0.6}]
+set track_gap    1.0
 set cell_left    0.0
 set cursor       1.5
-
-proc track_y {net} {
-    global tracks track_top track_pitch
-    set index [lsearch $tracks $net]
-    if {$index < 0} {error "no track for $net"}
-    return [expr {$track_top - $index * $track_pitch}]
-}
 
 # a track runs only between the first and last points that join it
 proc reach {net x} {
@@ -42,11 +31,17 @@ proc reach {net x} {
     }
 }
 
-proc rise {x y0 net} {
+# A contact's strap or a gate's line to its net's track. Both are drawn
+# once every track has its height.
+proc join_track {kind x y0 net} {
+    global joins
     reach $net $x
-    set y [track_y $net]
-    rect m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] [expr {$y + 0.15}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    lappend joins [list $kind $x $y0 $net]
+}
+
+proc track_y {net} {
+    global level track_base track_pitch
+    return [expr {$track_base + $level($net) * $track_pitch}]
 }
 
 # The detector's 0.15 um PMOS gets dogbone contacts, which come within
@@ -91,7 +86,7 @@ proc place {kind w l nf drain gate source} {
     set bottom [dict get $dev diff_bottom]
     set k 0
     foreach x [dict get $dev contacts] {
-        rise $x [expr {$bottom + 0.03}] [expr {$k % 2 ? $source : $drain}]
+        join_track contact $x [expr {$bottom + 0.03}] [expr {$k % 2 ? $source : $drain}]
         # a contact on a finger under 0.5 um holds too little metal 1 (M1.d);
         # under 0.3 um the contact pad reaches the gate strip, so the extra
         # metal goes below it
@@ -110,10 +105,8 @@ proc place {kind w l nf drain gate source} {
         set gate_x $right
         rect m1 [lindex [dict get $dev contacts] 0] [expr {$y - 0.08}] [expr {$gate_x + 0.1}] [expr {$y + 0.08}]
     }
-    rect m1 [expr {$gate_x - 0.1}] [expr {$y - 0.08}] [expr {$gate_x + 0.1}] [track_y $gate]
-    stack $gate_x [track_y $gate] 1 3
-    reach $gate $gate_x
-    set cursor [expr {$right + 0.7}]
+    join_track gate $gate_x [expr {$y - 0.08}] $gate
+    set cursor [expr {$right + 0.5}]
     return $dev
 }
 
@@ -131,7 +124,7 @@ proc tap {net} {
     }
     set x [expr {$x0 + 0.5}]
     rect via1 [expr {$x - 0.1}] [expr {$y1 - 0.6}] [expr {$x + 0.1}] [expr {$y1 - 0.4}]
-    rise $x [expr {$y1 - 0.65}] $net
+    join_track contact $x [expr {$y1 - 0.65}] $net
     set cursor [expr {$x0 + 1.9}]
 }
 
@@ -139,7 +132,7 @@ proc tap {net} {
 # its own well 0.09 um taller than the row's.
 proc well {x0 x1} {
     global device_top
-    rect nwell $x0 [expr {$device_top - 4.0}] $x1 [expr {$device_top + 0.15}]
+    rect nwell $x0 [expr {$device_top - 3.2}] $x1 [expr {$device_top + 0.15}]
 }
 
 # ---- start ---------------------------------------------------------------
@@ -150,7 +143,7 @@ box 0 0 0 0
 # ======================================================================
 # Devices, left to right from the logic side
 # ======================================================================
-# Each group: type, well net (none for NMOS), then drain, gate, source,
+# Each group: device type and the net of its taps, then drain, gate, source,
 # w, l and fingers of each device as in spice/serpa_ls.spice: the input
 # inverters, the latches with the detector, then the output gates. The
 # VDDD PMOS have a well of their own, an NMOS group away from the VDDA
@@ -215,31 +208,70 @@ set cell_right [expr {$cursor - 0.5}]
 # ======================================================================
 # Tracks and ports
 # ======================================================================
-# rails over the whole width; logic ports at the left end of their
-# tracks, VDDA-side outputs at the right end
-foreach net {vdda vssa} {
+# logic ports at the left end of their tracks, VDDA-side outputs at the
+# right end, rails over the whole width
+foreach net {pd arm vddd vdda vssa} {
     reach $net [expr {$cell_left + 0.5}]
+}
+foreach net {pdh armh armhb vdda vssa} {
     reach $net [expr {$cell_right - 0.5}]
 }
-foreach net {pd arm vddd} {
-    reach $net [expr {$cell_left + 0.5}]
-    label_port $net m3 [expr {$cell_left + 0.5}] [track_y $net]
+
+# left-edge packing: each net in order of its left end takes the lowest
+# track that is free there
+set order {}
+foreach net [array names span] {
+    if {$net ni {vdda vssa}} {
+        lappend order [list $net [lindex $span($net) 0]]
+    }
 }
-foreach net {pdh armh armhb} {
-    reach $net [expr {$cell_right - 0.5}]
-    label_port $net m3 [expr {$cell_right - 0.5}] [track_y $net]
+set ends {}
+foreach entry [lsort -real -index 1 $order] {
+    lassign $entry net x0
+    set found -1
+    for {set k 0} {$k < [llength $ends]} {incr k} {
+        if {$x0 - [lindex $ends $k] >= $track_gap} {
+            set found $k
+            break
+        }
+    }
+    if {$found < 0} {
+        set found [llength $ends]
+        lappend ends 0
+    }
+    set level($net) $found
+    lset ends $found [lindex $span($net) 1]
 }
-foreach net $tracks {
-    if {![info exists span($net)]} {error "track $net joins nothing"}
+set level(vssa) [llength $ends]
+set level(vdda) [expr {[llength $ends] + 1}]
+
+foreach net [array names span] {
     lassign $span($net) x0 x1
     set y [track_y $net]
     rect m3 [expr {$x0 - 0.3}] [expr {$y - 0.15}] [expr {$x1 + 0.3}] [expr {$y + 0.15}]
 }
-label_port vdda m3 [expr {$cell_left + 0.5}] [track_y vdda]
-label_port vssa m3 [expr {$cell_left + 0.5}] [track_y vssa]
+foreach entry $joins {
+    lassign $entry kind x y0 net
+    set y [track_y $net]
+    if {$kind eq "contact"} {
+        rect m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] [expr {$y + 0.15}]
+        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    } else {
+        rect m1 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y
+        stack $x $y 1 3
+    }
+}
 
-puts [format "serpa_ls: %.2f um wide, %.2f um tall" [expr {$cell_right - $cell_left}] \
-    [expr {$track_top + 0.5 - ($device_top - 4.0)}]]
+foreach net {pd arm vddd vdda vssa} {
+    label_port $net m3 [expr {$cell_left + 0.5}] [track_y $net]
+}
+foreach net {pdh armh armhb} {
+    label_port $net m3 [expr {$cell_right - 0.5}] [track_y $net]
+}
+
+set cell_top [expr {[track_y vdda] + 0.5}]
+puts [format "serpa_ls: %.2f um wide, %.2f um tall, %d tracks and the rails" \
+    [expr {$cell_right - $cell_left}] [expr {$cell_top - ($device_top - 3.2)}] [llength $ends]]
 
 # ---- write -------------------------------------------------------------------
 select top cell
