@@ -40,6 +40,13 @@ Rb0   b0   b3   1                                    ; code pin from Xbcd
 * power-down. A record that ended on that grid stopped with VDDD at 0
 * ("Timestep too small"): its steps came 2e-19 s short of the end, and
 * a last step that small does not converge.
+* With VDDD off at slow_cold the drawn level shifters' junctions leave
+* gmin and source stepping without an operating point. ngspice then
+* settles the circuit by a transient of its own, whose default 100 ns
+* steps stall under KLU. 1 ns steps over 10 us reach it in about 20 s
+* and leave a current that still falls by 0.2 nA over the windows, which
+* the drift rule accepts. Runs whose stepping converges never use it.
+optran 1 1 1 1n 10u 0
 tran 50p 2.102005u 0 100p
 
 * the pulse before power-down
