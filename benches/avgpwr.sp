@@ -13,7 +13,6 @@
 .param t_rf_on      = 2113.1236
 .include benches/logic.inc
 .include benches/fixture.inc
-.include spice/serpa_tx.spice
 
 .save i(vdda) v(bclk_pin)
 .control

@@ -34,7 +34,6 @@
 .csparam t_end = {t_stop}
 
 .include benches/fixture.inc
-.include spice/serpa_tx.spice
 
 * KLU as signoff/serpa.toml sets it, so the bench costs the same in
 * make long and in CI

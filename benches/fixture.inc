@@ -17,6 +17,7 @@ Vddd  vddd   0     {vddd}
 * carrier, -10 dBm available
 .include benches/carrier.inc
 
+.include benches/core.inc
 Xtx   rfin   rfout drain en pd arm b3 b2 b1 b0 vddd vdda 0 serpa_core
 .include benches/offcore.inc
 Xoff  vdda   drain rfout                                 offcore   ; coil and pads

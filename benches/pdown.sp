@@ -10,7 +10,6 @@
 * current that still rises is refused.
 .param t_rf_on = 0
 .include benches/fixture.inc
-.include spice/serpa_tx.spice
 
 * pins through kit buffers: one 166.67 ns enable with arm high, then PD;
 * code 15 from one buffer, as the code pins never switch. With VDDD at 0

@@ -2,7 +2,6 @@
 * ------------------------------------------------------------------
 .param t_rf_on = 0
 .include benches/fixture.inc
-.include spice/serpa_tx.spice
 
 * pins through kit buffers: enable and arm high, code 1 for 160 ns, then one up every 140 ns
 Ven   en_a  0     dc {vddd}

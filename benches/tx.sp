@@ -11,7 +11,6 @@
 .param code_b       = 11
 .param t_code_b     = 2170
 .include benches/fixture.inc
-.include spice/serpa_tx.spice
 
 .save v(rfout) v(bclk_pin)
 .control

@@ -15,7 +15,6 @@
 .param t_pd_again    = 970
 .param t_pd_release2 = 1162.13
 .include benches/fixture.inc
-.include spice/serpa_tx.spice
 
 * reference macro and its pins, through kit buffers
 * Its carrier starts 500 ns ahead of its pulse, on a whole carrier cycle

@@ -7,7 +7,6 @@
 .param t_rf_on      = 780.1518
 .include benches/logic.inc
 .include benches/fixture.inc
-.include spice/serpa_tx.spice
 
 .save v(rfout)
 .control

@@ -356,25 +356,9 @@ proc track_y {net} {
     return [expr {$track_top - $index * $track_pitch}]
 }
 
-# Each track runs only between the first and last points that join it,
-# so that a line's own nets do not lie beside every other net of the
-# row: a full-width track coupled about 40 fF into each neighbour.
-proc reach {net x} {
-    global span
-    if {[info exists span($net)]} {
-        lassign $span($net) x0 x1
-        set span($net) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
-    } else {
-        set span($net) [list $x $x]
-    }
-}
-
-proc rise {x y0 net} {
-    reach $net $x
-    set y [track_y $net]
-    rect m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] [expr {$y + 0.15}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+# Each track runs only between the first and last points that join it
+# (reach and rise, layout/draw.tcl): a full-width track coupled about
+# 40 fF into each neighbour.
 
 set cursor 14.0
 

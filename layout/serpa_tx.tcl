@@ -35,7 +35,7 @@ set kit_x        {1.105 1.2}
 # ---- reading ---------------------------------------------------------------
 drc off
 gds readonly true
-foreach leaf {serpa_pa serpa_predrv serpa_buf_core serpa_ls serpa_match} {
+foreach leaf {serpa_pa serpa_predrv serpa_buf serpa_ls serpa_match} {
     gds read build/layout/$leaf.gds
 }
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
@@ -78,15 +78,15 @@ lassign $outline(serpa_predrv) px0 py0 px1 py1
 place_leaf serpa_predrv [expr {$array_left - $gap_array - $px1}] [expr {$predrv_y - $py0}]
 
 # buffer: clk on the pre-driver's clk line
-lassign $outline(serpa_buf_core) bx0 by0 bx1 by1
+lassign $outline(serpa_buf) bx0 by0 bx1 by1
 set clk_y [lindex [pin_at serpa_predrv clk] 1]
-place_leaf serpa_buf_core [expr {[edge serpa_predrv left] - $gap_leaf - $bx1}] \
-    [expr {$clk_y - [lindex $port(serpa_buf_core,clk) 1]}]
+place_leaf serpa_buf [expr {[edge serpa_predrv left] - $gap_leaf - $bx1}] \
+    [expr {$clk_y - [lindex $port(serpa_buf,clk) 1]}]
 
 # shifters: under the buffer, left edges aligned
 lassign $outline(serpa_ls) lx0 ly0 lx1 ly1
-place_leaf serpa_ls [expr {[edge serpa_buf_core left] - $lx0}] \
-    [expr {[edge serpa_buf_core bottom] - $channel - $ly1}]
+place_leaf serpa_ls [expr {[edge serpa_buf left] - $lx0}] \
+    [expr {[edge serpa_buf bottom] - $channel - $ly1}]
 
 # match
 place_leaf serpa_match {*}$match_at
@@ -155,7 +155,7 @@ proc dogleg {from x_turn y_turn to} {
 # Carrier path
 # ======================================================================
 # clk straight across on metal 3
-set clk_from [pin_at serpa_buf_core clk]
+set clk_from [pin_at serpa_buf clk]
 set clk_to   [pin_at serpa_predrv clk]
 hwire m3 [lindex $clk_from 0] [lindex $clk_to 0] [lindex $clk_to 1]
 
@@ -167,21 +167,11 @@ rect m5 [expr {$gx - 0.4}] [expr {$gy - 0.4}] [expr {$g_drop + 0.4}] [expr {$gy 
 rect m5 [expr {$g_drop - 0.4}] [expr {min($gy, $ay) - 0.4}] [expr {$g_drop + 0.4}] [expr {max($gy, $ay) + 0.4}]
 rect m5 [expr {$g_drop - 0.4}] [expr {$ay - 0.4}] [expr {$ax + 0.4}] [expr {$ay + 0.4}]
 
-# the buffer's feedback ends, joined beside it
-lassign [pin_at serpa_buf_core fb] fx fy
-lassign [pin_at serpa_buf_core in1] ix iy
-set join_x [expr {[edge serpa_buf_core left] - 1.0}]
-hwire m3 $fx $join_x $fy
-hwire m3 $ix $join_x $iy
-stack $join_x $fy 3 4 0.15 0.15
-stack $join_x $iy 3 4 0.15 0.15
-vwire m4 $join_x $fy $iy
-
 # ======================================================================
 # Logic lines
 # ======================================================================
 # Tracks in the channel between the buffer and the shifters, top down
-set channel_top [expr {[edge serpa_buf_core bottom] - 1.0}]
+set channel_top [expr {[edge serpa_buf bottom] - 1.0}]
 set k 0
 foreach name {en b3 b2 b1 b0} {
     set track($name) [expr {$channel_top - $k * 0.7}]
@@ -242,8 +232,8 @@ dogleg [pin_at serpa_ls armh] [expr {$out_x + 2.0}] [lindex $pa_arm 1] $pa_arm
 # armhb under the shifters and up the left side to the buffer's headers
 lassign [pin_at serpa_ls armhb] hx hy
 set under_y [expr {[edge serpa_ls bottom] - 1.5}]
-set up_x    [expr {[edge serpa_buf_core left] - 2.5}]
-set armb    [pin_at serpa_buf_core armb]
+set up_x    [expr {[edge serpa_buf left] - 2.5}]
+set armb    [pin_at serpa_buf armb]
 hwire m3 $hx [expr {$hx + 1.5}] $hy
 hop [expr {$hx + 1.5}] $hy 3 4
 vwire m4 [expr {$hx + 1.5}] $hy $under_y
@@ -259,8 +249,8 @@ dogleg [list $up_x $under_y 3] $up_x [lindex $armb 1] $armb
 # source bus, VDDA its VDDA gate bus.
 set band_vssa {16.0 19.0}
 set band_vdda {21.0 23.0}
-set riser(vdda) [expr {[edge serpa_buf_core left] - 6.0}]
-set riser(vssa) [expr {[edge serpa_buf_core left] - 5.0}]
+set riser(vdda) [expr {[edge serpa_buf left] - 6.0}]
+set riser(vssa) [expr {[edge serpa_buf left] - 5.0}]
 set band_left [expr {$riser(vdda) - 0.5}]
 rect m5 $band_left [lindex $band_vssa 0] [expr {$array_left + 2.0}] [lindex $band_vssa 1]
 rect m5 $band_left [lindex $band_vdda 0] [expr {$array_left - 3.0}] [lindex $band_vdda 1]
@@ -281,7 +271,7 @@ rect m5 [expr {$vdda_drop - 0.3}] [expr {$vy - 0.4}] [expr {$vx + 0.4}] [expr {$
 # left risers
 set lowest(vdda) [band_y vdda]
 set lowest(vssa) [band_y vssa]
-foreach leaf {serpa_buf_core serpa_ls} {
+foreach leaf {serpa_buf serpa_ls} {
     foreach net {vdda vssa} {
         lassign [pin_at $leaf $net] x y layer
         hop $x $y $layer 3
@@ -354,7 +344,7 @@ foreach name $kit_order {
 }
 
 # RFIN on metal 3 at the left edge
-lassign [pin_at serpa_buf_core rfin] rx ry
+lassign [pin_at serpa_buf rfin] rx ry
 hwire m3 $left_edge $rx $ry
 label_port rfin m3 [expr {$left_edge + 0.2}] $ry
 

@@ -70,6 +70,14 @@ $(LAYOUT_DIR)/serpa_tx_magic.gds: layout/serpa_tx.tcl layout/draw.tcl $(LAYOUT_D
 	grep "^macro:" $(LAYOUT_DIR)/serpa_tx_magic.log
 	test -f $@ -a -f $(LAYOUT_DIR)/serpa_tx.lef
 
+# The macro's configuration names the merged netlist, so its extraction
+# is read with that key empty.
+$(LAYOUT_DIR)/serpa_tx_merged.spice: $(LAYOUT_DIR)/serpa_tx.gds spice/serpa_tx.spice signoff/serpa_tx.toml \
+	    $(wildcard spice/serpa_*.spice) layout/merge_fingers.tcl
+	signoff extract -D macro_netlist= signoff/serpa_tx.toml serpa_tx --to $(LAYOUT_DIR)/extracted \
+	    > $(LAYOUT_DIR)/serpa_tx_extract.log 2>&1 || { tail -20 $(LAYOUT_DIR)/serpa_tx_extract.log; exit 1; }
+	tclsh layout/merge_fingers.tcl $(LAYOUT_DIR)/extracted/serpa_tx.spice $@
+
 layout-png: $(LAYOUT_DIR)/serpa_pa.gds $(LAYOUT_DIR)/serpa_tx.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/serpa_pa.gds doc/serpa_pa_layout.png
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/serpa_tx.gds doc/serpa_tx_layout.png

@@ -5,7 +5,6 @@
 .param wake_run = 1                                   ; first run only
 .param t_rf_on  = {1e4 * wake_run}
 .include benches/fixture.inc
-.include spice/serpa_tx.spice
 
 * Two runs. The first releases PD at 10 ns with the carrier and enable
 * off, raises arm one REF period later as the logic does at the

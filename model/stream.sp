@@ -4,7 +4,6 @@
 .include SIGNOFF_NETLIST
 .param t_rf_on = 0
 .include benches/fixture.inc
-.include spice/serpa_tx.spice
 
 * One 166.67 ns enable a bit from 20 ns. The buffer reaches full swing
 * within 50 ns of the carrier's start, before the first pulse's power is
