@@ -349,12 +349,25 @@ hwire m3 $left_edge $rx $ry
 label_port rfin m3 [expr {$left_edge + 0.2}] $ry
 
 label_port vddd m3 [expr {$left_edge + 0.2}] $dy
-label_port vdda m5 [expr {$band_left + 0.5}] [band_y vdda]
-label_port vssa m5 [expr {$band_left + 0.5}] [band_y vssa]
-label_port drain m7 $cx $cy
+# Supply and RF pins: a label over a stretch of metal with no cut under
+# it, which the LEF then gives as the pin's shape
+proc label_area {name layer x0 y0 x1 y1} {
+    box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    label $name c $layer
+    port make
+}
+set pin_x [expr {$band_left + 4.0}]
+foreach net {vdda vssa} {
+    lassign [set band_$net] y0 y1
+    label_area $net m5 $pin_x $y0 [expr {$pin_x + 6.0}] $y1
+}
+
+# DRAIN on the link below C1's cuts, RFOUT on a tab right of C2's pad
+label_area drain m7 [expr {$cx - 8.0}] 38.0 [expr {$cx + 8.0}] 44.0
 lassign [pin_at serpa_match out] ox oy
-rect m7 [expr {$ox - 5.0}] [expr {$oy - 5.0}] [expr {$ox + 5.0}] [expr {$oy + 5.0}]
-label_port rfout m7 $ox $oy
+set tab_x [expr {$ox + 12.0}]
+rect m7 [expr {$tab_x - 1.0}] [expr {$oy - 4.0}] [expr {$tab_x + 6.0}] [expr {$oy + 4.0}]
+label_area rfout m7 [expr {$tab_x + 1.0}] [expr {$oy - 4.0}] [expr {$tab_x + 6.0}] [expr {$oy + 4.0}]
 
 # ---- write -------------------------------------------------------------------
 select top cell
