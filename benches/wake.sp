@@ -36,6 +36,7 @@ Vrfr  rfr_src 0      dc 0 sin(0 {rf_peak(rfin_dbm)} 922e6 {t_rfr_on * 1n})
 Rrfr  rfr_src rfinr  50
 Xrfr  rfinr   0      cparasitic c=50f
 Xtxr  rfinr   rfoutr drainr enr pdr armr b3r b2r b1r b0r vddd vdda 0 serpa_core
+Xoffr vdda    drainr rfoutr offcore                      ; its coil and pads
 Rlr   rfoutr  0      50
 
 .save v(rfout) v(pd) v(rfoutr) v(pdr)

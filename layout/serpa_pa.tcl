@@ -33,7 +33,7 @@ array set size {
     nor_n   {0.5    0.13  1}
 }
 set ref_w        0.5
-set ref_l        165
+set ref_l        168.9
 set ref_segments 6
 
 # line switch: pass width, pull-down width, fixed and precharged MIM sides

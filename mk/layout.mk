@@ -14,7 +14,7 @@ RES_LEAVES  := serpa_pa serpa_buf serpa_buf_core serpa_tx
 .PHONY: layout layout-gds layout-png
 
 layout: layout-gds $(LAYOUT_DIR)/serpa_pa_merged.spice $(LEAVES:%=$(LAYOUT_DIR)/%_merged.spice) \
-	$(LAYOUT_DIR)/serpa_tx_merged.spice
+	$(LAYOUT_DIR)/serpa_tx_merged.spice $(LAYOUT_DIR)/sg13g2_buf_2_merged.spice
 
 # the drawings alone, which a planted layout fault remakes
 layout-gds: $(LAYOUT_DIR)/serpa_pa.gds $(LEAVES:%=$(LAYOUT_DIR)/%.gds) $(LAYOUT_DIR)/serpa_tx.gds
@@ -77,6 +77,13 @@ $(LAYOUT_DIR)/serpa_tx_merged.spice: $(LAYOUT_DIR)/serpa_tx.gds spice/serpa_tx.s
 	signoff extract -D macro_netlist= signoff/serpa_tx.toml serpa_tx --to $(LAYOUT_DIR)/extracted \
 	    > $(LAYOUT_DIR)/serpa_tx_extract.log 2>&1 || { tail -20 $(LAYOUT_DIR)/serpa_tx_extract.log; exit 1; }
 	tclsh layout/merge_fingers.tcl $(LAYOUT_DIR)/extracted/serpa_tx.spice $@
+
+# the kit's pin buffer from its own drawing, for the benches that place it
+$(LAYOUT_DIR)/sg13g2_buf_2_merged.spice: signoff/serpa_tx.toml layout/merge_fingers.tcl
+	mkdir -p $(LAYOUT_DIR)
+	signoff extract -D macro_netlist= signoff/serpa_tx.toml sg13g2_buf_2 --to $(LAYOUT_DIR)/extracted \
+	    > $(LAYOUT_DIR)/sg13g2_buf_2_extract.log 2>&1 || { tail -20 $(LAYOUT_DIR)/sg13g2_buf_2_extract.log; exit 1; }
+	tclsh layout/merge_fingers.tcl $(LAYOUT_DIR)/extracted/sg13g2_buf_2.spice $@
 
 layout-png: $(LAYOUT_DIR)/serpa_pa.gds $(LAYOUT_DIR)/serpa_tx.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/serpa_pa.gds doc/serpa_pa_layout.png

@@ -69,7 +69,7 @@ Xamn  armb  arm   vssa vssa sg13_lv_nmos w=0.5u  l=0.13u         ; equal edges w
 * every corner, so the slow corner loses nothing when hot. Denser and
 * sparser diodes both widened the spread from slow to fast_hot.
 Xpds  rtop  pd    vdda vdda sg13_lv_pmos w=4u    l=0.13u         ; PD switch, 5 mV drop
-Xref  rtop  vd    vssa rppd         w=0.5u  l=165u               ; 9.3 uA at tt
+Xref  rtop  vd    vssa rppd         w=0.5u  l=168.9u             ; 9.1 uA at tt
 Xdio  vd    vd    vssa vssa sg13_lv_nmos w=15u   l=16u           ; near the zero-TC point
 Xcpy  pg    vd    vssa vssa sg13_lv_nmos w=15u   l=16u           ; 1:1 copy, 16 um long for its drain at pg
 

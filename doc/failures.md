@@ -21,6 +21,7 @@ extracted array (A16 to A18, 2026-12-23); the signed figures are in README.md, s
 | B10 | Two coupled stages of 0.5 and 1 um had a gain of 0.9 to 1.1 at slow_cold | Each drew about 1 uA there, and the wire, resistor and coupling loads outweighed their own capacitance | The extra stages are 1 and 2 um, and one was enough once the first stage lost its rppd load |
 | B11 | The buffer with two coupled stages drew 102 to 109 uA at tt, over its 100 uA | The later stages swing rail to rail at tt and their switching current adds up | One coupled stage; the buffer draws 81 uA at tt |
 | B12 | The test meant to catch the arm pin read against half of VDDA failed on the right script | Its arm level of 0.58 V crossed half of the 1.08 V VDDD it was given too | The refused case takes VDDD 1.2 V and VDDA 1.08 V, so only the wrong half is crossed |
+| B13 | Drawn and loaded by the extracted array, the pre-driver's g rose in 107.9 ps and fell in 103.7 ps at slow_cold against the plan's 80 ps (bench predrv_edge, clk with the buffer's slowest edges) | The last stage alone could not be sped up: 1.5 times its width gave a rise of 105.3 ps (pd_var_A_slow_cold), since g follows d2, and three times the middle stage alone 93.2 ps (pd_var_P_slow_cold). Larger pairs met the edges but not the power: Xn3 27, Xp3 84, Xn2 12, Xp2 20 um gave 71.1 and 77.8 ps for 0.87 mW at tt (pd_var_H), and Xn3 32, Xp3 64 um 76.1 and 71.0 ps for 0.825 mW (pd_var_X) | The first inverter 3 and 4 um, the middle 12 and 16 um, the last 28 and 60 um (taper 3.1 and 4): 76.4 and 72.1 ps at slow_cold and 0.79 mW at tt in that bench; buf_start reads 0.71 mW at tt and 0.92 mW at fast_hot, where the 0.8 mW budget, set at tt, was already 0.78 mW. About 0.34 mW of the tt power goes into the array's g (pd_var_Xi_tt) |
 
 ## 2. RZ logic and its cosimulation
 
@@ -77,6 +78,7 @@ were run with `signoff sim signoff/serpa.toml BENCH --corner C [--at temp=T] -j 
 | A22 | Reference diode and copy 15/16 to 20/16 um, R_ref 165 to 176 um, to lower V_D and with it the reference's share of the supply, which the fast corner has most of (swing at fast_hot 0.874 V at -20 C against 0.87 V) | swing at fast_hot 0.869 V at -20 C and 0.852 V at 85 C; at slow_cold 0.477 V at -20 C against 0.479 V before (`signoff sim long/serpa_long.toml swing bias --corner fast_hot,slow_cold --at temp=-20,85 --samples 0`, extracted array, 2026-12-24) | Not kept. The cold fast corner came inside the window only because every corner lost 0.4% of its current; held at slow_cold's swing, it reads about 0.872 V |
 | A23 | Diode and copy 40/16 um, R_ref 198 um | swing at fast_hot 0.868 V at -20 C and 0.863 V at 85 C; at slow_cold 0.480 V at -20 C and 0.495 V at 85 C (same command) | Not kept. The cold fast corner is in with slow_cold's power held, but the lower V_D turns the current's temperature term positive, so fast_hot at 85 C rose 13 mV, which the ten mismatch samples there (0.863 V before) cannot take |
 | A24 | A23 with 5% of R_ref in rsil (0.5 by 420 um, +3100 ppm/K) and rppd at 188 um, to turn the temperature term back | on the schematic, against A23's schematic: swing at fast_hot +0.27% at -20 C and -0.77% at 85 C, slow_cold +0.02% at -20 C (`signoff sim long/serpa_long.toml swing --schematic`, same corners) | Not kept. Applied to A23's extracted figures, -20 C reads about 0.871 V: the resistor's term turns the fast and slow corners together, so fast-cold rises as fast_hot falls. The diode's V_D rises 10 mV from -20 to 85 C at ff and falls 7 mV at ss (bias bench, the design as landed), and no mix of the diode's and the resistors' temperature terms brings fast-cold down without taking slow_cold's current or raising fast_hot's. swing_window_fast_hot stays open at 0.874 V (signoff/pending) |
+| A25 | With the drawn pre-driver and buffer, R_ref 165 to 168.9 um (167.7 um first) | The drawn blocks raised the swing at slow_cold more than at fast-cold: 0.488 V at slow_cold and 0.880 V at fast_hot, -20 C (CI run of 560256d), against 0.479 and 0.874 V. At 167.7 um: 0.871 V at fast_hot, -20 C, 0.849 V at 85 C and 0.482 V at slow_cold, -20 C (a25_swing), and code 15 at -0.90 dBm at slow_cold (a25_pulse_sc). At 168.9 um: 0.867 V at fast_hot, -20 C, 0.845 V at 85 C, 0.479 V at slow_cold at -20 C and 0.478 V at 85 C (a25b_swing) | Kept. With slow_cold held at its former swing of 0.479 V, the fast-cold swing is inside the window, as A22's reading asked, and code 15 at slow_cold stays above its former -1.17 dBm. swing_window_fast_hot is met |
 
 The swing's spread over the ten samples at fast_hot was split by switching the kit's mismatch off
 (mm_ok=0) in all devices but one group, in copies of the sample decks of A17 run by hand (not
@@ -110,6 +112,7 @@ idle floor.
 | M19 | The model's wake-up settling time read 78.87 ns at tt where the bias had settled by 75.07 ns, found while making the model bench cheaper | In the characterisation's wake-up run, b0's first edge of the code sweep (690 ns) fell inside the last 20 ns that give the settled line, so the 8-leg line dipped there and moved the reference | b0's first edge waits past the wake-up run. t_settle reads 75.07 ns at tt, 19.50 ns at slow_cold and 58.94 ns at fast_hot, against 78.87, 19.10 and 62.14 ns, and every other figure moved by at most 0.0013 dB (runs h3_model_*_after against mo_*_fix) |
 | M20 | A width bench with the carrier 84 ns ahead of the first sample in place of 184 read the M = 20 width 0.37 ns shorter at tt | The envelope is the largest sample of each cycle on the 100 ps grid, and one cycle at the falling edge read 0.219 V against 0.127 V: a change of the carrier's lead-in moves the grid, and with it a width by up to about 0.4 ns and a pulse by about 0.015 dB | The carrier starts 54 ns ahead, 120 whole cycles after the old start, which held every width within 0.06 ns at the three corners; widths in these benches carry this much sampling error |
 | M21 | A power-down record that ended on the 10 ps grid of its steps stopped at tt with VDDD at 0 ("Timestep too small") | The steps reached the end 2e-19 s short, and that last step was too small | The record ends at 2.102005 us, 5 ps off the grid, as the deck says |
+| M22 | The power-down bench at slow_cold with VDDD off found no operating point once the level shifters were drawn: gmin and source stepping failed, and ngspice's own settling transient stalled under KLU, stopped after 1268 CPU-s (ls_v1/ls_pdown_slow_cold_v0_after) | The junction areas of the extraction: with them stripped the operating point converges in 4.5 s, no single device causes it, and under the Sparse solver the fallback converges in 5 s. A wider abstol, itl1 and gminsteps, a .nodeset, noopiter and `optran 0 0 0` did not help | `optran 1 1 1 1n 10u 0` in benches/pdown.sp: a settling transient of 1 ns steps over 10 us, used only when stepping fails. That run takes 116 s and reads 1.94 nA, still falling by 0.19 nA, which the drift rule accepts; the other power-down runs read as before within 0.1% (ls_pdown_*_before against ls_pdown_*_after) |
 
 ### Cost of the benches, before and after
 
@@ -162,6 +165,15 @@ CI's budget alone, so it stays in make long.
 | D5 | A transient of the extracted array ran nearly four times slower than the schematic | Magic writes each gate finger as a MOS of its own (542 of them) | layout/merge_fingers.tcl writes the fingers of one device as one instance (113), which signoff's LVS holds to the schematic |
 | D6 | Mismatch samples of the extracted array changed with every redrawing (A17) | Magic numbers devices in an order that follows the geometry | The merge writes the devices in the order of their nets and sizes (A18) |
 | D7 | With the share gates drawn, the extracted lines settled from 0 to 15 in 98.9 ns at tt against 67.7 ns before, while the schematic's moved from 63.8 to 64.5 ns | Every track ran the whole 400 um of the row, so each line's cpk lay between its en and sh tracks, 42 and 43 fF to each, and both rising kicked cpk up; the shared line overshot to 0.78 V against 0.72 V | Each track runs only between the points that join it. Wiring fell from 3965 to 2174 fF, and the lines settle in 68.8 ns at tt and 86.8 ns at slow_cold |
+| D8 | The first drawing of the carrier buffer (one device row under 13 long tracks, 69.9 by 48.2 um, runs bf_*_drawn) put 10 to 12 fF of wiring on each of o1, in2, o2 and o3: the first stage's gain at 922 MHz fell from 2.3 to 1.4 at slow_cold, start-up from arm rose from 39 to 76 ns there, the buffer drew 126 uA at tt against 81, the phase margin fell to 64.7 deg, and the pulse bench at -16 dBm at slow_cold found a pulse too short to settle | The stage nodes ran beside every other net of the row. Scaling only those four nodes' extracted wiring to 0.7 and 0.5 times brought start-up at -16 dBm back to 77 and 69 ns | Two device rows, PMOS over NMOS, each stage's pair side by side, the rails outside the rows and the tracks shared by nets of the same phase: 4.8 to 7.0 fF on those nodes, start-up 48.8 ns at slow_cold, 97.9 uA at tt (bf_*_v3) |
+| D9 | The buffer's feedback resistors, drawn as the kit's bent rhigh, extracted as l = 72.7 um and w = 5.2 um | Magic reads the serpentine's outline as one body | Three straight segments of the schematic's l each, which LVS accepts against b = 2; they simulate about 4% lower than the bent schematic resistor (102 against 106 kohm) |
+| D10 | The level shifters with a track for every net were 86 by 17 um, and their slowest edge 1.56 ns at slow_cold | The latch nodes ran the whole channel, and grouping the latches beside their PMOS took only 0.07 ns off at tt | Nets whose spans do not overlap share a track: 81 by 10.6 um, 1.38 ns at slow_cold. Extraction still doubles the schematic's delays (0.62 to 1.38 ns at slow_cold), since the latch nodes carry 11 to 16 fF through 0.3 um PMOS |
+| D11 | The detector's 0.15 by 2 um PMOS broke the metal-1 spacing rule | The generator's contacts at its ends come within 0.12 um of the gate's metal 1 | The shifters' script draws that device with half a gate contact and takes the gate up from its middle |
+| D12 | The pre-driver failed metal-2 spacing (M2.b) at 32 notches on g's straps | Stacked via pads on neighbouring tracks left gaps under the rule | One metal-2 pad over all three tracks |
+| D13 | The macro's LVS refused its schematic: "the schematic holds ideal elements, which can't be drawn" for the wire loads in the buffer, the pre-driver and clk's route | A leaf's LVS passes a cparasitic, but the macro's flattened schematic refuses one held in a subcircuit | The leaves lose the wire loads their drawing now holds, and clk's route load moves to the benches' core (benches/core.inc); the macro's extraction gives that route 8 fF |
+| D14 | The macro's extraction came back with the fingers of every device already merged and stale | Its configuration names the merged netlist as its extraction, so `signoff extract` returned the project's own file from the run before | The extraction is read with that key set empty (`-D macro_netlist=`) |
+| D15 | Metal-1 spacing errors (M1.b) at 21 places in the row of kit buffers | A via stack's metal-1 pad on each buffer's A and X pins reached within 0.12 um of the cell's own metal 1 | A cut alone inside each pin's metal 1, with its metal-2 pad |
+| D16 | The macro's LEF gave VDDA as a 0.2 um square of metal 4 and DRAIN and RFOUT as 1.9 um squares of top metal 1 | Magic's LEF takes a pin from the shape under its label, and each label sat on a via | Each supply and RF label covers a stretch of cut-free metal: the LEF gives the two metal-5 bands and top-metal-2 shapes |
 
 ## 7. Logic flow
 
