@@ -38,11 +38,20 @@ Rl    rfout  0     50
 
 * pins through kit buffers on vddd: arm, two enables, and code 15 from
 * one buffer, as the code pins never switch
-Varm  arm_a  0     pwl(0 0 {t_arm} 0 {t_arm + 0.1n} {vddd})
-Ven   en_a   0     pwl(0 0 {t_en1} 0 {t_en1 + 0.1n} {vddd} {t_en1 + 166.67n} {vddd} {t_en1 + 166.77n} 0
+* The pins reach their buffers through 50 ohm, as the logic's do.
+* Straight from their ideal sources, ngspice failed to converge on a
+* source's current at the first enable's edge at slow_cold once the kit
+* buffer was extracted ("Timestep too small" on vcode's branch, then on
+* varm's with vcode behind 50 ohm).
+Varm  arm_s  0     pwl(0 0 {t_arm} 0 {t_arm + 0.1n} {vddd})
+Rarm  arm_s  arm_a 50
+Ven   en_s   0     pwl(0 0 {t_en1} 0 {t_en1 + 0.1n} {vddd} {t_en1 + 166.67n} {vddd} {t_en1 + 166.77n} 0
 +                      {t_en2} 0 {t_en2 + 0.1n} {vddd} {t_en2 + 166.67n} {vddd} {t_en2 + 166.77n} 0)
-Vpd   pd_a   0     dc 0
-Vcode cd_a   0     dc {vddd}
+Ren   en_s   en_a  50
+Vpd   pd_s   0     dc 0
+Rpd   pd_s   pd_a  50
+Vcode cd_s   0     dc {vddd}
+Rcode cd_s   cd_a  50
 Xbarm arm    arm_a vddd 0 sg13g2_buf_2
 Xben  en     en_a  vddd 0 sg13g2_buf_2
 Xbpd  pd     pd_a  vddd 0 sg13g2_buf_2

@@ -24,9 +24,12 @@ current, and the macro wakes up within a specified time.
 ```
 
 The blocks, one hand-written ngspice subcircuit each, are in spice/: the level shifters
-(serpa_ls), the carrier buffer (serpa_buf), the pre-driver (serpa_predrv), the output array with
-its bias mirror and group lines (serpa_pa), and the tapped-capacitor match (serpa_match).
-spice/serpa_tx.spice wires them. The RZ gating logic is rtl/serpa_rz.sv, synthesisable
+(serpa_ls), the carrier buffer (serpa_buf, its core serpa_buf_core), the pre-driver
+(serpa_predrv), the output array with its bias mirror and group lines (serpa_pa), and the
+tapped-capacitor match (serpa_match). Each is drawn by its own Magic script in layout/, and the
+hard macro serpa_tx (spice/serpa_tx.spice, layout/serpa_tx.tcl) places them with the kit buffers
+of its logic pins, with its pins on metal and a LEF abstract (doc/macro_layout.md). The off-core
+coil and the pad loads are in the benches (benches/offcore.inc). The RZ gating logic is rtl/serpa_rz.sv, synthesisable
 SystemVerilog, which runs inside the transistor transients through ngspice's d_cosim with
 Verilator (benches/logic.inc).
 
@@ -194,7 +197,7 @@ make test     # measurement and logic tests, then signoff run on every configura
 Three more run outside CI:
 
 ```
-make layout      # draws serpa_pa in Magic; GDS and extraction under build/layout
+make layout      # draws every block and the macro in Magic; GDS, LEF and extractions under build/layout
 make crossings   # block benches at the crossings, table in doc/crossings.md
 make long        # code-change rows, too long for CI (long/serpa_long.toml), one run a core
 ```
@@ -211,8 +214,9 @@ The project needs, on PATH: `signoff` (the sign-off command), ngspice 45 with it
 models and `vlnggen`, Verilator, Icarus Verilog, Magic with the kit's tech files, Yosys, OpenROAD
 and the OpenROAD flow scripts in $FLOW_HOME, KLayout, Tcl 8.6, gnuplot (for `make plots`), GNU make
 and g++, a Python with the klayout module ($PYTHON_EXE), and the IHP SG13G2 kit under $PDK_ROOT.
-`signoff run` judges every row of signoff/serpa.toml at the three corners, and the drawn array's
-DRC, LVS and extraction in signoff/pa_core.toml. Only its last line SIGNOFF PASS means signed off.
+`signoff run` judges every row of signoff/serpa.toml at the three corners, and each drawn block's
+and the macro's DRC, LVS, extraction and own row in signoff/pa_core.toml, serpa_predrv.toml,
+serpa_buf.toml, serpa_buf_core.toml, serpa_ls.toml, serpa_match.toml and serpa_tx.toml. Only its last line SIGNOFF PASS means signed off.
 A row not met stands in signoff/pending under signoff's own key and keeps the verdict at SIGNOFF
 OPEN. Parts not built yet stand there too, under keys of the project's own, and `make test` prints
 them before the sign-off runs. .ci/run installs the system packages, checks the other tools and runs

@@ -38,16 +38,20 @@ The blocks are listed below with their sources.
 | Block | Source | View in the figures |
 |---|---|---|
 | RZ logic | rtl/serpa_rz.sv | SystemVerilog, in the transient through d_cosim and Verilator |
-| Level shifters | spice/serpa_ls.spice | schematic |
-| Carrier buffer | spice/serpa_buf.spice | schematic |
-| Pre-driver | spice/serpa_predrv.spice | schematic |
+| Level shifters | spice/serpa_ls.spice, layout/serpa_ls.tcl | extracted layout |
+| Carrier buffer | spice/serpa_buf.spice, spice/serpa_buf_core.spice, layout/serpa_buf_core.tcl | extracted layout |
+| Pre-driver | spice/serpa_predrv.spice, layout/serpa_predrv.tcl | extracted layout |
 | Output array and bias | spice/serpa_pa.spice, layout/serpa_pa.tcl | extracted layout (doc/layout.md) |
-| Match | spice/serpa_match.spice | schematic, coil as L and series R |
+| Match | spice/serpa_match.spice, layout/serpa_match.tcl | extracted layout; the coil as L and series R with the pads, in the benches (benches/offcore.inc) |
+| Pin buffers | the kit's sg13g2_buf_2 | extracted from the kit's layout |
+| Macro | spice/serpa_tx.spice, layout/serpa_tx.tcl | extracted layout (doc/macro_layout.md) |
 
 ## 2. Pins
 
-The macro's pins are those of rtl/serpa_rz.sv and spice/serpa_tx.spice, joined by the kit
-buffers. The logic pins are on VDDD and the RF pins on VDDA.
+Serpa's pins are those of the RZ logic (rtl/serpa_rz.sv) and of the hard macro serpa_tx
+(spice/serpa_tx.spice), which holds the analog blocks and the kit buffers of its logic pins. The
+logic is a digital block from the OpenROAD flow, placed beside the macro. The logic pins are on
+VDDD and the RF pins on VDDA.
 
 | Pin | Direction | Block net | Function |
 |---|---|---|---|
@@ -64,12 +68,41 @@ buffers. The logic pins are on VDDD and the RF pins on VDDA.
 | VDDA, VSSA | supply | vdda, vssa | Analog supply, 1.08 to 1.32 V |
 | VDDD | supply | vddd | Logic, kit buffer and level shifter input supply, 1.08 to 1.32 V whatever VDDA is; with VDDD off the analog blocks stay in power-down |
 
-Inside the macro the logic's rz drives en, code_q[3:0] drives b3..b0, and arm and PD reach the
-level shifters (serpa_ls) through kit buffers. The shifters bring PD and arm into VDDA with no
+The logic's rz drives the macro's en pin, code_q[3:0] its b3..b0 pins, and arm and PD its arm
+and pd pins, each through a kit buffer inside the macro; PD and arm then reach the level shifters
+(serpa_ls). The shifters bring PD and arm into VDDA with no
 static current, and the buffer's headers, the bias switches and the clamps take their VDDA-level
 outputs, so a VDDD below VDDA leaves no PMOS of the analog blocks half on. arm is high through the
 hold-off and, for each one, from the REF edge one period before its sample to the end of its
 burst. The carrier buffer and the bias's replica feed run only while arm is high.
+
+### 2.1 Outline
+
+The macro is 532.71 um wide and 213.49 um high, 0.114 mm2 (LEF of commit 03d620d from `make
+layout`; doc/macro_layout.md describes its floorplan). The logic pins and RFIN enter at its left
+edge, and DRAIN and RFOUT are top-metal-2 shapes over the match. Its pins are listed below, from
+the LEF, in um from the macro's lower left corner.
+
+| Pin | Layer | x | y |
+|---|---|---|---|
+| pd | Metal3 | 0.00 to 7.00 | 62.81 to 63.11 |
+| arm | Metal3 | 0.00 to 9.40 | 62.11 to 62.41 |
+| en | Metal3 | 0.00 to 11.80 | 61.41 to 61.71 |
+| b3 | Metal3 | 0.00 to 14.20 | 60.71 to 61.01 |
+| b2 | Metal3 | 0.00 to 16.60 | 60.01 to 60.31 |
+| b1 | Metal3 | 0.00 to 19.00 | 59.31 to 59.61 |
+| b0 | Metal3 | 0.00 to 21.40 | 58.61 to 58.91 |
+| vddd | Metal3 | 0.00 to 22.35 | 69.31 to 69.61 |
+| rfin | Metal3 | 0.00 to 30.95 | 121.02 to 121.32 |
+| vssa | Metal5 | 25.05 to 93.05 | 132.65 to 135.65 |
+| vdda | Metal5 | 24.05 to 97.05 | 137.65 to 139.65 |
+| drain | TopMetal2 | 317.08 to 333.08 | 152.36 to 174.32 |
+| rfout | TopMetal2 | 389.71 to 396.96 | 172.11 to 180.11 |
+
+The whole layout is shown below: the array and its bias on the right with the match above its
+drain bus, and the buffer, pre-driver, level shifters and pin buffers on the left.
+
+![serpa_tx layout](serpa_tx_layout.png)
 
 ## 3. Operating conditions
 

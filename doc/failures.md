@@ -113,6 +113,7 @@ idle floor.
 | M20 | A width bench with the carrier 84 ns ahead of the first sample in place of 184 read the M = 20 width 0.37 ns shorter at tt | The envelope is the largest sample of each cycle on the 100 ps grid, and one cycle at the falling edge read 0.219 V against 0.127 V: a change of the carrier's lead-in moves the grid, and with it a width by up to about 0.4 ns and a pulse by about 0.015 dB | The carrier starts 54 ns ahead, 120 whole cycles after the old start, which held every width within 0.06 ns at the three corners; widths in these benches carry this much sampling error |
 | M21 | A power-down record that ended on the 10 ps grid of its steps stopped at tt with VDDD at 0 ("Timestep too small") | The steps reached the end 2e-19 s short, and that last step was too small | The record ends at 2.102005 us, 5 ps off the grid, as the deck says |
 | M22 | The power-down bench at slow_cold with VDDD off found no operating point once the level shifters were drawn: gmin and source stepping failed, and ngspice's own settling transient stalled under KLU, stopped after 1268 CPU-s (ls_v1/ls_pdown_slow_cold_v0_after) | The junction areas of the extraction: with them stripped the operating point converges in 4.5 s, no single device causes it, and under the Sparse solver the fallback converges in 5 s. A wider abstol, itl1 and gminsteps, a .nodeset, noopiter and `optran 0 0 0` did not help | `optran 1 1 1 1n 10u 0` in benches/pdown.sp: a settling transient of 1 ns steps over 10 us, used only when stepping fails. That run takes 116 s and reads 1.94 nA, still falling by 0.19 nA, which the drift rule accepts; the other power-down runs read as before within 0.1% (ls_pdown_*_before against ls_pdown_*_after) |
+| M23 | The first-pulse bench stopped at slow_cold, from either rail, with "Timestep too small" on vcode's branch at 166.91 ns, the first enable's edge, once the kit buffers were simulated from their extraction (clean-clone CI run of 03d620d); with vcode behind 50 ohm it stopped the same way on varm's branch (m23_first_sc_0) | As M12: ngspice's convergence test on an ideal source's branch current at the edge's breakpoint, which the buffers' extracted capacitance to their input turned against | Every pin source reaches its buffer through 50 ohm, as the logic's do (benches/logic.inc): 0.0147 dB from 0 V and 0.0086 dB from VDDA at slow_cold (m23b_first_sc_0, m23b_first_sc_1); at tt from 0 V 0.0011 dB against 0.0009 dB before (m23_first_tt_0, with vcode alone behind 50 ohm) |
 
 ### Cost of the benches, before and after
 

@@ -87,7 +87,7 @@ fingers on either side of Xpdi's two fingers, with a dummy finger at each end an
 the halves and the diode. The reference diode Xdio and its copy Xcpy (15/16 um each) are each
 drawn as two halves of 7.5/16 um, placed A B B A between two dummies of the same size, with a
 substrate tap between every pair, which keeps each long diffusion within the latch-up distance of a
-tap (LU.b). R_ref (Xref, 0.5/165 um) is six series rppd segments of 0.5/27.5 um, drawn with
+tap (LU.b). R_ref (Xref, 0.5/168.9 um) is six series rppd segments of 0.5/28.15 um, drawn with
 'bar 0'. The mirror's and the diodes' dummies have all their terminals on one supply, so LVS drops
 them.
 
