@@ -313,11 +313,13 @@ specification by a reviewer who had no part in it. R16 and R17 are serious, R18 
    * - R22
      - The ports could not carry the plan's nets (drain, arm, vddd; the match's vdda)
      - minor
-     - serpa_tx gains drain, arm and vddd. serpa_match keeps its vdda port until the coil moves
-       to the benches, when the match is drawn
+     - serpa_tx gains drain, arm and vddd. serpa_match drops its vdda port once the coil and
+       the pads move to the benches (benches/offcore.inc), when the match is drawn
      - LVS of every drawn leaf and of the macro
-     - Open: serpa_tx carries drain, arm and vddd. The leaves other than the array are not
-       drawn yet, so their LVS and the macro's stand in signoff/pending
+     - Closed: serpa_match is its two MIMs on drain, out and vssa, and every drawn leaf and the
+       macro (signoff/serpa_predrv.toml, serpa_buf.toml, serpa_buf_core.toml, serpa_ls.toml,
+       serpa_match.toml, serpa_tx.toml, with pa_core.toml) is LVS-matched in the clean-clone CI
+       run of commit 82801cf
    * - R23
      - The direct en and b3..b0 lines leak about 0.2 uA per line NAND at VDDD 0.24 V under VDDA
      - minor
@@ -376,11 +378,12 @@ current, the first pulse and the channel's edges, ff at -20 C, the first pulse w
      - minor
      - swing_window_fast_hot runs at -20 and 85 C. Three attempts on the reference (diode size,
        R_ref, a positive-coefficient resistor share) to bring the cold swing inside without
-       taking slow_cold's margin (doc/failures.md, section 4, A22 to A24)
+       taking slow_cold's margin (doc/failures.md, section 4, A22 to A24) missed; with the drawn
+       pre-driver and buffer, which raised slow_cold's swing more than fast-cold's, R_ref at
+       168.9 um holds slow_cold at its former 0.479 V and brings fast-cold inside (A25)
      - row swing_window_fast_hot at -20 and 85 C
-     - Open after three attempts: 0.8742 V at fast_hot at -20 C against 0.87 V, 0.8501 V at
-       85 C (clean-clone CI run of commit 84a9504, 2026-12-24); signoff/pending holds
-       the row with its figure
+     - Met: 0.867 V at fast_hot at -20 C and 0.845 V at 85 C, 0.479 V at slow_cold, and
+       0.855 V over ten mismatch samples at fast_hot (clean-clone CI run of commit 82801cf)
    * - R27
      - The first-pulse bench stopped at the enable's rise with the carrier at -16 dBm at
        slow_cold ("Timestep too small" on vddd's branch)

@@ -126,15 +126,14 @@ fast_hot (ff, 1.32 V, 85 C, best-case passives). The passives move with the tran
 ## 4. Electrical characteristics
 
 The figures are the least, typical (tt) and greatest values over the three corners. Each row names
-its view and its run. "Extracted" means serpa_pa from its drawn and extracted layout with the
-other blocks from their schematics, and "model" means rtl/serpa_model.sv in Icarus with the
-parameters that the same run characterised on the extracted view. The runs are:
+its view and its run. "Extracted" means every block from its drawn and extracted layout (the
+level shifters, the carrier buffer, the pre-driver, the output array, the match and the kit's pin
+buffers), and "model" means rtl/serpa_model.sv in Icarus with the parameters that the same run
+characterised on the extracted view. The runs are:
 
 | Run | What it is |
 |---|---|
-| CI | clean-clone CI run of commit 9b50991 (`.ci/run`, `signoff run signoff/serpa.toml`), extracted |
-| CI-a | clean-clone CI run of commit 9b9fa9c, extracted, the first-pulse rows, which then stood in CI |
-| full | `signoff run signoff/serpa.toml` at commit bd8ff7e, extracted, whose circuits and pulse, swing and bias benches are those of 9b50991: the rows over mismatch and the bias bench, which the CI run of faac1e6 read the same (README.md, section 2) |
+| CI | clean-clone CI run of commit 82801cf (`.ci/run`, every configuration in signoff/), extracted |
 
 A blank typical value was not recorded at tt by the run named.
 
@@ -144,23 +143,24 @@ The output figures are taken at code 15 unless a code is given.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Pulse output power | code 15, settled part of one pulse | -1.17 | 1.85 | 4.20 | dBm | extracted, CI |
-| Pulse output power | carrier at -16 and at -4 dBm available | -1.16 | | 4.21 | dBm | extracted, CI |
-| Pulse output power, ten mismatch samples | slow_cold at -20 C and 85 C | -1.37 | | | dBm | extracted, full |
-| Output power | code 1, continuous enable | -24.33 | -21.21 | -18.63 | dBm | extracted, CI |
-| Output power | code 8, continuous enable | -6.67 | -3.55 | -0.85 | dBm | extracted, CI |
+| Pulse output power | code 15, settled part of one pulse | -0.95 | 1.85 | 4.16 | dBm | extracted, CI |
+| Pulse output power | carrier at -16 and at -4 dBm available | -0.98 | 1.85 | 4.17 | dBm | extracted, CI |
+| Pulse output power, ten mismatch samples | slow_cold at -20 C and 85 C | -1.41 | | | dBm | extracted, CI |
+| Pulse output power, through the macro's own pin buffers and wiring | code 15, extracted macro | -0.94 | 1.86 | 4.16 | dBm | extracted macro, CI |
+| Output power | code 1, continuous enable | -24.12 | -21.21 | -18.68 | dBm | extracted, CI |
+| Output power | code 8, continuous enable | -6.46 | -3.53 | -0.89 | dBm | extracted, CI |
 | Least step between codes | codes 1 to 15 | 0.51 | 0.58 | 0.62 | dB | extracted, CI |
-| Least step between codes | ten mismatch samples at tt | 0.56 | | 0.59 | dB | extracted, CI |
-| Span, code 1 to code 15 | | 22.8 | 23.0 | 23.2 | dB | extracted, CI |
-| Drain efficiency | code 15, during a pulse | | 34.9 | | % | extracted, CI |
-| Pulse width | M = 2 and M = 20 | 166.21 | 168.06 | 168.06 | ns | extracted, CI |
-| Pulse width | carrier at -16 and at -4 dBm available | 167.31 | | 168.10 | ns | extracted, CI |
-| First pulse after the longest idle, against a run of ones | vcas and lines from 0 V or VDDA | 0.0001 | 0.006 | 0.015 | dB | extracted, CI-a |
+| Least step between codes | ten mismatch samples at tt | 0.56 | | 0.60 | dB | extracted, CI |
+| Span, code 1 to code 15 | | 22.8 | 23.1 | 23.2 | dB | extracted, CI |
+| Drain efficiency | code 15, during a pulse | 28.5 | 33.9 | 39.6 | % | extracted, CI |
+| Pulse width | M = 2 and M = 20 | 166.94 | 168.06 | 168.06 | ns | extracted, CI |
+| Pulse width | carrier at -16 and at -4 dBm available | 166.62 | | 168.13 | ns | extracted, CI |
+| First pulse after the longest idle, against a run of ones | vcas and lines from 0 V or VDDA | 0.00003 | 0.006 | 0.015 | dB | extracted, CI |
 | Bit errors, whole circuit | M = 2, code 15, pattern 1011 0010 | | 0 | 0 | | extracted, CI |
-| Drain load | 922 MHz | | 123.5 | | ohm | extracted, CI |
-| Match resonance | | | 912.4 | | MHz | extracted, CI |
-| Second harmonic at RFOUT | code 15, settled part of one pulse | -25.9 | -20.5 | -15.3 | dBc | extracted, CI |
-| Third harmonic at RFOUT | code 15, settled part of one pulse | -30.0 | -22.1 | -19.6 | dBc | extracted, CI |
+| Drain load | 922 MHz | | 124.3 | | ohm | extracted, CI |
+| Match resonance | | | 908.5 | | MHz | extracted, CI |
+| Second harmonic at RFOUT | code 15, settled part of one pulse | -29.7 | -24.0 | -18.4 | dBc | extracted, CI |
+| Third harmonic at RFOUT | code 15, settled part of one pulse | -24.6 | -21.1 | -19.4 | dBc | extracted, CI |
 
 The pulse output power is the mean of v(RFOUT)^2 / 50 ohm over whole carrier cycles from 40 ns
 after the envelope's rising 50% crossing to 10 ns before its falling one. Code 1 and code 8 are
@@ -181,8 +181,8 @@ cycle, from the pulse bench on the extracted array.
 Both plots are drawn by `make plots` (plots/plots.tcl), which runs
 `signoff sim signoff/serpa.toml steps --corner C --samples 0 -j 1` at each corner and the pulse
 bench at tt, and prints the command and the commit in each image. They were drawn at commit
-8818b6a, before arming, and `make plots` has not been run again, so they show the first plan's
-circuits.
+8818b6a, before arming and before the blocks other than the array were drawn, and `make plots` has
+not been run again, so they show the first plan's circuits.
 
 ### 4.2 Supply
 
@@ -191,14 +191,14 @@ shifters' inputs, is not counted.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Average power | 3 Mb/s, data 1010, code 15 | | 1.41 | | mW | extracted, CI |
-| VDDA power during a pulse | code 15, settled part | 3.27 | 5.28 | 7.75 | mW | extracted, CI |
-| Idle floor | arm, PD and enable low, code 15 | 0.016 | 0.023 | 0.032 | mW | extracted, CI |
-| Idle floor, split supplies | VDDA 1.32 V with VDDD 1.08 V (fast_hot), VDDA 1.08 V with VDDD 1.32 V (slow_cold) | 0.016 | | 0.034 | mW | extracted, CI |
-| Armed power | arm high, enable low, the REF period before a burst | 0.192 | 0.303 | 0.480 | mW | extracted, CI |
-| Power-down current | 1.23 to 1.88 us into power-down, carrier and REF running | 0.034 | 0.052 | 0.493 | uA | extracted, CI |
-| Power-down current, split supplies | as for the idle floor | 0.034 | | 0.498 | uA | extracted, CI |
-| VDDA current with VDDD off | every logic pin low | 0.0004 | 0.0094 | 0.4683 | uA | extracted, CI |
+| Average power | 3 Mb/s, data 1010, code 15 | | 1.48 | | mW | extracted, CI |
+| VDDA power during a pulse | code 15, settled part | 3.58 | 5.54 | 7.98 | mW | extracted, CI |
+| Idle floor | arm, PD and enable low, code 15 | 0.015 | 0.022 | 0.032 | mW | extracted, CI |
+| Idle floor, split supplies | VDDA 1.32 V with VDDD 1.08 V (fast_hot), VDDA 1.08 V with VDDD 1.32 V (slow_cold) | 0.015 | | 0.033 | mW | extracted, CI |
+| Armed power | arm high, enable low, the REF period before a burst | 0.196 | 0.318 | 0.498 | mW | extracted, CI |
+| Power-down current | 1.23 to 1.88 us into power-down, carrier and REF running | 0.034 | 0.053 | 0.576 | uA | extracted, CI |
+| Power-down current, split supplies | as for the idle floor | 0.034 | | 0.581 | uA | extracted, CI |
+| VDDA current with VDDD off | every logic pin low | 0.0006 | 0.0109 | 0.5504 | uA | extracted, CI |
 
 ### 4.3 Carrier buffer and internal limits
 
@@ -207,20 +207,24 @@ the rows above.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Buffer loop phase margin | | 71.6 | 79.5 | 83.2 | deg | schematic buffer, CI |
-| Buffer start-up, arm to full-swing clk | | 0.005 | 0.016 | 0.039 | us | schematic buffer, CI |
-| Buffer supply current while armed | -10 dBm carrier | 59.7 | 81.1 | 140.0 | uA | schematic buffer, CI |
-| g rise and fall, 10 to 90% | into the extracted array | 65 | 82, 73 | 104 | ps | schematic pre-driver, CI |
-| Peak voltage across two terminals of an array device | code 15 pulse | 1.12 | 1.23 | 1.34 | V | extracted, CI |
-| Code-15 drain swing | slow_cold, fast_hot | 0.479 | | 0.850 | V | extracted, CI |
-| Code-15 drain swing, ten mismatch samples | fast_hot | | | 0.863 | V | extracted, full |
-| Group line settling, changes 1 to 14, 14 to 1, 0 to 15, 7 to 15 | to 1% | 55.7 | 68.8 | 86.8 | ns | extracted, CI |
+| Buffer loop phase margin | | 69.8 | 77.7 | 81.5 | deg | extracted, CI |
+| Buffer start-up, arm to full-swing clk | | 0.005 | 0.017 | 0.049 | us | extracted, CI |
+| Buffer supply current while armed | -10 dBm carrier | 70.7 | 98.6 | 157.7 | uA | extracted, CI |
+| Pre-driver power during a pulse | code 15 | 0.56 | 0.71 | 0.92 | mW | extracted, CI |
+| g rise and fall, 10 to 90% | into the extracted array, buf_start | 43 | 55, 52 | 72 | ps | extracted, CI |
+| g rise and fall, slower of the two | pre-driver alone into the extracted array (signoff/serpa_predrv.toml) | 46.4 | 57.7 | 76.6 | ps | extracted, CI |
+| Level shifter delay, slowest edge | PD and arm into VDDA (signoff/serpa_ls.toml) | 0.55 | 0.82 | 1.38 | ns | extracted, CI |
+| Level shifter static current | both supplies, any static state (signoff/serpa_ls.toml) | 2.0 | 2.8 | 39.6 | nA | extracted, CI |
+| Peak voltage across two terminals of an array device | code 15 pulse | 1.11 | 1.22 | 1.34 | V | extracted, CI |
+| Code-15 drain swing | slow_cold, fast_hot at -20 and 85 C | 0.479 | | 0.867 | V | extracted, CI |
+| Code-15 drain swing, ten mismatch samples | fast_hot | | | 0.855 | V | extracted, CI |
+| Group line settling, changes 1 to 14, 14 to 1, 0 to 15, 7 to 15 | to 1% | 56.3 | 71.0 | 86.0 | ns | extracted, CI |
 | Group currents against 8:4:2:1 | | | | 0.14 | % | extracted, CI |
 
 The block benches were also run at the crossings that the ranges allow (slow and hot, fast and
 cold, fast and hot at 1.08 V, and the passives crossed against the transistors) at commit b7ae1bf,
 before arming, where every row was met (doc/crossings.md). `make crossings` has not been run on the
-armed design and its level shifters yet.
+armed design and its drawn blocks yet.
 
 ### 4.4 Real-number model
 
@@ -231,18 +235,18 @@ burst's energy above it. The model bench (model/run.tcl) characterises it at one
 model/char.sp (wake-up, idle floor, the armed period and one code-15 pulse, and every code under
 continuous enable), runs it in Icarus (model/model_tb.sv) and holds its pulse power at codes 1, 8
 and 15 against a separate 3 Mb/s transient of the whole transmitter (model/stream.sp). Both decks
-simulate the extracted array with the other blocks from their schematics.
+simulate every block extracted.
 
 The model's figures over the three corners are listed below. An agreement figure is the magnitude
 of the difference between the model's pulse power and the transistors'.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Average power at 0.3 Mb/s over that at 3 Mb/s | code 15, data 1010 | 0.114 | 0.115 | 0.118 | | model, CI |
-| Pulse power, model against transistors | code 1 | 0.005 | 0.108 | 0.252 | dB | model and extracted, CI |
-| Pulse power, model against transistors | code 8 | 0.0016 | 0.0065 | 0.0065 | dB | model and extracted, CI |
+| Average power at 0.3 Mb/s over that at 3 Mb/s | code 15, data 1010 | 0.113 | 0.114 | 0.117 | | model, CI |
+| Pulse power, model against transistors | code 1 | 0.004 | 0.102 | 0.263 | dB | model and extracted, CI |
+| Pulse power, model against transistors | code 8 | 0.0009 | 0.0059 | 0.0059 | dB | model and extracted, CI |
 | Pulse power, model against transistors | code 15 | 0.005 | 0.011 | 0.011 | dB | model and extracted, CI |
-| Share of the 3 Mb/s spectrum inside 916 to 928 MHz | code 15, data 1010 | 90.71 | 90.71 | 90.79 | % | model, CI |
+| Share of the 3 Mb/s spectrum inside 916 to 928 MHz | code 15, data 1010 | 90.70 | 90.70 | 90.80 | % | model, CI |
 
 The specification's limits are 0.45 for the ratio and 1 dB for each agreement, and the project
 holds the ratio to 0.15. The channel share is a stretch figure with no limit. The pulse powers
@@ -250,9 +254,9 @@ behind the agreement figures are listed below, in dBm, from the same run.
 
 | Corner | Code 1, model | Code 1, transistors | Code 8, model | Code 8, transistors | Code 15, model | Code 15, transistors |
 |---|---|---|---|---|---|---|
-| tt | -21.33 | -21.22 | -3.59 | -3.59 | 1.79 | 1.80 |
-| slow_cold | -24.62 | -24.37 | -6.70 | -6.70 | -1.21 | -1.22 |
-| fast_hot | -18.62 | -18.61 | -0.84 | -0.84 | 4.19 | 4.20 |
+| tt | -21.29 | -21.19 | -3.56 | -3.55 | 1.85 | 1.86 |
+| slow_cold | -24.39 | -24.12 | -6.45 | -6.45 | -0.96 | -0.96 |
+| fast_hot | -18.66 | -18.66 | -0.87 | -0.86 | 4.17 | 4.18 |
 
 The model's spectrum at RFOUT for 1010 at 3 Mb/s and code 15 is plotted below at tt, from the
 table that the model bench prints in the plots run. It is taken over four repeats of the pattern,
@@ -306,7 +310,7 @@ them over a long run of zeros.
 | PD or RST_N release to the first sample | Icarus release tests | 0.67 | | 0.83 | us | RZ logic, CI |
 | Wake-up, PD release to a pulse within 1 dB of settled | M = 20, code 15, all ones, worst REF phase | 0.83 | 0.83 | 0.83 | us | extracted, CI |
 | Armed time a one | every M | | 333.3 | | ns | RZ logic, CI |
-| Level shifter delay, PD and arm into VDDA | both supplies 1.08 to 1.32 V | 0.28 | 0.37 | 0.62 | ns | schematic, `signoff sim signoff/serpa.toml ls` at each corner, commit e2463bc |
+| Level shifter delay, PD and arm into VDDA, slowest edge | supplies at the corner's voltage (signoff/serpa_ls.toml) | 0.55 | 0.82 | 1.38 | ns | extracted, CI |
 
 The wake-up bench releases PD 5 ns after and 5 ns before a REF edge, which gives 0.67 and
 0.83 us, and the longer is listed. The first pulse is within 1 dB of the settled amplitude at
@@ -328,22 +332,22 @@ below for code 15 and data 1010, from the model bench of run CI.
 
 | Corner | P_floor | Armed power | E_one | P_avg, 3 Mb/s | P_avg, 0.3 Mb/s | Ratio, 0.3 over 3 Mb/s |
 |---|---|---|---|---|---|---|
-| tt | 23.2 uW | 0.294 mW | 0.922 nJ | 1.407 mW | 0.162 mW | 0.115 |
-| slow_cold | 17.5 uW | 0.196 mW | 0.571 nJ | 0.875 mW | 0.103 mW | 0.118 |
-| fast_hot | 32.2 uW | 0.462 mW | 1.362 nJ | 2.075 mW | 0.236 mW | 0.114 |
+| tt | 22.8 uW | 0.311 mW | 0.966 nJ | 1.471 mW | 0.168 mW | 0.114 |
+| slow_cold | 17.6 uW | 0.206 mW | 0.627 nJ | 0.959 mW | 0.112 mW | 0.117 |
+| fast_hot | 31.8 uW | 0.481 mW | 1.405 nJ | 2.139 mW | 0.242 mW | 0.113 |
 
 The specification's limit on the ratio is 0.45 at every corner, and the project's own row holds it
-to 0.15. At 3 Mb/s and tt the transistors give 1.41 mW (avgpwr bench, extracted, CI) beside the
-model's 1.407 mW, and the specification's limit there is 2.2 mW at the typical corner alone.
+to 0.15. At 3 Mb/s and tt the transistors give 1.48 mW (avgpwr bench, extracted, CI) beside the
+model's 1.471 mW, and the specification's limit there is 2.2 mW at the typical corner alone.
 
 The floor bench (benches/floor.sp, run CI) splits the idle floor by block, and reads the armed
 period with the enable low that comes before each burst.
 
 | Corner | Bias (reference) | Buffer | Level shifters | Pre-driver | Array leakage | Floor | Armed power |
 |---|---|---|---|---|---|---|---|
-| tt | 22.7 uW | 0.5 nW | 0.6 nW | 3.4 nW | 3.6 nW | 0.0227 mW | 0.303 mW |
-| slow_cold | 15.7 uW | 0.1 nW | 0.0 nW | 0.1 nW | 0.0 nW | 0.0157 mW | 0.192 mW |
-| fast_hot | 31.6 uW | 48.0 nW | 36.3 nW | 240.2 nW | 287.4 nW | 0.0322 mW | 0.480 mW |
+| tt | 22.3 uW | 0.7 nW | 0.5 nW | 5.1 nW | 3.6 nW | 0.0223 mW | 0.318 mW |
+| slow_cold | 15.4 uW | 0.2 nW | 0.0 nW | 0.2 nW | 0.0 nW | 0.0154 mW | 0.196 mW |
+| fast_hot | 31.0 uW | 50.3 nW | 36.1 nW | 349.0 nW | 287.4 nW | 0.0317 mW | 0.498 mW |
 
 Average power against data rate at the three corners is plotted below, from the model with each
 corner's parameter file, with the transistor figure at 3 Mb/s and tt. `make plots` runs the model
@@ -366,27 +370,29 @@ and the DRAIN pad, and the two capacitors are the kit's MIM (cap_cmim) on chip.
 | C2 | 2.14 pF (cap_cmim, 37.71 x 37.71 um) | RFOUT to VSSA |
 | Antenna | 50 ohm | RFOUT to VSSA |
 
-The match presents 123.5 ohm to the array at 922 MHz and resonates at 912.4 MHz with the extracted
-array's 0.224 pF at the drain (tt). The coil's loss costs 0.38 dB at tt, and a coil of lower Q
-costs more. The DRAIN pad and its route to the coil are allowed 30 fF, and more capacitance there
+The match presents 124.3 ohm to the array at 922 MHz and resonates at 908.5 MHz with the extracted
+array's 0.224 pF at the drain and its own extracted MIMs, whose bottom plates add 33 fF at RFOUT
+(tt, run CI). The coil's loss costs 0.38 dB at tt, and a coil of lower Q
+costs more. The DRAIN pad and its route to the coil are allowed 30 fF (benches/offcore.inc), and more capacitance there
 moves the resonance down. The network is designed for a loaded Q of about 1.6, so it filters the
-harmonics little. The second harmonic at RFOUT is -20.5 dBc at tt and -15.3 dBc at worst
-(slow_cold), and the third -22.1 dBc at tt and -19.6 dBc at worst (fast_hot), from the
+harmonics little. The second harmonic at RFOUT is -24.0 dBc at tt and -18.4 dBc at worst
+(slow_cold), and the third -21.1 dBc at tt and -19.4 dBc at worst (fast_hot), from the
 settled part of a code-15 pulse (pulse bench, run CI). An antenna filter is needed where a regulation
 limits them. The carrier is fed to RFIN from a
 50 ohm source at -16 to -4 dBm available, and RFIN is AC-coupled inside the buffer.
 
 ## 8. Not met or not built
 
-Every row of signoff/serpa.toml and signoff/pa_core.toml is met in run CI, and both end SIGNOFF
-PASS. The stretch row of drain efficiency reads 34.9% at tt against 35% and gates nothing. The
-hard macro is not drawn yet. Only the output array has a layout, so the level shifters, the
-buffer, the pre-driver and the match are simulated from their schematics, and the macro has no
-assembled layout, pins on metal or LEF abstract. signoff/pending lists it.
+Every row of the configurations in signoff/ is met in run CI, where every configuration ends SIGNOFF PASS. The stretch row
+of drain efficiency reads 33.9% at tt against 35% and gates nothing. The pre-driver draws 0.92 mW
+during a pulse at fast_hot, over the plan's 0.8 mW, which is a budget at tt, where it draws
+0.71 mW (buf_start). The carrier buffer draws 97.9 uA while armed at tt against the plan's
+100 uA.
 
-The code-change rows of make long, at data 1010 at M = 2, are met on commit faac1e6
-(doc/long_rows.md). In the CI run of faac1e6 the code-15 drain swing at fast_hot reads 0.874 V at
--20 C against the 0.87 V window, and signoff/pending lists it. Over ten mismatch samples at
-fast_hot (85 C) it reads 0.863 V at worst (run full), 7 mV under the 0.87 V window where 15 mV is aimed at. That aim
-is not a row and is not reached. The pre-driver's g rise reads 104 ps at slow_cold, over the
-plan's 80 ps budget for g's edges, which no row holds.
+The RZ logic is a digital block beside the macro, for the integrator to place: the macro's LVS
+works with the kit's standard cells, but the macro's row would then simulate the logic's
+transistors, which CI's budget cannot take (doc/macro_layout.md, section 5). signoff/pending lists
+it, and CI's time, which is over its budgets.
+
+The code-change rows of make long, at data 1010 at M = 2, are met on commit 82801cf (2026-12-25)
+(doc/long_rows.md).

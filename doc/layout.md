@@ -12,7 +12,7 @@ equal those of spice/serpa_pa.spice.
 
 ## 1. Floorplan
 
-The cell is 400.1 um by 152.3 um (60,932 um2). It is built in three bands, from the top:
+The cell is 400.1 um by 153.5 um (61,392 um2). It is built in three bands, from the top:
 
 | Band | Contents | Height |
 |---|---|---|
@@ -145,13 +145,14 @@ Via1 cuts inside each device are part of the device and are not counted.
 ## 6. Checks
 
 The layout is signed off by `signoff run signoff/pa_core.toml` (kind analog, corners tt, slow_cold
-and fast_hot). Its results with the arm switches drawn (verdict SIGNOFF PASS) are listed below.
+and fast_hot). Its results in the clean-clone CI run of commit 82801cf (verdict SIGNOFF PASS), with
+R_ref at 168.9 um, are listed below.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout decks | no violation |
 | LVS | 147 devices and 10 ports match, sizes within 1%, each protection device's bulk on its mid (rmid) |
-| Extraction | capacitance only, 2174 fF of wiring |
+| Extraction | capacitance only, 2175 fF of wiring |
 | group_weights_extracted (max 2%) | 0.14% at fast_hot |
 | Fault layout_line_swap | caught by LVS |
 | Fault pa_group_swap | caught by LVS |

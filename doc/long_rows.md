@@ -13,24 +13,23 @@ at the same code, two bits later.
 
 ## 1. Results
 
-From `make long` on commit 84a9504 (2026-12-24, six runs, 11.5 minutes of wall time and 57.3
-CPU-minutes on 8 cores), which read every figure as `make long` on faac1e6 did (8.4 minutes and
-41.7 CPU-minutes there, on the same machine earlier in the day). Error is the first pulse's power less the next pulse's; width is the first
-pulse's envelope width.
+From `make long` on commit 82801cf (2026-12-25, six runs, 10.4 minutes of wall time and 52.7
+CPU-minutes on 8 cores), with every block simulated extracted. Error is the first pulse's power
+less the next pulse's; width is the first pulse's envelope width.
 
 | Change | tt error, width | slow_cold error, width | fast_hot error, width |
 |---|---|---|---|
-| 7 to 8 | +0.0052 dB, 167.46 ns | -0.0038 dB, 167.23 ns | +0.0027 dB, 167.59 ns |
-| 8 to 7 | +0.0005 dB, 166.99 ns | +0.0038 dB, 166.24 ns | +0.0042 dB, 167.26 ns |
-| 7 to 15 | +0.0005 dB, 168.09 ns | -0.0035 dB, 167.27 ns | -0.0034 dB, 167.76 ns |
-| 0 to 15 | -0.0018 dB, 168.09 ns | -0.0094 dB, 167.26 ns | -0.0069 dB, 167.76 ns |
-| 1 to 14 | +0.0008 dB, 167.94 ns | -0.0073 dB, 167.27 ns | -0.0078 dB, 167.78 ns |
-| 14 to 1 | +0.0024 dB, 167.45 ns | +0.0103 dB, 167.24 ns | -0.0010 dB, 167.66 ns |
+| 7 to 8 | +0.0057 dB, 167.47 ns | -0.0022 dB, 167.44 ns | -0.0055 dB, 167.71 ns |
+| 8 to 7 | -0.0065 dB, 166.83 ns | -0.0000 dB, 167.18 ns | +0.0025 dB, 167.25 ns |
+| 7 to 15 | -0.0046 dB, 168.04 ns | -0.0029 dB, 166.56 ns | -0.0000 dB, 167.78 ns |
+| 0 to 15 | -0.0075 dB, 167.92 ns | -0.0050 dB, 166.56 ns | -0.0052 dB, 167.82 ns |
+| 1 to 14 | -0.0055 dB, 168.05 ns | -0.0034 dB, 166.52 ns | -0.0042 dB, 167.76 ns |
+| 14 to 1 | +0.0047 dB, 167.63 ns | -0.0024 dB, 167.43 ns | +0.0132 dB, 167.79 ns |
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
-| code_change_power | <= 0.1 dB | 0.0103 dB (slow_cold, 14 to 1) | met |
-| code_change_width | 158.3 to 175.0 ns | 168.09 ns (tt, 0 to 15) | met |
+| code_change_power | <= 0.1 dB | 0.0132 dB (fast_hot, 14 to 1) | met |
+| code_change_width | 158.3 to 175.0 ns | 168.05 ns (tt, 1 to 14); 166.52 to 168.05 ns | met |
 
 Before the bench was split, its one 10.42 us run at a 20 ps step ceiling read the same changes
 within 0.0098 dB and 0.09 ns at tt and slow_cold (design runs codechg_tt_long and
