@@ -83,3 +83,19 @@ proc rise {x y0 net} {
     rect m2 [expr {$x - 0.1}] [expr {min($y0, $end)}] [expr {$x + 0.1}] [expr {max($y0, $end)}]
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
+
+# ---- taps ----------------------------------------------------------------------
+# A 1 um square substrate tap (vssa) or n-well tap (any other net) whose
+# top left is at (x0, y1), with a Via1 near its top; returns the via's x.
+proc tap_square {net x0 y1} {
+    if {$net eq "vssa"} {
+        rect psd $x0 [expr {$y1 - 1.0}] [expr {$x0 + 1.0}] $y1
+        rect psc [expr {$x0 + 0.2}] [expr {$y1 - 0.8}] [expr {$x0 + 0.8}] [expr {$y1 - 0.2}]
+    } else {
+        rect nsd $x0 [expr {$y1 - 1.0}] [expr {$x0 + 1.0}] $y1
+        rect nsc [expr {$x0 + 0.2}] [expr {$y1 - 0.8}] [expr {$x0 + 0.8}] [expr {$y1 - 0.2}]
+    }
+    set x [expr {$x0 + 0.5}]
+    rect via1 [expr {$x - 0.1}] [expr {$y1 - 0.6}] [expr {$x + 0.1}] [expr {$y1 - 0.4}]
+    return $x
+}

@@ -20,16 +20,6 @@ set track_gap    1.0
 set cell_left    0.0
 set cursor       1.5
 
-# a track runs only between the first and last points that join it
-proc reach {net x} {
-    global span
-    if {[info exists span($net)]} {
-        lassign $span($net) x0 x1
-        set span($net) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
-    } else {
-        set span($net) [list $x $x]
-    }
-}
 
 # A contact's strap or a gate's line to its net's track. Both are drawn
 # once every track has its height.
@@ -115,15 +105,7 @@ proc tap {net} {
     global cursor device_top
     set x0 [expr {$cursor - 0.2}]
     set y1 [expr {$device_top - 0.4}]
-    if {$net eq "vssa"} {
-        rect psd $x0 [expr {$y1 - 1.0}] [expr {$x0 + 1.0}] $y1
-        rect psc [expr {$x0 + 0.2}] [expr {$y1 - 0.8}] [expr {$x0 + 0.8}] [expr {$y1 - 0.2}]
-    } else {
-        rect nsd $x0 [expr {$y1 - 1.0}] [expr {$x0 + 1.0}] $y1
-        rect nsc [expr {$x0 + 0.2}] [expr {$y1 - 0.8}] [expr {$x0 + 0.8}] [expr {$y1 - 0.2}]
-    }
-    set x [expr {$x0 + 0.5}]
-    rect via1 [expr {$x - 0.1}] [expr {$y1 - 0.6}] [expr {$x + 0.1}] [expr {$y1 - 0.4}]
+    set x [tap_square $net $x0 $y1]
     join_track contact $x [expr {$y1 - 0.65}] $net
     set cursor [expr {$x0 + 1.9}]
 }

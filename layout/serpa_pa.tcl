@@ -403,15 +403,7 @@ proc tap {net} {
     global cursor device_top
     set x0 [expr {$cursor - 0.2}]
     set y1 [expr {$device_top - 0.4}]
-    if {$net eq "vssa"} {
-        rect psd $x0 [expr {$y1 - 1.0}] [expr {$x0 + 1.0}] $y1
-        rect psc [expr {$x0 + 0.2}] [expr {$y1 - 0.8}] [expr {$x0 + 0.8}] [expr {$y1 - 0.2}]
-    } else {
-        rect nsd $x0 [expr {$y1 - 1.0}] [expr {$x0 + 1.0}] $y1
-        rect nsc [expr {$x0 + 0.2}] [expr {$y1 - 0.8}] [expr {$x0 + 0.8}] [expr {$y1 - 0.2}]
-    }
-    set x [expr {$x0 + 0.5}]
-    rect via1 [expr {$x - 0.1}] [expr {$y1 - 0.6}] [expr {$x + 0.1}] [expr {$y1 - 0.4}]
+    set x [tap_square $net $x0 $y1]
     rise $x [expr {$y1 - 0.65}] $net
     set cursor [expr {$x0 + 1.9}]
 }
